@@ -1,0 +1,18 @@
+Eistak function bench
+.include $ROOT/build/stim/function.inc
+.include $ROOT/benches/converter.inc
+
+vdd vdd 0 {vdd}
+
+.tran 1n {tstop} 0 1n
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(trim0) v(trim1) v(trim2) v(trim3) v(done)
+run
+linearize v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(trim0) v(trim1) v(trim2) v(trim3) v(done)
+wrdata waves.txt v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(trim0) v(trim1) v(trim2) v(trim3) v(done)
+.endc
+.end

@@ -1,0 +1,18 @@
+Eistak power bench
+.include $ROOT/build/stim/power.inc
+.include $ROOT/benches/converter.inc
+
+vdd vdd 0 {vdd}
+
+.tran 1n {tstop} 0 1n
+
+* SUPPLY AVERAGE OVER THE TEN FRAMES
+.meas tran supply_a avg i(vdd) from={power_from} to={power_to}
+.meas tran power_uw param='-supply_a*vdd*1e6'
+.meas tran done_v find v(done) at={power_from}
+
+.control
+set num_threads=1
+run
+.endc
+.end

@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, before any design work,
+and fixed for each fault they could show. A second reading of the fixed plan
+gave three more cases (R2-1 to R2-3). The table keeps each finding, the fix
+that the design carries, and the bench, row or test that covers it. A finding
+whose cover is not built yet is on the pending list, ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - high
+     - Starving devices near weak inversion at uA currents made a stop stage
+       about 20 times too slow, so every interval read 8.
+     - Starving devices in strong inversion (nfet W=2 L=1), mirrored from
+       diodes of twenty series units W=0.5 L=1, at the rail side of the stack.
+     - ``stage`` bench (tau1, tau2 and LSB at every code), ``function`` and
+       ``function_typical`` rows.
+   * - DR-2
+     - high
+     - With an unstarved start line the LSB followed gate speed and the trim
+       could not hold 25 ps at ss or ff.
+     - One starved cell for both lines, the start line from a fixed 0.40 uA
+       copy of iref and the stop line from the trim DAC (0.52 uA plus
+       20 nA steps), so LSB = K (1/I1 - 1/I2).
+     - ``stage`` bench LSB against code, ``dac`` bench, ``lsb`` row at every
+       corner (pending).
+   * - DR-3
+     - medium
+     - Odd and even stages starved different edges and alternated the DNL.
+     - Removed with R2-1. Every stage starves the same nfet pull-down, so
+       there is one parity.
+     - ``stage`` bench, ``dnl`` row (pending).
+   * - DR-4
+     - high
+     - A hold latch transparent for the whole clka high time drew crowbar
+       current from a line node stopped between the rails.
+     - tdc_hold samples on the capture strobe through gates only. A weak keeper
+       in every line stage resolves a stopped node within a few ns, so no
+       gate sees a mid-rail level for long.
+     - ``power`` bench with clka high for 500 ns, ``power`` row (pending until
+       the lines are drawn).
+   * - DR-5
+     - high
+     - Intervals at or below zero and clkb pulses shorter than clka were
+       undefined.
+     - OAI set latches in tdc_edge, cleared while clka is low. A clkb already
+       high when clka rises counts as zero, and a short pulse is held.
+     - ``function`` bench at -10 ps and with a 2 ns clkb pulse.
+   * - DR-6
+     - medium
+     - The FSM started from trim 0000 and an unsettled bias could keep a wrong
+       MSB.
+     - rst_n resets trim to 1000 asynchronously, the benches hold it low for
+       1 us, and the DAC base is 76% of the code-8 current.
+     - ``calibrate`` bench from power-up, ``calibration_time`` row, logic
+       reset test.
+   * - DR-7
+     - medium
+     - Transitions taken as the smallest interval giving k could not flip sign
+       for a swapped record.
+     - Transitions are placed by counting samples on each side, and the
+       direction comes from the ends of the record.
+     - ``tests/test_measure.py``: known step, swapped, truncated, garbled,
+       spurious code, worst values in both orders.
+   * - R2-1
+     - high
+     - At ss, -20 C, 1.7 V the pfet-starved even stages and the vbp legs of the
+       DAC had no headroom, so even stages ran on switch resistance.
+     - Taken as suggested. Both lines use one cell, tdc_latch_n, that gates
+       and starves only the nfet pull-down of its internal node and ends in
+       an inverter. tdc_latch_p, vbp1 and vbp2 are gone.
+     - ``stage`` and ``dac`` benches at ss; headroom of the DAC at ss, -20 C,
+       1.7 V was read off the operating point (margin at least 166 mV).
+   * - R2-2
+     - high
+     - Capture on the fall of clka was defined two ways, and no bench had a
+       frame without a clkb edge.
+     - The strobe rises on P8 (through four inverters) or on clka falling,
+       whichever is first, ungated. It is taken from the clka buffer four
+       inverters ahead of the first line clear.
+     - ``function`` bench: a frame without clkb and one with clkb 200 ps
+       before clka falls, each after code 0, must read 8.
+   * - R2-3
+     - medium
+     - Rising staircases alone hide a dependence on the previous conversion.
+     - None needed in the circuit so far. The bench now checks it.
+     - ``function`` bench repeats the staircase downwards and counts a fault
+       where a transition moves by more than one 5 ps step.

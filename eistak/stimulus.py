@@ -1,0 +1,170 @@
+import argparse
+import random
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+# TIMING
+EDGE = 50e-12              # clka and clkb rise and fall times at the source
+RESET_RELEASE = 1.0e-6     # rst_n held low from power-up
+CAL_START = 0.2e-6
+CAL_PERIOD = 250e-9
+CAL_HIGH = 100e-9
+CAL_DT_PS = 150.0
+CAL_FRAMES = 18            # covers the 13-frame search with margin
+TEST_START = CAL_START + CAL_FRAMES * CAL_PERIOD + 0.3e-6
+TEST_PERIOD = 12e-9
+TEST_HIGH = 6e-9
+READ_DELAY = 4e-9          # after clka falls, long after the capture strobe
+CLK_PERIOD = 20e-9
+POWER_PERIOD = 1e-6
+POWER_HIGH = 500e-9
+POWER_FRAMES = 10
+POWER_SEED = 7
+SHORT_PULSE = 2e-9
+LATE_STOP = 200e-12        # clkb ahead of the clka fall in the late-stop frame
+
+
+@dataclass(frozen=True)
+class Frame:
+    start: float
+    high: float
+    dt_ps: float | None        # None: no clkb edge in this frame
+    kind: str
+    clkb_width: float | None = None   # None: clkb stays high until clka falls
+
+    @property
+    def read(self):
+        return self.start + self.high + READ_DELAY
+
+
+def calibration_frames():
+    return [Frame(CAL_START + n * CAL_PERIOD, CAL_HIGH, CAL_DT_PS, "calibration") for n in range(CAL_FRAMES)]
+
+
+def staircase(first_ps, last_ps, step_ps):
+    count = int(round((last_ps - first_ps) / step_ps)) + 1
+    return [first_ps + n * step_ps for n in range(count)]
+
+
+def test_frames(intervals):
+    frames = []
+    for dt_ps, kind, width in intervals:
+        frames.append(Frame(TEST_START + len(frames) * TEST_PERIOD, TEST_HIGH, dt_ps, kind, width))
+    return frames
+
+
+def function_frames():
+    rising = [(dt, "rising", None) for dt in staircase(-10, 250, 5)]
+    falling = [(dt, "falling", None) for dt in staircase(250, -10, -5)]
+    special = [
+        (100.0, "short_pulse", SHORT_PULSE),
+        (-10.0, "clear", None),
+        (None, "no_stop", None),
+        (-10.0, "clear", None),
+        (TEST_HIGH * 1e12 - LATE_STOP * 1e12, "late_stop", None),
+    ]
+    return calibration_frames() + test_frames(rising + falling + special)
+
+
+def convert_frames():
+    return calibration_frames() + test_frames([(dt, "rising", None) for dt in staircase(-10, 260, 1)])
+
+
+def power_frames():
+    draw = random.Random(POWER_SEED)
+    start = TEST_START
+    frames = []
+    for n in range(POWER_FRAMES):
+        frames.append(Frame(start + n * POWER_PERIOD, POWER_HIGH, round(draw.uniform(0, 200), 1), "power"))
+    return calibration_frames() + frames
+
+
+BENCHES = {
+    "function": function_frames,
+    "convert": convert_frames,
+    "calibrate": calibration_frames,
+    "power": power_frames,
+}
+
+
+def frames_of(bench):
+    try:
+        return BENCHES[bench]()
+    except KeyError:
+        raise SystemExit(f"eistak.stimulus: no bench {bench!r}") from None
+
+
+def end_time(bench, frames):
+    if bench == "power":
+        return frames[-1].start + POWER_PERIOD
+    return frames[-1].read + 1e-9
+
+
+def power_window(frames):
+    measured = [frame for frame in frames if frame.kind == "power"]
+    return measured[0].start, measured[-1].start + POWER_PERIOD
+
+
+# PIECEWISE-LINEAR SOURCES
+def pwl(points):
+    text = " ".join(f"{time:.10e} {level}" for time, level in points)
+    return "pwl(" + text + ")"
+
+
+def clka_points(frames):
+    points = [(0.0, "0")]
+    for frame in frames:
+        points += [(frame.start, "0"), (frame.start + EDGE, "{vdd}"),
+                   (frame.start + frame.high, "{vdd}"), (frame.start + frame.high + EDGE, "0")]
+    return points
+
+
+def clkb_points(frames):
+    points = [(0.0, "0")]
+    for frame in frames:
+        if frame.dt_ps is None:
+            continue
+        rise = frame.start + frame.dt_ps * 1e-12
+        fall = rise + frame.clkb_width if frame.clkb_width else frame.start + frame.high
+        points += [(rise, "0"), (rise + EDGE, "{vdd}"), (fall, "{vdd}"), (fall + EDGE, "0")]
+    return points
+
+
+def clk_source(bench, frames):
+    # The calibration clock is stopped once the search is over, as the system does.
+    stop = TEST_START - 0.2e-6
+    cycles = int(stop / CLK_PERIOD)
+    if bench == "power":
+        return f"Vclk clk 0 pulse(0 {{vdd}} 0 100p 100p {CLK_PERIOD / 2 - 100e-12:.4e} {CLK_PERIOD:.4e} {cycles})"
+    return f"Vclk clk 0 pulse(0 {{vdd}} 0 100p 100p {CLK_PERIOD / 2 - 100e-12:.4e} {CLK_PERIOD:.4e})"
+
+
+def include_text(bench):
+    frames = frames_of(bench)
+    lines = [
+        f"* Written by eistak.stimulus for the {bench} bench; do not edit.",
+        f".param tstop={end_time(bench, frames):.10e}",
+        f"Vclka clka_source 0 {pwl(clka_points(frames))}",
+        f"Vclkb clkb_source 0 {pwl(clkb_points(frames))}",
+        f"Vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 1e-9:.4e} {{vdd}})",
+        clk_source(bench, frames),
+    ]
+    if bench == "power":
+        start, stop = power_window(frames)
+        lines.append(f".param power_from={start:.7e} power_to={stop:.7e}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m eistak.stimulus")
+    parser.add_argument("folder", type=Path)
+    arguments = parser.parse_args(argv)
+    arguments.folder.mkdir(parents=True, exist_ok=True)
+    for bench in BENCHES:
+        (arguments.folder / f"{bench}.inc").write_text(include_text(bench))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

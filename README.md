@@ -1,0 +1,54 @@
+# Eistak
+
+Eistak is a self-calibrating 8-stage Vernier delay-latch time-to-digital
+converter on SKY130, the fine interpolator beside each column of a SPAD
+time-of-flight sensor. A start line and a faster stop line of starved delay
+latches race each other, so the stop edge gains one LSB (tau1 - tau2) at every
+stage and the number of start stages passed is the code (0 to 8, 8 being
+overflow). A 4-bit trim DAC sets the stop-line current, and a SAR calibration
+FSM trims it at reset release so that a 150 ps interval sits on the 5/6
+transition (25 ps LSB).
+
+```
+ clka ─┬─► tdc_edge ── start ─► 2 inv ─► S0 ─► S1 ─► ... ─► S8   start line, vbn1 (fixed 0.40 uA)
+ clkb ─┼─►          ── stop ──────────► P0 ─► P1 ─► ... ─► P8   stop line, vbn2 (trimmed)
+       │            ── en_stop ─► P0                             Pk closes Sk through its qn
+       │                          S1..S8 ─► tdc_hold x8 ─► therm[7:0] ──┐
+       └─ strobe (P8, or clka falling, first wins) ─►                   │
+ iref ─► tdc_dac ── vbn1, vbn2 (diodes in the array)                    │
+            ▲ trim[3:0]                                                 │
+ clk, rst_n ─► tdc_cal (SystemVerilog, ngspice d_cosim) ◄── clka, therm ┘ ─► done
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make sim` | the main job: builds the FSM and the stimuli, then runs the function bench at tt and prints its codes, faults and trim |
+| `make test` | the tests: the Python unit tests, then `signoff run` whole on each configuration in `signoff/` |
+
+`make test` is what CI runs (`.ci/run`, which also installs the packages that
+the build uses and prints `signoff/pending`).
+
+The project needs `signoff`, the sign-off command of this machine, with
+ngspice 45, Verilator, Icarus Verilog and the SKY130 kit under `PDK_ROOT`. The
+last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that every failing item is on the pending list
+`signoff/pending`, which holds each row that is not met yet and each part
+that is not built yet, with its reason.
+
+## Layout of the sources
+
+| folder | contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a block: tdc_latch_n, tdc_lines, tdc_edge, tdc_hold, tdc_dac, tdc_top |
+| `rtl/` | tdc_cal.sv (the SAR FSM) and its d_cosim wrapper |
+| `benches/` | ngspice decks of the sign-off benches, the FSM bridges, the logic testbenches |
+| `eistak/` | Python: measurement of LSB, DNL, INL and offset, stimulus generator, frame reader |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | unit tests, their cases, and planted faults |
+| `doc/` | design review and design notes |
