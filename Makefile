@@ -16,6 +16,7 @@ stim:
 # function bench at tt, with its codes and LSB
 sim: build
 	signoff sim signoff/eistak.toml function --corner tt
+	@cat build/signoff/eistak.sim.function/spec/function/tt/post.log
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,7 @@
 Eistak calibrate bench
 .include $ROOT/build/stim/calibrate.inc
 .include $ROOT/benches/converter.inc
+.include $ROOT/benches/system_load.inc
 
 * POWER-UP
 vdd vdd 0 pwl(0 0 100n {vdd})

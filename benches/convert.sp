@@ -2,6 +2,10 @@ Eistak convert bench
 .include $ROOT/build/stim/convert.inc
 .include $ROOT/benches/converter.inc
 
+* The flip-flop loads of therm sit after the hold latches and do not bear on
+* the codes. They are left out here because they double the run time of the
+* longest bench. The function bench keeps them.
+
 vdd vdd 0 {vdd}
 
 .tran 1n {tstop} 0 1n

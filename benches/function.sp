@@ -1,6 +1,7 @@
 Eistak function bench
 .include $ROOT/build/stim/function.inc
 .include $ROOT/benches/converter.inc
+.include $ROOT/benches/system_load.inc
 
 vdd vdd 0 {vdd}
 

@@ -1,6 +1,7 @@
 Eistak power bench
 .include $ROOT/build/stim/power.inc
 .include $ROOT/benches/converter.inc
+.include $ROOT/benches/system_load.inc
 
 vdd vdd 0 {vdd}
 
@@ -8,7 +9,8 @@ vdd vdd 0 {vdd}
 
 * SUPPLY AVERAGE OVER THE TEN FRAMES
 .meas tran supply_a avg i(vdd) from={power_from} to={power_to}
-.meas tran power_uw param='-supply_a*vdd*1e6'
+.meas tran supply_v avg v(vdd) from={power_from} to={power_to}
+.meas tran power_uw param='-supply_a*supply_v*1e6'
 .meas tran done_v find v(done) at={power_from}
 
 .control

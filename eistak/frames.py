@@ -114,7 +114,13 @@ def function_figures(waves, vdd):
         return {"code_faults": 99, "done": 0}
     codes, bubbles = read_codes(waves, frames, vdd)
     faults = function_faults(frames, codes, bubbles)
+    rising = [(frame.dt_ps, code) for frame, code in zip(frames, codes) if frame.kind == "rising"]
+    print("rising staircase, dt_ps:code  " + " ".join(f"{dt:g}:{code}" for dt, code in rising))
     figures = {"code_faults": sum(faults.values()), "done": 1, "trim": trim_after(waves, first, vdd)}
+    try:
+        figures["staircase_lsb_ps"] = measure.linearity(measure.transitions(rising)).lsb_ps
+    except measure.MeasurementError:
+        pass
     figures.update({f"faults_{name}": count for name, count in faults.items()})
     return figures
 

@@ -23,6 +23,9 @@ POWER_FRAMES = 10
 POWER_SEED = 7
 SHORT_PULSE = 2e-9
 LATE_STOP = 200e-12        # clkb ahead of the clka fall in the late-stop frame
+# 2 ps rather than 1 ps keeps 20 mismatch runs of the convert bench inside CI's
+# time. Each transition is still placed within 1 ps.
+CONVERT_STEP_PS = 2
 
 
 @dataclass(frozen=True)
@@ -68,7 +71,7 @@ def function_frames():
 
 
 def convert_frames():
-    return calibration_frames() + test_frames([(dt, "rising", None) for dt in staircase(-10, 260, 1)])
+    return calibration_frames() + test_frames([(dt, "rising", None) for dt in staircase(-10, 260, CONVERT_STEP_PS)])
 
 
 def power_frames():
@@ -135,9 +138,7 @@ def clk_source(bench, frames):
     # The calibration clock is stopped once the search is over, as the system does.
     stop = TEST_START - 0.2e-6
     cycles = int(stop / CLK_PERIOD)
-    if bench == "power":
-        return f"Vclk clk 0 pulse(0 {{vdd}} 0 100p 100p {CLK_PERIOD / 2 - 100e-12:.4e} {CLK_PERIOD:.4e} {cycles})"
-    return f"Vclk clk 0 pulse(0 {{vdd}} 0 100p 100p {CLK_PERIOD / 2 - 100e-12:.4e} {CLK_PERIOD:.4e})"
+    return f"Vclk clk 0 pulse(0 {{vdd}} 0 100p 100p {CLK_PERIOD / 2 - 100e-12:.4e} {CLK_PERIOD:.4e} {cycles})"
 
 
 def include_text(bench):

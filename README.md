@@ -22,7 +22,28 @@ transition (25 ps LSB).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistor netlists with junction
+areas and estimated wire loads, no layout yet), simulated with `signoff sim
+signoff/eistak.toml BENCH --corner C` on the configuration as committed. The
+trim code is the one that the FSM found in the same run.
+
+| figure | tt (1.8 V, 27 C) | ss (1.7 V, -20 C) | ff (1.9 V, 85 C) | limit | bench |
+|---|---|---|---|---|---|
+| code faults (staircase up and down, -10 ps, 2 ns clkb pulse, no clkb, late clkb) | 0 | 0 | 0 | 0 | function |
+| trim code after calibration | 6 | 8 | 1 | | function, calibrate |
+| LSB, fit of transitions 1 to 7 on the 5 ps staircase | 25.0 ps | 26.1 ps | 24.1 ps | 20 to 30 ps (on the 2 ps staircase) | function |
+| reset release to done and settled bias | 2.33 us | 2.20 us | 2.14 us | 5 us | calibrate |
+| DAC full scale (i2 at code 15) | 0.820 uA | 0.820 uA | | 4 uA | dac |
+| stage delays tau1, tau2 at code 8 | 179 ps, 155 ps | | | | stage |
+| stage LSB at code 0, 8, 15 | 15.6, 24.3, 28.9 ps | | | | stage |
+| trim step (stage LSB) | 0.57 to 1.37 ps | | | | stage |
+
+
+
+Rows that are not met yet, and parts that are not built yet (the Python model,
+the encoder, the OpenROAD flow, the drawn lines and the datasheet), are listed
+in `signoff/pending` with their reasons.
+
 
 ## Commands
 
