@@ -8,6 +8,8 @@ vdd vdd 0 {vdd}
 .tran 1n {tstop} 0 1n
 
 * SUPPLY AVERAGE OVER THE TEN FRAMES
+* The control block only sets the thread count. With a run command in it the
+* measures are taken twice, and the second pass loses the parameter measure.
 .meas tran supply_a avg i(vdd) from={power_from} to={power_to}
 .meas tran supply_v avg v(vdd) from={power_from} to={power_to}
 .meas tran power_uw param='-supply_a*supply_v*1e6'
@@ -15,6 +17,5 @@ vdd vdd 0 {vdd}
 
 .control
 set num_threads=1
-run
 .endc
 .end
