@@ -23,9 +23,13 @@ transition (25 ps LSB).
 ## Results
 
 Every figure below comes from the schematic (transistor netlists with junction
-areas and estimated wire loads, no layout yet), simulated with `signoff sim
-signoff/eistak.toml BENCH --corner C` on the configuration as committed. The
-trim code is the one that the FSM found in the same run.
+areas and estimated wire loads, no layout yet). The function, convert,
+calibrate, power and dac figures are from one `signoff run` of this
+configuration on a clean clone, and the stage figures from `signoff sim
+signoff/eistak.toml stage --corner tt`, which `signoff run` does not run
+because no row uses it. The trim code is the one that the FSM found in the same
+run. Over the 20 mismatch samples at tt the calibrated LSB spread from 22.2 ps to
+30.0 ps, because the offset moves between samples.
 
 | figure | tt (1.8 V, 27 C) | ss (1.7 V, -20 C) | ff (1.9 V, 85 C) | limit | bench |
 |---|---|---|---|---|---|
@@ -33,10 +37,16 @@ trim code is the one that the FSM found in the same run.
 | trim code after calibration | 6 | 8 | 1 | | function, calibrate |
 | LSB, fit of transitions 1 to 7 on the 5 ps staircase | 25.0 ps | 26.1 ps | 24.1 ps | 20 to 30 ps (on the 2 ps staircase) | function |
 | reset release to done and settled bias | 2.33 us | 2.20 us | 2.14 us | 5 us | calibrate |
-| DAC full scale (i2 at code 15) | 0.820 uA | 0.820 uA | | 4 uA | dac |
+| DAC full scale (i2 at code 15) | 0.820 uA | 0.820 uA | 0.821 uA | 4 uA | dac |
 | stage delays tau1, tau2 at code 8 | 179 ps, 155 ps | | | | stage |
 | stage LSB at code 0, 8, 15 | 15.6, 24.3, 28.9 ps | | | | stage |
 | trim step (stage LSB) | 0.57 to 1.37 ps | | | | stage |
+| LSB after calibration, 2 ps staircase | 25.07 ps | 26.07 ps | 24.64 ps | 20 to 30 ps | convert |
+| worst DNL, codes 1 to 7 | 0.20 LSB | 0.31 LSB | 0.27 LSB | 0.6 LSB (0.3 stretch) | convert |
+| worst endpoint INL, nominal sample | 0.19 LSB | 0.29 LSB | 0.24 LSB | | convert |
+| worst endpoint INL over 20 mismatch samples | 1.00 LSB (not met, pending) | | | 0.8 LSB | convert |
+| offset after calibration | -3.6 ps | -6.4 ps | -3.9 ps | not binding | convert |
+| power at 1 MS/s, clka high 500 ns | 5.9 uW | | | 20 uW (10 uW stretch) | power |
 
 
 
