@@ -29,7 +29,7 @@ Rtrim3 trim3_drive trim3 1k
 xdac iref trim0 trim1 trim2 trim3 i1 i2 vdd_dac 0 tdc_dac
 Vi1 i1 i1m 0
 Vi2 i2 i2m 0
-xlines 0 0 0 i1m i2m s1 s2 s3 s4 s5 s6 s7 s8 p8 vdd 0 tdc_lines
+xlines 0 0 0 i1m i2m s1 s2 s3 s4 s5 s6 s7 s8 p9 vdd 0 tdc_lines
 
 .control
 set num_threads=1

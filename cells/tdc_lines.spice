@@ -1,4 +1,4 @@
-.subckt tdc_lines start stop en_stop vbn1 vbn2 s1 s2 s3 s4 s5 s6 s7 s8 p8 vdd vss
+.subckt tdc_lines start stop en_stop vbn1 vbn2 s1 s2 s3 s4 s5 s6 s7 s8 p9 vdd vss
 * START DELAY MATCH
 * A stop stage closes its start stage through its output inverter and qn.
 * Two inverters ahead of the start line stand in for that path, so that
@@ -41,6 +41,21 @@ XP5 p4 vdd vbn2 p5 pn5 vdd vss tdc_latch_n
 XP6 p5 vdd vbn2 p6 pn6 vdd vss tdc_latch_n
 XP7 p6 vdd vbn2 p7 pn7 vdd vss tdc_latch_n
 XP8 p7 vdd vbn2 p8 pn8 vdd vss tdc_latch_n
+
+* LOAD PAIR
+* S9 and P9 are never read. They load S8 and P8 exactly as every stage is
+* loaded, and P9 starts the capture strobe, so the strobe input no longer
+* slows P8.
+XS9 s8 pn9 vbn1 s9 sn9 vdd vss tdc_latch_n
+XP9 p8 vdd vbn2 p9 pn9 vdd vss tdc_latch_n
+
+* END DUMMIES
+* One idle pair at each end of the array, so every active stage has the same
+* neighbours in the layout. Their inputs are held low.
+XDLS vss vss vbn1 dls dlsn vdd vss tdc_latch_n
+XDLP vss vss vbn2 dlp dlpn vdd vss tdc_latch_n
+XDRS vss vss vbn1 drs drsn vdd vss tdc_latch_n
+XDRP vss vss vbn2 drp drpn vdd vss tdc_latch_n
 
 * BIAS DIODES
 * Twenty series units of the starving device's L, so that the mirror ratio
@@ -114,9 +129,14 @@ XPHN7 vss p7 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=
 XPHP7 vdd p7 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPHN8 vss p8 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPHP8 vdd p8 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* s8 has no ninth stage, p8 drives the strobe input of tdc_edge
-XS9N vss s8 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XS9P vdd s8 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSE9 vss sn9 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPHN9 vss p9 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPHP9 vdd p9 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* s9 drives a stage-sized input, as p9 drives the strobe input of tdc_edge
+XS10N vss s9 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XS10P vdd s9 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSH9N vss s9 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSH9P vdd s9 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * WIRE LOAD ESTIMATE
 * Dropped once the lines are drawn. The enable wire crosses from each stop
@@ -137,6 +157,8 @@ CWSN7 sn7 vss 0.8f
 CWPN7 pn7 vss 0.8f
 CWSN8 sn8 vss 0.8f
 CWPN8 pn8 vss 0.8f
+CWSN9 sn9 vss 0.8f
+CWPN9 pn9 vss 0.8f
 CWC1 c1 vss 0.5f
 CWSTD start_d vss 0.5f
 CWSN0 sn0 vss 0.8f

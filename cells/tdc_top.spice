@@ -1,6 +1,6 @@
 .subckt tdc_top clka clkb iref trim0 trim1 trim2 trim3 therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 vdd vss
-xedge clka clkb p8 start stop en_stop strobe vdd vss tdc_edge
-xlines start stop en_stop vbn1 vbn2 s1 s2 s3 s4 s5 s6 s7 s8 p8 vdd vss tdc_lines
+xedge clka clkb p9 start stop en_stop strobe vdd vss tdc_edge
+xlines start stop en_stop vbn1 vbn2 s1 s2 s3 s4 s5 s6 s7 s8 p9 vdd vss tdc_lines
 xhold1 s1 strobe therm0 vdd vss tdc_hold
 xhold2 s2 strobe therm1 vdd vss tdc_hold
 xhold3 s3 strobe therm2 vdd vss tdc_hold
@@ -17,7 +17,7 @@ CW_strobe strobe vss 15f
 CW_start start vss 2f
 CW_stop stop vss 2f
 CW_en_stop en_stop vss 2f
-CW_p8 p8 vss 2f
+CW_p9 p9 vss 2f
 CW_vbn1 vbn1 vss 5f
 CW_vbn2 vbn2 vss 5f
 .ends tdc_top
