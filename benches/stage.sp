@@ -1,7 +1,9 @@
 Eistak stage bench
 * The lines run inside the converter with their real neighbours, so each
 * stage is driven by a stage and loaded by the next. clkb lags clka by 3 ns,
-* so both edges pass all eight stages, once at every trim code.
+* so both edges pass every stage, once at every trim code. tau1 and tau2 are
+* taken over stages 1 to 7, which are loaded alike, and the last stages are
+* printed apart.
 .include $ROOT/cells/tdc_lines.spice
 .include $ROOT/cells/tdc_top.spice
 
@@ -39,7 +41,7 @@ Vclkb clkb_source 0 pwl(0.0000000000e+00 0 4.0300000000e-07 0 4.0305000000e-07 {
 
 .control
 set num_threads=1
-save v(vdd) v(xtop.s1) v(xtop.s8) v(xtop.xlines.p1) v(xtop.p8)
+save v(vdd) v(xtop.s1) v(xtop.s7) v(xtop.s8) v(xtop.xlines.p1) v(xtop.xlines.p7) v(xtop.xlines.p8) v(xtop.p9)
 run
 meas tran supply find v(vdd) at=10n
 let half = supply / 2
@@ -49,29 +51,41 @@ let code = 0
 while code < 16
   let from = code * 0.5u + 0.4u
   let s1 = -1
+  let s7 = -1
   let s8 = -1
   let p1 = -1
+  let p7 = -1
   let p8 = -1
+  let p9 = -1
   meas tran s1 when v(xtop.s1)=$&half rise=1 td=$&from
+  meas tran s7 when v(xtop.s7)=$&half rise=1 td=$&from
   meas tran s8 when v(xtop.s8)=$&half rise=1 td=$&from
   meas tran p1 when v(xtop.xlines.p1)=$&half rise=1 td=$&from
-  meas tran p8 when v(xtop.p8)=$&half rise=1 td=$&from
-  if s1 < from or s8 < from or p1 < from or p8 < from
+  meas tran p7 when v(xtop.xlines.p7)=$&half rise=1 td=$&from
+  meas tran p8 when v(xtop.xlines.p8)=$&half rise=1 td=$&from
+  meas tran p9 when v(xtop.p9)=$&half rise=1 td=$&from
+  if s1 < from or s7 < from or s8 < from or p1 < from or p7 < from or p8 < from or p9 < from
     let failed = failed + 1
   end
-  let tau1 = (s8 - s1) / 7 * 1e12
-  let tau2 = (p8 - p1) / 7 * 1e12
+  let tau1 = (s7 - s1) / 6 * 1e12
+  let tau2 = (p7 - p1) / 6 * 1e12
+  let tau1_last = (s8 - s7) * 1e12
+  let tau2_last = (p8 - p7) * 1e12
+  let tau2_load = (p9 - p8) * 1e12
   let lsb_now = tau1 - tau2
   let lsb[code] = lsb_now
-  echo "code $&code: tau1_ps $&tau1 tau2_ps $&tau2 lsb_ps $&lsb_now"
+  echo "code $&code: tau1_ps $&tau1 tau2_ps $&tau2 lsb_ps $&lsb_now s8_ps $&tau1_last p8_ps $&tau2_last p9_ps $&tau2_load"
   if code = 8
     let tau1_code8 = tau1
     let tau2_code8 = tau2
+    let tau1_last_code8 = tau1_last
+    let tau2_last_code8 = tau2_last
   end
   let code = code + 1
 end
 let steps = lsb[1,15] - lsb[0,14]
 let lsb_code0 = lsb[0]
+let lsb_code6 = lsb[6]
 let lsb_code8 = lsb[8]
 let lsb_code15 = lsb[15]
 let step_min = vecmin(steps)
@@ -81,7 +95,10 @@ if failed > 0
 else
   echo "tau1_ps = $&tau1_code8"
   echo "tau2_ps = $&tau2_code8"
+  echo "tau1_last_ps = $&tau1_last_code8"
+  echo "tau2_last_ps = $&tau2_last_code8"
   echo "lsb_code0_ps = $&lsb_code0"
+  echo "lsb_code6_ps = $&lsb_code6"
   echo "lsb_code8_ps = $&lsb_code8"
   echo "lsb_code15_ps = $&lsb_code15"
   echo "step_min_ps = $&step_min"

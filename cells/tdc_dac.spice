@@ -54,7 +54,7 @@ XMA9 i1_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 p
 XMAC i1 vcas i1_d vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 m=9 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * STOP LINE BASE CURRENT
-XMB1 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 0.52 uA
+XMB1 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 0.40 uA, low enough for the fast and cold end of the supply and temperature ranges
 XMB2 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB3 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB4 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -64,26 +64,30 @@ XMB7 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 p
 XMB8 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB9 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB10 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB11 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB12 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB13 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBC i2 vcas i2_d vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 m=13 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBC i2 vcas i2_d vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 m=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * TRIM BITS
-* bit0 is a series pair of the unit rather than a narrow device, which
-* would leave the unit's model bin.
-XMT3U1 bit3_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 160 nA
+* 40 nA a code, so the sixteen codes span 0.40 uA to 1.00 uA, which covers the
+* stop-line current that every combination of process, supply and temperature
+* ends needs with two codes to spare at each end.
+XMT3U1 bit3_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 320 nA
 XMT3U2 bit3_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT3U3 bit3_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT3U4 bit3_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT3C bit3_s vcas bit3_d vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMT2U1 bit2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 80 nA
+XMT3U5 bit3_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3U6 bit3_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3U7 bit3_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3U8 bit3_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3C bit3_s vcas bit3_d vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMT2U1 bit2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 160 nA
 XMT2U2 bit2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2C bit2_s vcas bit2_d vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMT1U1 bit1_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 40 nA
-XMT1C bit1_s vcas bit1_d vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMT0U1 bit0_m1 iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 20 nA
-XMT0U2 bit0_d iref bit0_m1 vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2U3 bit2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2U4 bit2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2C bit2_s vcas bit2_d vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMT1U1 bit1_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 80 nA
+XMT1U2 bit1_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT1C bit1_s vcas bit1_d vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMT0U1 bit0_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 40 nA
 XMT0C bit0_s vcas bit0_d vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * STEERING
@@ -130,5 +134,4 @@ CWTRIM1B trim1_b vss 0.5f
 CWBIT0D bit0_d vss 0.5f
 CWBIT0S bit0_s vss 0.5f
 CWTRIM0B trim0_b vss 0.5f
-CWBIT0M1 bit0_m1 vss 0.2f
 .ends tdc_dac

@@ -19,7 +19,7 @@ class RecordError(RuntimeError):
 
 
 # WAVEFORM RECORD
-def read_waves(path):
+def read_waves(path, required=tuple(THERM + TRIM + ["done"])):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         lines = Path(path).read_text().split("\n")
@@ -35,7 +35,7 @@ def read_waves(path):
         raise RecordError(f"{path}: unparsed line ({error})") from None
     if table.ndim != 2 or table.shape[1] != len(names) or len(table) < 2:
         raise RecordError(f"{path}: the table does not match its {len(names)} names")
-    missing = [name for name in THERM + TRIM + ["done"] if name not in names]
+    missing = [name for name in required if name not in names]
     if missing:
         raise RecordError(f"{path}: no vector {', '.join(missing)}")
     return {name: table[:, column] for column, name in enumerate(names)}
