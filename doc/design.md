@@ -38,6 +38,68 @@ latches, cleared while clka is low. The stop latch is set by clkb while clka is
 high and holds until clka falls, so a short clkb pulse converts and a clkb that
 is already high counts as zero. Both latches fire from their bottom input.
 
+Start and stop must leave the block with the same delay, because any skew
+between them is an offset, and calibration turns an offset o into an LSB error
+of -o/6. The architecture allows 5 ps of systematic skew at every corner, and
+we aim at a skew sigma of 3 ps or less from tdc_edge alone under mismatch.
+With minimum inverters the skew sigma was 10.5 ps, most of it from the
+minimum nfets of the odd stages (4 ps sigma a stage). Only the rising clock
+edge is timed, so every chain inverter is now skewed toward it, with a wide
+nfet in the odd stages and a wide pfet in the even ones, and the set gates get
+wider stack nfets. The falling edge, which only clears the latches, is left
+slow. With equal output inverters the start path still ran 12 ps ahead, 7 ps
+of it in the set gate, whose top input rises only two inverters before it
+fires. The start output pfet is therefore narrower than the stop one, and this
+trim tracks the corners because the skew it cancels scales with the path
+delay. The arming inverters are skewed the same way so that en_stop still
+leads the faster chain.
+
+| devices (W in um, L=0.15) | before | after |
+|---|---|---|
+| chain stages 1, 3, 5, 7 (nfet, pfet) | 0.42, 0.84 | 1.68, 0.42 |
+| chain stages 2, 4, 6, 8 (nfet, pfet) | 0.42, 0.84 | 0.42, 2.52 |
+| set gate stack nfets (top and bottom input) | 0.84 | 2.52 |
+| set gate pfets and feedback devices | 0.84 | 0.84 |
+| stop output inverter (nfet, pfet) | 0.42, 0.84 | 0.42, 3.36 |
+| start output inverter (nfet, pfet) | 0.42, 0.84 | 0.42, 1.50 |
+| arming, first inverter on ca4 and its dummy on cb4 (nfet, pfet) | 0.42, 0.84 | 0.84, 0.42 |
+| arming, second inverter (nfet, pfet) | 0.42, 0.84 | 0.42, 1.68 |
+
+The edge testbench drives tdc_edge alone, from 50 ps edges through 500 ohm
+and 5 fF, with the loads that it drives in the converter: the delay-match
+inverter on start, the lead stop stage P0 on stop and en_stop, eight hold
+latches and the 15 fF wire on strobe. P0 drives p9, so the strobe is also
+timed from a stage's edge. Delays are taken at half supply from the clock pin
+to the output, start and stop in frames 2 ns apart. The energy is the
+charge drawn by the block's own supply over one frame with a stop edge, which
+includes the charging of its loads. All figures are from the schematic with
+estimated wire loads.
+
+| figure | before | after |
+|---|---|---|
+| skew (stop delay minus start delay), tt | 9.5 ps | 1.7 ps |
+| skew, ss | 13.1 ps | 1.4 ps |
+| skew, ff | 7.1 ps | 0.7 ps |
+| skew mean over 20 mismatch samples, tt | 15.3 ps | 2.6 ps |
+| skew sigma over 20 mismatch samples, tt | 10.5 ps | 1.6 ps |
+| clka to start, tt | 430 ps | 223 ps |
+| energy a conversion, tt | 0.54 pJ | 0.75 pJ |
+| en_stop lead over the earliest stop edge, tt (ff) | 196 ps (156 ps) | 91 ps (77 ps) |
+| clka falling to strobe, tt | 261 ps | 374 ps |
+| strobe ahead of the start clear, tt (worst sample) | 77 ps (61 ps) | 361 ps (335 ps) |
+| p9 to strobe, tt | 303 ps | 303 ps |
+
+The added 0.21 pJ a conversion is 0.21 uW at 1 MS/s.
+
+With the new block the function testbench at tt still reads every code in
+order, but calibration lands on trim 4 instead of 6 and the 5 ps staircase
+gives an LSB of 23.9 ps instead of 25.0 ps, so the converter's offset has moved
+by about +6 ps. Start and stop now leave the block with sharper edges than a
+stage output (the output pfets are wider than a stage's), which we expect
+speeds P0 more than the delay-match inverter. The delay-match inverter of
+tdc_lines must take this back, and the offset over the corners is still to be
+measured on the convert testbench.
+
 The capture strobe rises when the stop edge leaves P8 (through four inverters)
 or when clka falls, whichever is first. The clka tap of the strobe is four
 inverters ahead of the first line clear. tdc_hold is a C2MOS master-slave latch
