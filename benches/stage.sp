@@ -3,7 +3,8 @@ Eistak stage bench
 * stage is driven by a stage and loaded by the next. clkb lags clka by 3 ns,
 * so both edges pass every stage, once at every trim code. tau1 and tau2 are
 * taken over stages 1 to 7, which are loaded alike, and the last stages are
-* printed apart.
+* printed apart. Delays are trig-targ measures, because a meas of an absolute
+* time keeps only 1 ps at microseconds.
 .include $ROOT/cells/tdc_lines.spice
 .include $ROOT/cells/tdc_top.spice
 
@@ -50,28 +51,24 @@ let failed = 0
 let code = 0
 while code < 16
   let from = code * 0.5u + 0.4u
-  let s1 = -1
-  let s7 = -1
-  let s8 = -1
-  let p1 = -1
-  let p7 = -1
-  let p8 = -1
-  let p9 = -1
-  meas tran s1 when v(xtop.s1)=$&half rise=1 td=$&from
-  meas tran s7 when v(xtop.s7)=$&half rise=1 td=$&from
-  meas tran s8 when v(xtop.s8)=$&half rise=1 td=$&from
-  meas tran p1 when v(xtop.xlines.p1)=$&half rise=1 td=$&from
-  meas tran p7 when v(xtop.xlines.p7)=$&half rise=1 td=$&from
-  meas tran p8 when v(xtop.xlines.p8)=$&half rise=1 td=$&from
-  meas tran p9 when v(xtop.p9)=$&half rise=1 td=$&from
-  if s1 < from or s7 < from or s8 < from or p1 < from or p7 < from or p8 < from or p9 < from
+  let tau1 = -1
+  let tau2 = -1
+  let tau1_last = -1
+  let tau2_last = -1
+  let tau2_load = -1
+  meas tran tau1 trig v(xtop.s1) val=$&half rise=1 td=$&from targ v(xtop.s7) val=$&half rise=1 td=$&from
+  meas tran tau2 trig v(xtop.xlines.p1) val=$&half rise=1 td=$&from targ v(xtop.xlines.p7) val=$&half rise=1 td=$&from
+  meas tran tau1_last trig v(xtop.s7) val=$&half rise=1 td=$&from targ v(xtop.s8) val=$&half rise=1 td=$&from
+  meas tran tau2_last trig v(xtop.xlines.p7) val=$&half rise=1 td=$&from targ v(xtop.xlines.p8) val=$&half rise=1 td=$&from
+  meas tran tau2_load trig v(xtop.xlines.p8) val=$&half rise=1 td=$&from targ v(xtop.p9) val=$&half rise=1 td=$&from
+  if tau1 <= 0 or tau2 <= 0 or tau1_last <= 0 or tau2_last <= 0 or tau2_load <= 0
     let failed = failed + 1
   end
-  let tau1 = (s7 - s1) / 6 * 1e12
-  let tau2 = (p7 - p1) / 6 * 1e12
-  let tau1_last = (s8 - s7) * 1e12
-  let tau2_last = (p8 - p7) * 1e12
-  let tau2_load = (p9 - p8) * 1e12
+  let tau1 = tau1 / 6 * 1e12
+  let tau2 = tau2 / 6 * 1e12
+  let tau1_last = tau1_last * 1e12
+  let tau2_last = tau2_last * 1e12
+  let tau2_load = tau2_load * 1e12
   let lsb_now = tau1 - tau2
   let lsb[code] = lsb_now
   echo "code $&code: tau1_ps $&tau1 tau2_ps $&tau2 lsb_ps $&lsb_now s8_ps $&tau1_last p8_ps $&tau2_last p9_ps $&tau2_load"

@@ -1,0 +1,18 @@
+# A stop stage on the wrong bias does not lose its code
+
+The planted fault that starves stop stage P5 from vbn1 was expected to remove
+code 5, since P5 then runs at the start line's speed and the stop edge gains
+nothing on stage 5. The function bench at tt still read every code 0 to 8.
+
+Cause: a start stage that its partner closes soon after its input arrives is
+not cut cleanly. Its enable device turns off while qb is still falling, and the
+stage finishes its edge late (S4 took 301 ps at 1 ps margin, 187 ps at 10 ps
+and 179 ps free at the first landing). That soft close stretches the interval
+over which stage 5 is still reached, so code 5 stays about 15 ps wide and the
+DNL of -0.4 LSB stays inside the 0.6 LSB limit.
+
+Fix: none in the circuit, which behaves as it must. The patch now says what
+it does, the case stays in as a listed miss, and the capture bench measures
+the soft-close curve (delay against closing margin) for the model. Later
+faults are checked on a short bench to cross a row limit before they are
+added.
