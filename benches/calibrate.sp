@@ -1,6 +1,10 @@
 Eistak calibrate bench
 .include $ROOT/build/stim/calibrate.inc
 .include $ROOT/benches/converter.inc
+.include $ROOT/benches/tdc_cal_cosim.inc
+
+* The real flip-flops load therm here, at every corner. The other converter
+* benches load it with buffers of the same input capacitance.
 .include $ROOT/benches/system_load.inc
 
 * POWER-UP

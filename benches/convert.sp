@@ -1,10 +1,8 @@
 Eistak convert bench
 .include $ROOT/build/stim/convert.inc
 .include $ROOT/benches/converter.inc
-
-* The flip-flop loads of therm sit after the hold latches and do not bear on
-* the codes. They are left out here because they double the run time of the
-* longest bench. The function bench keeps them.
+.include $ROOT/benches/tdc_cal_cosim.inc
+.include $ROOT/benches/therm_load.inc
 
 vdd vdd 0 {vdd}
 

@@ -1,7 +1,6 @@
 * CONVERTER UNDER TEST
 .include $ROOT/cells/tdc_lines.spice
 .include $ROOT/cells/tdc_top.spice
-.include $ROOT/benches/tdc_cal_cosim.inc
 
 * REFERENCE
 * The 1 uA is sunk from the pin, so it is drawn from vdd and counted in power.

@@ -1,7 +1,8 @@
 Eistak power bench
 .include $ROOT/build/stim/power.inc
 .include $ROOT/benches/converter.inc
-.include $ROOT/benches/system_load.inc
+.include $ROOT/benches/tdc_cal_cosim.inc
+.include $ROOT/benches/therm_load.inc
 
 vdd vdd 0 {vdd}
 
