@@ -19,7 +19,7 @@ class RecordError(RuntimeError):
 
 
 # WAVEFORM RECORD
-def read_waves(path):
+def read_waves(path, required=THERM + TRIM + ["done"]):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         lines = Path(path).read_text().split("\n")
@@ -35,7 +35,7 @@ def read_waves(path):
         raise RecordError(f"{path}: unparsed line ({error})") from None
     if table.ndim != 2 or table.shape[1] != len(names) or len(table) < 2:
         raise RecordError(f"{path}: the table does not match its {len(names)} names")
-    missing = [name for name in THERM + TRIM + ["done"] if name not in names]
+    missing = [name for name in required if name not in names]
     if missing:
         raise RecordError(f"{path}: no vector {', '.join(missing)}")
     return {name: table[:, column] for column, name in enumerate(names)}
@@ -154,6 +154,7 @@ def calibrate_figures(waves, vdd):
     idle = np.zeros(len(time), dtype=bool)
     for frame, following in zip(frames, frames[1:]):
         idle |= (time > frame.start + frame.high + 20e-9) & (time < following.start)
+    idle |= time > frames[-1].start + frames[-1].high + 20e-9
     idle &= time > stimulus.RESET_RELEASE
     bias = waves["xtop.vbn2"]
     final = bias[idle][-1]
@@ -167,9 +168,40 @@ def calibrate_figures(waves, vdd):
     }
 
 
+def window_transitions(frames, codes):
+    """Transition k from the window of frames around it, by counting the frames below code k."""
+    levels = []
+    for k, (centre, half_width, _) in enumerate(stimulus.CHECK_WINDOWS_PS, start=1):
+        window = [(frame.dt_ps, code) for frame, code in zip(frames, codes)
+                  if abs(frame.dt_ps - centre) <= half_width + 1e-6]
+        dt = [sample[0] for sample in window]
+        below = sum(code < k for _, code in window)
+        if any(not k - 1 <= code <= k for _, code in window):
+            raise RecordError(f"a code outside {k - 1} and {k} in the window around {centre:g} ps")
+        if below in (0, len(window)):
+            raise RecordError(f"transition {k} is outside its window around {centre:g} ps")
+        levels.append((dt[below - 1] + dt[below]) / 2)
+    return levels
+
+
+def check_figures(folder, vdd):
+    """Largest shift of a transition between the options of the configuration and the reference options."""
+    frames = stimulus.check_frames()
+    levels = {}
+    for name in ("waves.txt", "waves_reference.txt"):
+        codes, bubbles = read_codes(read_waves(folder / name, THERM), frames, vdd)
+        if any(bubbles):
+            raise RecordError(f"{name}: {sum(bubbles)} frames read a code that is not a thermometer code")
+        levels[name] = window_transitions(frames, codes)
+    shifts = [a - b for a, b in zip(levels["waves.txt"], levels["waves_reference.txt"])]
+    for k, (level, reference) in enumerate(zip(levels["waves.txt"], levels["waves_reference.txt"]), start=1):
+        print(f"transition {k}: {level:.2f} ps, reference {reference:.2f} ps")
+    return {"shift_ps": max(abs(shift) for shift in shifts)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m eistak.frames")
-    parser.add_argument("bench", choices=["function", "convert", "calibrate"])
+    parser.add_argument("bench", choices=["function", "convert", "calibrate", "check"])
     parser.add_argument("--folder", type=Path, default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     arguments = parser.parse_args(argv)
@@ -177,13 +209,14 @@ def main(argv=None):
         parser.error("needs --folder and --vdd, or SIGNOFF_DIR and SIGNOFF_VDD")
 
     try:
-        waves = read_waves(arguments.folder / "waves.txt")
-        if arguments.bench == "function":
-            figures = function_figures(waves, arguments.vdd)
+        if arguments.bench == "check":
+            figures = check_figures(arguments.folder, arguments.vdd)
+        elif arguments.bench == "function":
+            figures = function_figures(read_waves(arguments.folder / "waves.txt"), arguments.vdd)
         elif arguments.bench == "calibrate":
-            figures = calibrate_figures(waves, arguments.vdd)
+            figures = calibrate_figures(read_waves(arguments.folder / "waves.txt"), arguments.vdd)
         else:
-            figures = convert_figures(waves, arguments.vdd, arguments.folder)
+            figures = convert_figures(read_waves(arguments.folder / "waves.txt"), arguments.vdd, arguments.folder)
     except (RecordError, measure.MeasurementError) as error:
         print(f"eistak.frames: {arguments.bench}: {error}", file=sys.stderr)
         return 1

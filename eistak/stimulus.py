@@ -7,16 +7,30 @@ from pathlib import Path
 # TIMING
 EDGE = 50e-12              # clka and clkb rise and fall times at the source
 RESET_RELEASE = 1.0e-6     # rst_n held low from power-up
-CAL_START = 0.2e-6
+CLK_PERIOD = 20e-9
+
+# CALIBRATION
+# The FSM skips the frame in progress at reset release, so the first frame
+# starts after it. The search decides one bit every two frames after a first
+# discarded frame (DISCARD_FRAMES = 1), which is 9 frames, and one more is
+# given as margin. The FSM clock runs until the spare frame has been sampled.
+CAL_START = RESET_RELEASE + 0.2e-6
 CAL_PERIOD = 250e-9
 CAL_HIGH = 100e-9
 CAL_DT_PS = 150.0
-CAL_FRAMES = 18            # covers the 13-frame search with margin
-TEST_START = CAL_START + CAL_FRAMES * CAL_PERIOD + 0.3e-6
+CAL_FRAMES = 10
+CAL_END = CAL_START + CAL_FRAMES * CAL_PERIOD
+CLK_START = RESET_RELEASE - 5 * CLK_PERIOD
+CLK_STOP = CAL_END
+
+# TEST FRAMES
+# clka stays high 6 ns, which leaves 2 ns of margin over a conversion of 4 ns
+# from clka rising to the capture strobe. The test frames start once done has
+# risen and the stop-line bias has settled (calibrate bench).
+TEST_START = CAL_END + 0.1e-6
 TEST_PERIOD = 12e-9
 TEST_HIGH = 6e-9
 READ_DELAY = 4e-9          # after clka falls, long after the capture strobe
-CLK_PERIOD = 20e-9
 POWER_PERIOD = 1e-6
 POWER_HIGH = 500e-9
 POWER_FRAMES = 10
@@ -26,6 +40,25 @@ LATE_STOP = 200e-12        # clkb ahead of the clka fall in the late-stop frame
 # 2 ps rather than 1 ps keeps 20 mismatch runs of the convert bench inside CI's
 # time. Each transition is still placed within 1 ps.
 CONVERT_STEP_PS = 2
+
+# OPTION CHECK AT A FIXED TRIM CODE
+# Fine windows (centre, half width, step, in ps) around transitions 1 to 8 of
+# the converter at trim code 6 and tt. A transition moves by up to 0.5 ps with
+# the codes of the frames before it, so the windows are 1 ps wide on each side
+# of the places found so far. A transition that leaves its window fails the
+# check, and the windows must then be placed again.
+CHECK_TRIM = 6
+CHECK_START = 50e-9
+CHECK_WINDOWS_PS = (
+    (20.5, 1.0, 0.1),
+    (48.6, 1.0, 0.1),
+    (72.2, 1.0, 0.1),
+    (96.6, 1.0, 0.1),
+    (123.0, 1.0, 0.1),
+    (149.0, 1.0, 0.1),
+    (175.1, 1.0, 0.1),
+    (202.1, 1.0, 0.1),
+)
 
 
 @dataclass(frozen=True)
@@ -74,6 +107,15 @@ def convert_frames():
     return calibration_frames() + test_frames([(dt, "rising", None) for dt in staircase(-10, 260, CONVERT_STEP_PS)])
 
 
+def check_frames():
+    frames = []
+    for centre, half_width, step in CHECK_WINDOWS_PS:
+        for dt in staircase(centre - half_width, centre + half_width, step):
+            start = CHECK_START + len(frames) * TEST_PERIOD
+            frames.append(Frame(start, TEST_HIGH, round(dt, 3), "check"))
+    return frames
+
+
 def power_frames():
     draw = random.Random(POWER_SEED)
     start = TEST_START
@@ -88,6 +130,7 @@ BENCHES = {
     "convert": convert_frames,
     "calibrate": calibration_frames,
     "power": power_frames,
+    "check": check_frames,
 }
 
 
@@ -101,6 +144,8 @@ def frames_of(bench):
 def end_time(bench, frames):
     if bench == "power":
         return frames[-1].start + POWER_PERIOD
+    if bench == "calibrate":
+        return TEST_START
     return frames[-1].read + 1e-9
 
 
@@ -135,10 +180,11 @@ def clkb_points(frames):
 
 
 def clk_source(bench, frames):
-    # The calibration clock is stopped once the search is over, as the system does.
-    stop = TEST_START - 0.2e-6
-    cycles = int(stop / CLK_PERIOD)
-    return f"Vclk clk 0 pulse(0 {{vdd}} 0 100p 100p {CLK_PERIOD / 2 - 100e-12:.4e} {CLK_PERIOD:.4e} {cycles})"
+    # The calibration clock runs only around the search, as in the system. The
+    # FSM needs no clock edge while rst_n holds it.
+    cycles = int((CLK_STOP - CLK_START) / CLK_PERIOD)
+    return (f"Vclk clk 0 pulse(0 {{vdd}} {CLK_START:.4e} 100p 100p {CLK_PERIOD / 2 - 100e-12:.4e} "
+            f"{CLK_PERIOD:.4e} {cycles})")
 
 
 def include_text(bench):
@@ -148,9 +194,14 @@ def include_text(bench):
         f".param tstop={end_time(bench, frames):.10e}",
         f"Vclka clka_source 0 {pwl(clka_points(frames))}",
         f"Vclkb clkb_source 0 {pwl(clkb_points(frames))}",
-        f"Vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 1e-9:.4e} {{vdd}})",
-        clk_source(bench, frames),
     ]
+    if bench == "check":
+        for bit in range(4):
+            level = "{vdd}" if CHECK_TRIM >> bit & 1 else "0"
+            lines.append(f"Vtrim{bit} trim{bit} 0 {level}")
+    else:
+        lines.append(f"Vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 1e-9:.4e} {{vdd}})")
+        lines.append(clk_source(bench, frames))
     if bench == "power":
         start, stop = power_window(frames)
         lines.append(f".param power_from={start:.7e} power_to={stop:.7e}")
