@@ -29,14 +29,17 @@ configuration on a clean clone, and the stage figures from `signoff sim
 signoff/eistak.toml stage --corner tt`, which `signoff run` does not run
 because no row uses it. The trim code is the one that the FSM found in the same
 run. Over the 20 mismatch samples at tt the calibrated LSB spread from 22.2 ps to
-30.0 ps, because the offset moves between samples.
+30.0 ps, because the offset moves between samples. The tt calibration settling and
+power figures are from `signoff sim` of the calibrate and power benches after
+the calibration was shortened to 10 frames, and the ss and ff columns have not
+been rerun since.
 
 | figure | tt (1.8 V, 27 C) | ss (1.7 V, -20 C) | ff (1.9 V, 85 C) | limit | bench |
 |---|---|---|---|---|---|
 | code faults (staircase up and down, -10 ps, 2 ns clkb pulse, no clkb, late clkb) | 0 | 0 | 0 | 0 | function |
 | trim code after calibration | 6 | 8 | 1 | | function, calibrate |
 | LSB, fit of transitions 1 to 7 on the 5 ps staircase | 25.0 ps | 26.1 ps | 24.1 ps | 20 to 30 ps (on the 2 ps staircase) | function |
-| reset release to done and settled bias | 2.33 us | 2.20 us | 2.14 us | 5 us | calibrate |
+| reset release to done and settled bias | 2.37 us | 2.20 us | 2.14 us | 5 us | calibrate |
 | DAC full scale (i2 at code 15) | 0.820 uA | 0.820 uA | 0.821 uA | 4 uA | dac |
 | stage delays tau1, tau2 at code 8 | 179 ps, 155 ps | | | | stage |
 | stage LSB at code 0, 8, 15 | 15.6, 24.3, 28.9 ps | | | | stage |
@@ -46,9 +49,29 @@ run. Over the 20 mismatch samples at tt the calibrated LSB spread from 22.2 ps t
 | worst endpoint INL, nominal sample | 0.19 LSB | 0.29 LSB | 0.24 LSB | | convert |
 | worst endpoint INL over 20 mismatch samples | 1.00 LSB (not met, pending) | | | 0.8 LSB | convert |
 | offset after calibration | -3.6 ps | -6.4 ps | -3.9 ps | not binding | convert |
-| power at 1 MS/s, clka high 500 ns | 5.9 uW | | | 20 uW (10 uW stretch) | power |
+| power at 1 MS/s, clka high 500 ns | 5.98 uW | | | 20 uW (10 uW stretch) | power |
 
 
+
+## Bench cost
+
+CPU time of one run at tt on one core, with reltol=1e-4 trtol=1, from
+`signoff sim signoff/eistak.toml BENCH --corner tt` on a shared machine. The
+runs, the options that were tried and rejected, and what is still open are in
+the bench cost note (doc/).
+
+| bench | CPU time | frames | therm load |
+|---|---|---|---|
+| function | 1076 s (1646 s before the shorter calibration) | 10 calibration, 111 test | kit buffers |
+| calibrate | 172 s | 10 calibration | kit flip-flops (the only bench with them, at every corner) |
+| power | 262 s | 10 calibration, 10 of 1 us | kit buffers |
+| convert | not timed since the change | 10 calibration, 136 test | kit buffers |
+| check | not run in its present form | 168 at a fixed trim code | kit buffers |
+
+The function, convert and power benches load therm with sky130_fd_sc_hd__buf_2,
+whose input capacitance in the kit's Liberty is within 3% of the D pin of
+sky130_fd_sc_hd__dfxtp_1. The targets (every converter run within 6 min, the
+whole CI within 45 min) are not met yet.
 
 Rows that are not met yet, and parts that are not built yet (the Python model,
 the encoder, the OpenROAD flow, the drawn lines and the datasheet), are listed
@@ -78,7 +101,7 @@ that is not built yet, with its reason.
 |---|---|
 | `cells/` | one SPICE subcircuit a block: tdc_latch_n, tdc_lines, tdc_edge, tdc_hold, tdc_dac, tdc_top |
 | `rtl/` | tdc_cal.sv (the SAR FSM) and its d_cosim wrapper |
-| `benches/` | ngspice decks of the sign-off benches, the FSM bridges, the logic testbenches |
+| `benches/` | ngspice decks of the sign-off benches, the FSM bridges, the therm loads, the logic testbenches, the option check deck |
 | `eistak/` | Python: measurement of LSB, DNL, INL and offset, stimulus generator, frame reader |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests, their cases, and planted faults |
