@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build stim sim test unit logic signoff clean
+.PHONY: all build stim sim test unit logic signoff crossings clean
 
 all: build
 
@@ -29,6 +29,10 @@ test: build unit
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# outside CI: stage and calibrate benches at the crossings of the ranges
+crossings: build
+	bash crossings/run.sh
 
 clean:
 	rm -rf build

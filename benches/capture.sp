@@ -1,13 +1,13 @@
 Eistak capture and soft-close bench
-* Fixed trim, no FSM. clkb runs 1 ps slower a period than clka, so the
-* interval grows by 1 ps every frame from -10 ps to 219 ps. The trim code
-* is near each corner's landing code.
+* Fixed trim, no FSM. clkb runs 2 ps slower a period than clka, so the
+* interval grows by 2 ps every frame from 100 ps to 218 ps, across transitions
+* 5 to 8. The trim code is near each corner's landing code.
 .include $ROOT/cells/tdc_lines.spice
 .include $ROOT/cells/tdc_top.spice
 .include $ROOT/benches/system_load.inc
 
 .param code={vdd < 1.75 ? 7 : (vdd > 1.85 ? 4 : 6)}
-.param first_dt=-10p frames=230 period=12n
+.param first_dt=100p frames=60 period=12n
 
 vdd vdd 0 {vdd}
 Iref iref 0 1u
@@ -21,7 +21,7 @@ Vtrim3 trim3 0 {vdd * floor(code / 8)}
 * CLOCK SOURCES
 * The bias settles for 2 us before the first frame.
 Vclka clka_source 0 pulse(0 {vdd} 2u 50p 50p 6n {period})
-Vclkb clkb_source 0 pulse(0 {vdd} {2u + first_dt} 50p 50p 5n {period + 1p})
+Vclkb clkb_source 0 pulse(0 {vdd} {2u + first_dt} 50p 50p 5n {period + 2p})
 Rclka clka_source clka 500
 Rclkb clkb_source clkb 500
 Cclka clka 0 5f

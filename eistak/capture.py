@@ -13,8 +13,9 @@ from eistak.frames import THERM, RecordError, read_codes, read_waves
 FIRST_START = 2e-6
 PERIOD = 12e-9
 HIGH = 6e-9
-FIRST_DT_PS = -10.0
-FRAMES = 230
+FIRST_DT_PS = 100.0
+STEP_PS = 2.0
+FRAMES = 60
 READ_DELAY = 4e-9
 
 STAGES = (5, 6, 7, 8)
@@ -24,7 +25,7 @@ FREE_MARGIN_PS = 100.0
 class Frame:
     def __init__(self, index):
         self.start = FIRST_START + index * PERIOD
-        self.dt_ps = FIRST_DT_PS + index
+        self.dt_ps = FIRST_DT_PS + index * STEP_PS
         self.read = self.start + HIGH + READ_DELAY
 
 
@@ -70,8 +71,9 @@ def capture_figures(waves, vdd, folder):
     frames = [Frame(index) for index in range(FRAMES)]
     codes, bubbles = read_codes(waves, frames, vdd)
     samples = [(frame.dt_ps, code) for frame, code in zip(frames, codes)]
-    result = measure.linearity(measure.transitions(samples))
-    width = [w + 1 for w in result.dnl]   # codes 1..7 in LSB
+    levels = measure.transitions(samples, codes=range(5, 9))
+    lsb = (levels[-1] - levels[0]) / 3
+    width = [(high - low) / lsb for low, high in zip(levels, levels[1:])]   # codes 5, 6, 7 in LSB
 
     # strobe against S8, in the first frame that reads 8
     time = waves["time"]
@@ -100,12 +102,11 @@ def capture_figures(waves, vdd, folder):
             print(f"soft close, margin {low} to {high} ps: delay {chosen.mean():.1f} ps over {len(chosen)} points")
 
     return {
-        "lsb_ps": result.lsb_ps,
-        "dnl_lsb": result.worst_dnl,
-        "width5_lsb": width[4],
-        "width6_lsb": width[5],
-        "width7_lsb": width[6],
-        "code7_shift_lsb": abs(width[6] - (width[4] + width[5]) / 2),
+        "lsb_ps": lsb,
+        "width5_lsb": width[0],
+        "width6_lsb": width[1],
+        "width7_lsb": width[2],
+        "code7_shift_lsb": abs(width[2] - (width[0] + width[1]) / 2),
         "strobe_after_s8_ps": (strobe - s8) * 1e12,
         "free_delay_ps": float(free.mean()),
         "bubbles": sum(bubbles),

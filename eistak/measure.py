@@ -10,7 +10,6 @@ import numpy as np
 
 HEADER = ("dt_ps", "code")
 TOP_CODE = 8
-MINIMUM_SAMPLES = TOP_CODE + 1  # one per code
 INTEGER = re.compile(r"[+-]?\d+")
 
 
@@ -77,22 +76,22 @@ def _parse_sample(number, line):
 
 
 # TRANSITIONS
-def transitions(samples):
-    """Transition levels T1..T8 in ps, placed by counting the samples below each code."""
+def transitions(samples, codes=range(1, TOP_CODE + 1)):
+    """Transition levels in ps (T1..T8 unless codes names fewer), placed by counting the samples below each code."""
     ordered = sorted(samples, key=lambda sample: sample[0])
     count = len(ordered)
-    if count < MINIMUM_SAMPLES:
-        raise MeasurementError(f"too few samples ({count}, need at least {MINIMUM_SAMPLES})")
+    if count < len(codes) + 1:
+        raise MeasurementError(f"too few samples ({count}, need at least {len(codes) + 1})")
     dt = [sample[0] for sample in ordered]
-    codes = [sample[1] for sample in ordered]
+    read = [sample[1] for sample in ordered]
 
-    if codes[0] == codes[-1]:
-        raise MeasurementError(f"equal codes at both ends of the record ({codes[0]}), no direction")
-    rising = codes[0] < codes[-1]
+    if read[0] == read[-1]:
+        raise MeasurementError(f"equal codes at both ends of the record ({read[0]}), no direction")
+    rising = read[0] < read[-1]
 
     levels = []
-    for k in range(1, TOP_CODE + 1):
-        below = sum(code < k for code in codes)
+    for k in codes:
+        below = sum(code < k for code in read)
         if below == count:
             raise MeasurementError(f"record never reaches code {k}")
         if below == 0:

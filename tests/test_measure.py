@@ -309,3 +309,15 @@ def test_coincident_transitions():
 def test_wrong_transition_count():
     with pytest.raises(MeasurementError, match="expected 8 transitions"):
         linearity(KNOWN_TRANSITIONS[:7])
+
+
+def test_transitions_of_part_of_the_range():
+    samples = [(dt, min(8, max(0, int((dt + 3.0) // 25)))) for dt in range(100, 220, 2)]
+    levels = transitions(samples, codes=range(5, 9))
+    assert levels == pytest.approx([121.0, 147.0, 171.0, 197.0])
+
+
+def test_transitions_of_part_of_the_range_need_both_sides():
+    samples = [(dt, 6) for dt in range(100, 120)] + [(dt, 8) for dt in range(120, 140)]
+    with pytest.raises(MeasurementError):
+        transitions(samples, codes=range(5, 9))
