@@ -95,3 +95,78 @@ whose cover is not built yet is on the pending list, ``signoff/pending``.
      - None needed in the circuit so far. The bench now checks it.
      - ``function`` bench repeats the staircase downwards and counts a fault
        where a transition moves by more than one 5 ps step.
+
+First landing
+-------------
+
+The converter as it first landed was read as netlists, benches and waveforms
+by a reviewer who had no part in it, and the stage bench was run at the
+crossings of the ranges. The table keeps each finding with what the design now
+carries and the bench, row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - FL-1
+     - high
+     - The stage bench took tau2 over P1 to P8, and P8 also drove the strobe
+       input, so K and the trim steps read about 10% low.
+     - tau1 and tau2 are taken over stages 1 to 7, which are loaded alike,
+       with trig-targ measures, and stage 8 is printed apart.
+     - ``stage`` bench at tt: code-6 LSB against the ``convert`` bench.
+   * - FL-2
+     - medium
+     - The strobe load on P8 and a strobe 38 ps to 46 ps after S8 made code 7
+       about 21 ps wide.
+     - A load pair S9/P9 after stage 8, loaded as every stage is. P9 starts
+       the strobe, so P8 carries exactly a stage's load.
+     - ``capture`` bench at tt, ss and ff: widths of codes 5 to 7 and the
+       strobe delay after S8 in the first frame that reads 8; ``dnl`` row.
+   * - FL-3
+     - medium
+     - The stop-stage bias fault was said to lose a code, which its run
+       contradicted.
+     - The patch now says that code 5 narrows because of the soft close.
+       The case stays in as a listed miss (doc/failures/stop-stage-bias-fault.md).
+     - ``capture`` bench: soft-close curve (stage delay against closing
+       margin) at tt, ss and ff; fault entry of ``function_typical``.
+   * - FL-4
+     - high
+     - CI took 95 of its 120 minutes, and a function run 16 min alone.
+     - Ten calibration frames, test frames right after the search, a kit
+       buffer of the flip-flop's input capacitance on therm in the function,
+       convert and power benches (the calibrate bench keeps the flip-flops).
+       Tolerances unchanged, because both looser sets moved codes.
+     - doc/bench_cost.md; CPU time of each bench in the README. The 6 min
+       target is not met by the function and convert benches (pending).
+   * - FL-5
+     - high
+     - The trim railed at crossings inside the specified ranges.
+     - The stop-line DAC spans 0.40 uA to 1.00 uA in 40 nA steps. The
+       starved part of a stage stays below half at the slow and hot
+       crossings (doc/failures/starved-cell-tradeoff.md, pending).
+     - ``make crossings``, recorded in doc/crossings.md; ``lsb`` row at
+       every corner.
+   * - FL-6
+     - high
+     - Worst endpoint INL over the 20 samples was 1.00 LSB.
+     - Not fixed. The pair bench measures a pair-LSB sigma of 4.6 ps to
+       5.8 ps, twice the budget; the cell sweep found no size that lowers it
+       without losing the trim range (doc/failures/starved-cell-tradeoff.md).
+     - ``inl`` row over 20 samples (pending); ``pairs`` bench over 20
+       samples.
+   * - FL-7
+     - medium
+     - The calibrated LSB spread from 22.2 ps to 30.0 ps over the samples
+       because the offset moved.
+     - The start and stop paths of tdc_edge are widened on the side that
+       drives the timed edge. Skew sigma 1.57 ps over 20 samples at tt, and
+       systematic skew under 2 ps at every corner.
+     - ``edge`` bench over 20 samples; LSB and offset of every convert
+       sample in the README.

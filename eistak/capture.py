@@ -19,7 +19,7 @@ FRAMES = 60
 READ_DELAY = 4e-9
 
 STAGES = (5, 6, 7, 8)
-FREE_MARGIN_PS = 100.0
+FREE_POINTS = 10
 
 
 class Frame:
@@ -93,16 +93,17 @@ def capture_figures(waves, vdd, folder):
         table.writelines(f"{margin:.2f},{delay:.2f}\n" for margin, delay in sorted(points))
     margin = np.array([m for m, _ in points])
     delay = np.array([d for _, d in points])
-    free = delay[margin > FREE_MARGIN_PS]
-    if len(free) == 0:
-        raise RecordError(f"no stage closed more than {FREE_MARGIN_PS:g} ps after its input")
-    for low, high in ((0, 5), (5, 10), (10, 20), (20, 40)):
+    if len(points) < 2 * FREE_POINTS:
+        raise RecordError(f"only {len(points)} stages both passed and were closed")
+    free = delay[np.argsort(margin)[-FREE_POINTS:]]
+    for low, high in ((100, 110), (110, 120), (120, 140), (140, 170), (170, 250)):
         chosen = delay[(margin >= low) & (margin < high)]
         if len(chosen):
             print(f"soft close, margin {low} to {high} ps: delay {chosen.mean():.1f} ps over {len(chosen)} points")
 
     return {
         "lsb_ps": lsb,
+        "soft_close_margin_ps": float(margin[delay > 1.1 * free.mean()].max()),
         "width5_lsb": width[0],
         "width6_lsb": width[1],
         "width7_lsb": width[2],

@@ -1,0 +1,49 @@
+import re
+import sys
+from pathlib import Path
+
+# Writes doc/crossings.md from the summaries that crossings/run.sh saved.
+FIGURES = {
+    "stage": ["lsb_code0_ps", "lsb_code6_ps", "lsb_code15_ps", "step_min_ps", "step_max_ps", "tau1_ps", "tau2_ps"],
+    "calibrate": ["trim", "settle_us"],
+}
+LINE = re.compile(r"^(stage|calibrate) (\S+(?: temp=\S+)?(?: vdd=\S+)?): (.*)$")
+
+
+def read(folder):
+    table = {}
+    failures = []
+    for path in sorted(Path(folder).glob("*.txt")):
+        for line in path.read_text().splitlines():
+            match = LINE.match(line)
+            if not match:
+                continue
+            bench, where, rest = match.groups()
+            values = dict(re.findall(r"(\w+)=([-\d.e+]+)", rest))
+            if not values:
+                failures.append(f"{bench} at {where}: {rest}")
+                continue
+            table.setdefault(where.rstrip(":"), {}).update(
+                {name: values[name] for name in FIGURES[bench] if name in values})
+    return table, failures
+
+
+def main(folder):
+    table, failures = read(folder)
+    names = FIGURES["calibrate"] + FIGURES["stage"]
+    print("# Crossings of the specified ranges\n")
+    print("Written by crossings/table.py from the runs of `make crossings` (schematic, stage and")
+    print("calibrate benches, one run each). A blank cell is a figure that the run did not print.\n")
+    print("| where | " + " | ".join(names) + " |")
+    print("|---" * (len(names) + 1) + "|")
+    for where in sorted(table):
+        print(f"| {where} | " + " | ".join(table[where].get(name, "") for name in names) + " |")
+    if failures:
+        print("\nRuns that failed:\n")
+        for failure in failures:
+            print(f"- {failure}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1]))

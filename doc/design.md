@@ -25,11 +25,42 @@ neighbours as the rest.
 
 tdc_dac mirrors the 1 uA reference through cascoded pfet units of W=1 L=8
 (40 nA each). The start line gets 9 units (0.36 uA). The stop line gets a base
-of 13 units (0.52 uA) and a 4-bit binary trim of 160, 80, 40 and 20 nA, so a
-higher code gives a larger LSB. A cleared bit is steered to ground, so every
-source stays settled. The currents feed diodes of twenty series nfet units
-(W=0.5 L=1) that sit in the array beside the stages, and each starving device
-is four such units wide.
+of 10 units (0.40 uA) and a 4-bit binary trim of 320, 160, 80 and 40 nA, so the
+sixteen codes span 0.40 uA to 1.00 uA and a higher code gives a larger LSB. A
+cleared bit is steered to ground, so every source stays settled. The currents
+feed diodes of twenty series nfet units (W=0.5 L=1) that sit in the array
+beside the stages, and each starving device is four such units wide.
+
+The trim range was widened from 0.52 to 0.82 uA, because at the crossings of
+the supply and temperature ranges the stop-line current that gives 25 ps runs
+from about 0.52 uA (ff, 1.9 V, -20 C) to about 0.90 uA (ss, 1.9 V, 85 C) in the
+block sweep of the cell (benches/sweep/cell_sweep.py, `trim '{}' 0.36`). The
+code-0 current is 0.40 uA, 56% of the code-8 current, which is below the 75%
+floor of the plan. It still exceeds the start-line current, so the stop line is
+never the slower one. The price is a coarser step: 1.5 ps near the landing code
+at tt, and up to 4.9 ps near code 0 (stage bench at tt).
+
+## Corners and mismatch
+
+The stage delay is not t0 + K/I with a t0 that cancels. The input and enable
+devices, the charge that qb shares with the stack when the input rises, and
+the keeper all set part of each edge, and their share moves with process,
+supply and temperature. At fixed currents the LSB therefore spreads about 2 to
+3 times over the crossings, and the starved part of a stage is 0.2 (ss, 1.7 V,
+85 C) to 0.5 (ff, 1.9 V, -20 C) of its delay, against the half that the plan
+asks for. doc/failures/starved-cell-tradeoff.md keeps the sweep of cell sizes
+that was run to change this, and why none was taken.
+
+The pair bench (benches/pairs.sp) holds the trim near the landing code and
+lets both edges pass every stage, so each pair's tau1 - tau2 is its own LSB.
+Over 20 mismatch samples at tt (`signoff sim signoff/eistak.toml pairs --corner
+tt --samples 20`, schematic) the LSB of one pair has a sigma of 4.6 ps (pair 1),
+5.2 ps (pair 4) and 5.8 ps (pair 8), and the spread of the eight pair LSBs
+within one sample is 2.7 to 7.0 ps. That is about twice the 2.5 ps of the
+mismatch budget, and it is what bows the INL of the worst samples. The block
+sweep puts the sigma of one free-running stage at 7.0 ps at tt (`mismatch '{}'
+0.36`), with the starving device, the input and enable devices and the output
+inverter all at or near minimum area.
 
 ## Edge detector and capture
 
