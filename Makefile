@@ -1,17 +1,25 @@
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build stim sim test unit logic signoff clean
+.PHONY: all build stim layout sim test unit logic signoff clean
 
 all: build
 
 include mk/cosim.mk
 
-build: cosim stim
+build: cosim stim layout
 
 stim:
 	$(PYTHON) -m eistak.stimulus build/stim
+
+# drawn line array (needs the klayout module)
+layout: build/gds/tdc_lines.gds
+
+build/gds/tdc_lines.gds: layout/tdc_lines.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/tdc_lines.py $@
 
 # function bench at tt, with its codes and LSB
 sim: build
