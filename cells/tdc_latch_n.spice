@@ -26,10 +26,4 @@ XMPK2 qb q kp vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.4
 XMNK1 kn vdd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMNK2 qb q kn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* WIRE LOAD ESTIMATE
-* Dropped once the lines are drawn.
-CWQB qb vss 0.5f
-CWQ q vss 0.5f
-CWQN qn vss 0.3f
-CWN2 n2 vss 0.2f
 .ends tdc_latch_n
