@@ -9,6 +9,7 @@ from eistak import measure, stimulus
 
 THERM = [f"therm{k}" for k in range(8)]
 TRIM = [f"trim{k}" for k in range(4)]
+LINES = [f"s{k}" for k in range(1, 9)] + ["p9"]
 STEP_PS = 5.0
 # A quarter of the smallest trim step of vbn2 (about 5 mV a step at tt).
 BIAS_TOLERANCE = 1e-3
@@ -19,7 +20,7 @@ class RecordError(RuntimeError):
 
 
 # WAVEFORM RECORD
-def read_waves(path):
+def read_waves(path, wanted=THERM + TRIM + ["done"]):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         lines = Path(path).read_text().split("\n")
@@ -35,7 +36,7 @@ def read_waves(path):
         raise RecordError(f"{path}: unparsed line ({error})") from None
     if table.ndim != 2 or table.shape[1] != len(names) or len(table) < 2:
         raise RecordError(f"{path}: the table does not match its {len(names)} names")
-    missing = [name for name in THERM + TRIM + ["done"] if name not in names]
+    missing = [name for name in wanted if name not in names]
     if missing:
         raise RecordError(f"{path}: no vector {', '.join(missing)}")
     return {name: table[:, column] for column, name in enumerate(names)}
@@ -167,9 +168,40 @@ def calibrate_figures(waves, vdd):
     }
 
 
+def lines_figures(waves, vdd, folder):
+    """Codes of the lines alone, each read a fixed time after the stop edge has left P9.
+
+    A start stage stopped part-way is counted as the hold latch would take it,
+    high above half the supply."""
+    time, p9 = waves["time"], waves["p9"]
+    samples, bubbles = [], 0
+    for frame in stimulus.lines_frames():
+        if np.interp(frame.start, time, p9) > vdd / 2:
+            raise RecordError(f"P9 had not reset when the frame at {frame.start:.4e} s began")
+        high = np.nonzero((time > frame.start) & (time < frame.start + frame.high) & (p9 > vdd / 2))[0]
+        if len(high) == 0:
+            raise RecordError(f"the stop edge of the frame at {frame.start:.4e} s never left P9")
+        n = high[0]
+        passed = time[n - 1] + (vdd / 2 - p9[n - 1]) * (time[n] - time[n - 1]) / (p9[n] - p9[n - 1])
+        read = passed + stimulus.LINES_READ
+        if read > time[-1]:
+            raise RecordError(f"the run ends at {time[-1]:.4e} s, before the read at {read:.4e} s")
+        bits = [int(np.interp(read, time, waves[f"s{k}"]) > vdd / 2) for k in range(1, 9)]
+        ones = sum(bits)
+        bubbles += bits != [1] * ones + [0] * (8 - ones)
+        samples.append((frame.dt_ps, ones))
+    record = folder / "record.csv"
+    record.write_text("dt_ps,code\n" + "".join(f"{dt:g},{code}\n" for dt, code in samples))
+    print("staircase, dt_ps:code  " + " ".join(f"{dt:g}:{code}" for dt, code in samples))
+    result = measure.linearity(measure.transitions(measure.read_record(record)))
+    print("dnl of codes 1 to 7, LSB  " + " ".join(f"{value:.3f}" for value in result.dnl))
+    return {"dnl_lsb": result.worst_dnl, "lsb_ps": result.lsb_ps, "offset_ps": result.offset_ps,
+            "inl_lsb": result.worst_inl, "bubbles": bubbles}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m eistak.frames")
-    parser.add_argument("bench", choices=["function", "convert", "calibrate"])
+    parser.add_argument("bench", choices=["function", "convert", "calibrate", "lines"])
     parser.add_argument("--folder", type=Path, default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     arguments = parser.parse_args(argv)
@@ -177,8 +209,10 @@ def main(argv=None):
         parser.error("needs --folder and --vdd, or SIGNOFF_DIR and SIGNOFF_VDD")
 
     try:
-        waves = read_waves(arguments.folder / "waves.txt")
-        if arguments.bench == "function":
+        waves = read_waves(arguments.folder / "waves.txt", LINES if arguments.bench == "lines" else THERM + TRIM + ["done"])
+        if arguments.bench == "lines":
+            figures = lines_figures(waves, arguments.vdd, arguments.folder)
+        elif arguments.bench == "function":
             figures = function_figures(waves, arguments.vdd)
         elif arguments.bench == "calibrate":
             figures = calibrate_figures(waves, arguments.vdd)

@@ -26,6 +26,13 @@ LATE_STOP = 200e-12        # clkb ahead of the clka fall in the late-stop frame
 # 2 ps rather than 1 ps keeps 20 mismatch runs of the convert bench inside CI's
 # time. Each transition is still placed within 1 ps.
 CONVERT_STEP_PS = 2
+LINES_START = 10e-9
+LINES_PERIOD = 14e-9       # the stop line takes 7 ns to reset at ss
+LINES_HIGH = 4.5e-9
+LINES_ENABLE_LEAD = 1e-9   # en_stop rises ahead of start
+LINES_READ = 0.3e-9        # after the stop edge has left P9
+LINES_STEP_PS = 3
+LINES_LAST_PS = 420
 
 
 @dataclass(frozen=True)
@@ -81,6 +88,11 @@ def power_frames():
     for n in range(POWER_FRAMES):
         frames.append(Frame(start + n * POWER_PERIOD, POWER_HIGH, round(draw.uniform(0, 200), 1), "power"))
     return calibration_frames() + frames
+
+
+def lines_frames():
+    intervals = staircase(-10, LINES_LAST_PS, LINES_STEP_PS)
+    return [Frame(LINES_START + n * LINES_PERIOD, LINES_HIGH, dt, "rising") for n, dt in enumerate(intervals)]
 
 
 BENCHES = {
@@ -157,6 +169,27 @@ def include_text(bench):
     return "\n".join(lines) + "\n"
 
 
+def enable_points(frames):
+    points = [(0.0, "0")]
+    for frame in frames:
+        rise = frame.start - LINES_ENABLE_LEAD
+        fall = frame.start + frame.high
+        points += [(rise, "0"), (rise + EDGE, "{vdd}"), (fall, "{vdd}"), (fall + EDGE, "0")]
+    return points
+
+
+def lines_include_text():
+    frames = lines_frames()
+    lines = [
+        "* Written by eistak.stimulus for the lines bench; do not edit.",
+        f".param tstop={frames[-1].start + LINES_PERIOD:.10e}",
+        f"Vstart start_source 0 {pwl(clka_points(frames))}",
+        f"Vstop stop_source 0 {pwl(clkb_points(frames))}",
+        f"Venable enable_source 0 {pwl(enable_points(frames))}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m eistak.stimulus")
     parser.add_argument("folder", type=Path)
@@ -164,6 +197,7 @@ def main(argv=None):
     arguments.folder.mkdir(parents=True, exist_ok=True)
     for bench in BENCHES:
         (arguments.folder / f"{bench}.inc").write_text(include_text(bench))
+    (arguments.folder / "lines.inc").write_text(lines_include_text())
     return 0
 
 

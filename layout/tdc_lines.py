@@ -47,6 +47,7 @@ GAP = 0.3         # diffusion to diffusion
 MARGIN = 0.15     # cell edge to diffusion
 Y_N = 0.76        # n diffusion bottom, above the vss tap
 RAIL = 0.6        # rail band, tap and implant
+Y_VDD = -1.2      # vdd line under the array
 
 
 def size(name):
@@ -151,15 +152,18 @@ class Mos:
 
 
 # STAGE CELL
+# Columns from left: bias diode units, starving device, enable, input, keeper
+# pair, q inverter, qn inverter, keeper ties. qb stays in li between the input
+# and the q inverter, because every fF on it adds about 12 ps to the LSB.
 WN = max(size(name)[0] for name in ("XMN1", "XMN2", "XMN3", "XMN4", "XMN5", "XMNK1", "XMNK2", "XD"))
 WP = max(size(name)[0] for name in ("XMP1", "XMP2", "XMP3", "XMPK1", "XMPK2"))
 NT = Y_N + WN         # n row top
 Y_EN = NT + 0.4       # enable contact
-Y_VBN = NT + 0.7      # bias contact and bias bus
-Y_QB = NT + 1.3       # qb track
-Y_Q = NT + 1.75       # q track, input contact and line wire
-Y_QN = NT + 2.2       # qn contact
-PB = NT + 2.5         # p row bottom
+Y_QB = NT + 0.45      # qb contact and li
+Y_VBN = NT + 0.45     # bias contact on the poly bar, and bias bus
+Y_Q = NT + 0.9        # q li, input contact and line wire
+Y_QN = NT + 1.35      # qn contact
+PB = NT + 1.3         # p row bottom
 PT = PB + WP          # p row top
 HC = PT + 0.76        # cell height
 
@@ -180,31 +184,30 @@ PITCH_Y = HC + HCH
 class Stage:
     def __init__(self, layout):
         canvas = self.canvas = Canvas(layout, "tdc_lines_stage")
-        x = MARGIN
+        diode_w, diode_l, _ = size("XD")
+        per_pair = DIODE_UNITS // PAIRS
+        self.diodes_x = MARGIN
+        x = self.diodes_x + 2 * END + per_pair * diode_l + (per_pair - 1) * GAP + GAP
 
-        # INPUT, ENABLE AND STARVING DEVICES
+        # STARVING, ENABLE AND INPUT DEVICES
+        mn3 = Mos(canvas, x, Y_N, "XMN3")
+        x = mn3.x1 + GAP
+        mn2 = Mos(canvas, x, Y_N, "XMN2")
+        x = mn2.x1 + GAP
         mn1 = Mos(canvas, x, Y_N, "XMN1")
         mp1 = Mos(canvas, x, PT, "XMP1", top=True)
         x = max(mn1.x1, mp1.x1) + GAP
-        mn2 = Mos(canvas, x, Y_N, "XMN2")
-        x = mn2.x1 + GAP
-        mn3 = Mos(canvas, x, Y_N, "XMN3")
-        self.diodes_x = mn3.x1 + GAP
-        diode_w, diode_l, _ = size("XD")
-        per_pair = DIODE_UNITS // PAIRS
-        diodes_x1 = self.diodes_x + 2 * END + per_pair * diode_l + (per_pair - 1) * GAP
-        x = diodes_x1 + GAP
 
-        # OUTPUT INVERTERS AND KEEPER
+        # KEEPER, OUTPUT INVERTERS AND KEEPER TIES
+        mnk2 = Mos(canvas, x, Y_N, "XMNK2")
+        mpk2 = Mos(canvas, x, PT, "XMPK2", top=True)
+        x = max(mnk2.x1, mpk2.x1) + GAP
         mn4 = Mos(canvas, x, Y_N, "XMN4")
         mp2 = Mos(canvas, x, PT, "XMP2", top=True)
         x = max(mn4.x1, mp2.x1) + GAP
         mn5 = Mos(canvas, x, Y_N, "XMN5")
         mp3 = Mos(canvas, x, PT, "XMP3", top=True)
         x = max(mn5.x1, mp3.x1) + GAP
-        mnk2 = Mos(canvas, x, Y_N, "XMNK2")
-        mpk2 = Mos(canvas, x, PT, "XMPK2", top=True)
-        x = max(mnk2.x1, mpk2.x1) + GAP
         mnk1 = Mos(canvas, x, Y_N, "XMNK1")
         x = mnk1.x1 + GAP
         mpk1 = Mos(canvas, x, PT, "XMPK1", top=True)
@@ -223,41 +226,41 @@ class Stage:
             down(mn3, k)
         for device, k in ((mn4, 0), (mn5, 0), (mnk1, 1)):
             down(device, k)
-        for device, k in ((mp1, 1), (mp2, 0), (mp3, 0), (mpk1, 1)):
+        for device, k in ((mp1, 0), (mp2, 0), (mp3, 0), (mpk1, 1)):
             up(device, k)
 
         # THROUGH THE MIDDLE
-        for n, p, k in ((mn1, mp1, 0), (mn4, mp2, 1), (mn5, mp3, 1), (mnk2, mpk2, 0)):
-            canvas.box(LI, n.terminals[k] - CUT / 2, n.li[k][1] - 0.1, n.terminals[k] + CUT / 2, p.li[k][0] + 0.1)
+        for n, p in ((mn1, mp1), (mn4, mp2), (mn5, mp3)):
+            canvas.box(LI, n.terminals[1] - CUT / 2, n.li[1][1] - 0.1, n.terminals[1] + CUT / 2, p.li[1][0] + 0.1)
 
         # LOCAL JOINS
         def join(a, i, b, j):
             low, high = max(a.li[i][0], b.li[j][0]), min(a.li[i][1], b.li[j][1])
             canvas.box(LI, a.terminals[i] - CUT / 2, low, b.terminals[j] + CUT / 2, high)
 
-        join(mn1, 1, mn2, 0)        # n1
-        join(mnk2, 1, mnk1, 0)      # kn
+        join(mn2, 1, mn1, 0)        # n1
+        join(mn1, 1, mnk2, 0)       # qb, n side
+        join(mp1, 1, mpk2, 0)       # qb, p side
         bar = NT + 0.2              # n2
-        for device, k in [(mn2, 1)] + [(mn3, k) for k in range(1, mn3.units + 1, 2)]:
-            canvas.box(LI, device.terminals[k] - CUT / 2, device.li[k][1] - 0.1, device.terminals[k] + CUT / 2, bar + 0.085)
-        canvas.hline(LI, mn2.terminals[1] - CUT / 2, mn3.terminals[max(range(1, mn3.units + 1, 2))] + CUT / 2, bar, CUT)
-        y_kp = mpk2.middle          # kp, over the vdd tie of XMNK1
-        canvas.mcon(mpk2.terminals[1], y_kp)
-        canvas.mcon(mpk1.terminals[0], y_kp)
-        canvas.hline(MET1, mpk2.terminals[1], mpk1.terminals[0], y_kp, 0.29)
+        n2 = [mn3.terminals[k] for k in range(1, mn3.units + 1, 2)] + [mn2.terminals[0]]
+        for x, top in zip(n2, [mn3.li[k][1] for k in range(1, mn3.units + 1, 2)] + [mn2.li[0][1]]):
+            canvas.box(LI, x - CUT / 2, top - 0.1, x + CUT / 2, bar + 0.085)
+        canvas.hline(LI, n2[0] - CUT / 2, n2[-1] + CUT / 2, bar, CUT)
+        for y, a, b in ((mnk2.middle, mnk2, mnk1), (mpk2.middle, mpk2, mpk1)):   # kn and kp, over the inverters
+            canvas.mcon(a.terminals[1], y)
+            canvas.mcon(b.terminals[0], y)
+            canvas.hline(MET1, a.terminals[1], b.terminals[0], y, 0.29)
 
         # GATES
-        canvas.gate_pad(mn1.gates[0], mn1.gates[0] + mn1.l, mn1.y1, mn1.terminals[1], Y_Q)
-        canvas.box(POLY, mn1.gates[0], mn1.y1, mn1.gates[0] + mn1.l, mp1.y0)
-        canvas.gate_pad(mn2.gates[0], mn2.gates[0] + mn2.l, mn2.y1, mn2.terminals[0], Y_EN)
-        for device, p, k, y in ((mn4, mp2, 0, Y_QB), (mn5, mp3, 0, Y_Q), (mnk2, mpk2, 1, Y_Q)):
+        canvas.gate_pad(mn2.gates[0], mn2.gates[0] + mn2.l, mn2.y1, mn2.terminals[1], Y_EN)
+        for device, p, k, y in ((mn1, mp1, 0, Y_Q), (mnk2, mpk2, 1, Y_Q), (mn4, mp2, 0, Y_QB), (mn5, mp3, 0, Y_Q)):
             canvas.gate_pad(device.gates[0], device.gates[0] + device.l, device.y1, device.terminals[k], y)
             canvas.box(POLY, device.gates[0], device.y1, device.gates[0] + device.l, p.y0)
         poly_bar = (NT + 0.15, NT + 0.35)
-        canvas.box(POLY, mn3.gates[0], poly_bar[0], diodes_x1 - END, poly_bar[1])
+        canvas.box(POLY, self.diodes_x + END, poly_bar[0], mn3.gates[-1] + mn3.l, poly_bar[1])
         for g in mn3.gates:
             canvas.box(POLY, g, mn3.y1, g + mn3.l, poly_bar[1])
-        self.x_vbn = mn3.terminals[mn3.units // 2]
+        self.x_vbn = self.diodes_x + END + diode_l + GAP / 2 if per_pair > 1 else mn3.x0 - GAP / 2
         canvas.gate_pad(self.x_vbn - 0.075, self.x_vbn + 0.075, poly_bar[1], self.x_vbn, Y_VBN)
         y_tie = HC - 0.95           # XMNK1 gate to vdd
         canvas.gate_pad(mnk1.gates[0], mnk1.gates[0] + mnk1.l, mnk1.y1, mnk1.gates[0] + mnk1.l / 2, y_tie)
@@ -267,23 +270,21 @@ class Stage:
         canvas.vline(LI, mpk1.gates[0] + mpk1.l / 2, 0.13, y_tie, CUT)
 
         # TRACKS
-        self.x_in = mn1.terminals[1]
-        self.x_en = mn2.terminals[0]
+        self.x_in = mn1.terminals[0]
+        self.x_en = mn2.terminals[1]
         self.x_q = mn4.terminals[1]
         self.x_qn = mn5.terminals[1]
-        x_qb = (mn1.terminals[0], mn4.terminals[0], mnk2.terminals[0])
-        for x in x_qb:
-            canvas.mcon(x, Y_QB)
-        canvas.hline(MET1, x_qb[0], x_qb[-1], Y_QB, 0.14)
-        for x in (self.x_q, mn5.terminals[0], mnk2.terminals[1]):
-            canvas.mcon(x, Y_Q)
-        canvas.hline(MET1, self.x_q, mnk2.terminals[1], Y_Q, 0.14)
+        canvas.hline(LI, mn1.terminals[1] - CUT / 2, mn4.terminals[0], Y_QB, CUT)
+        canvas.hline(LI, mnk2.terminals[1], mn5.terminals[0], Y_Q, CUT)
         canvas.mcon(self.x_in, Y_Q)
         canvas.mcon(self.x_en, Y_EN)
+        canvas.mcon(self.x_q, Y_Q)
         canvas.mcon(self.x_qn, Y_QN)
         for x, y in ((self.x_in, Y_Q), (self.x_en, Y_EN), (self.x_q, Y_Q), (self.x_qn, Y_QN)):
             canvas.via1(x, y)
         canvas.stack(self.x_vbn, Y_VBN, MET3)
+        # One npc band over the middle, as the contacts sit closer than its spacing.
+        canvas.box(NPC, self.x_vbn - 0.185, Y_EN - 0.185, mn5.terminals[0] + 0.185, Y_Q + 0.185)
 
 
 class Diodes:
@@ -393,13 +394,15 @@ def main(path):
     top.hline(MET1, n1.terminals[1], n2.terminals[0], start_row + Y_QB, 0.14)
     top.mcon(n2.terminals[1], start_row + Y_Q)
     top.hline(MET1, n2.terminals[1], n3.terminals[0], start_row + Y_Q, 0.14)
-    top.stack(n3.terminals[0], start_row + Y_Q, MET3)
     # A met3 line over the idle pair reaches the first stage of each line.
-    top.hline(MET3, n3.terminals[0], tile(1) + stage.x_in, start_row + Y_Q, 0.34)
-    top.via2(tile(1) + stage.x_in, start_row + Y_Q)
-    top.hline(MET3, x_start, tile(1) + stage.x_in, stop_row + Y_Q, 0.34)
-    top.via2(tile(1) + stage.x_in, stop_row + Y_Q)
-    top.label(MET3, "stop", x_start + 0.2, stop_row + Y_Q)
+    y_over = Y_QN + 0.05
+    top.via1(n3.terminals[0], start_row + Y_Q)
+    for x, row in ((n3.terminals[0], start_row), (tile(1) + stage.x_in, start_row), (tile(1) + stage.x_in, stop_row)):
+        top.vline(MET2, x, row + Y_Q, row + y_over, 0.14)
+        top.via2(x, row + y_over)
+    top.hline(MET3, n3.terminals[0], tile(1) + stage.x_in, start_row + y_over, 0.34)
+    top.hline(MET3, x_start, tile(1) + stage.x_in, stop_row + y_over, 0.34)
+    top.label(MET3, "stop", x_start + 0.2, stop_row + y_over)
 
     # BIAS BUSES
     for row, name in ((stop_row, "vbn2"), (start_row, "vbn1")):
@@ -451,13 +454,14 @@ def main(path):
         top.via1(balance.terminals[0], top_row + Y_EN)
 
         # stop-line enable
+        # The ties run down to a vdd line under the array, since the line
+        # wire crosses the cell above the enable contact.
         if k == 0:
-            top.vline(MET2, x + stage.x_en, -0.8, Y_EN, 0.14)
-            top.square(MET2, x + stage.x_en, -0.65, 0.3)
-            top.label(MET2, "en_stop", x + stage.x_en, -0.65)
+            top.vline(MET2, x + stage.x_en, -0.6, Y_EN, 0.14)
+            top.square(MET2, x + stage.x_en, -0.5, 0.3)
+            top.label(MET2, "en_stop", x + stage.x_en, -0.5)
         else:
-            top.vline(MET2, x + stage.x_en, Y_EN, HC - 0.3, 0.14)
-            top.via1(x + stage.x_en, HC - 0.3)
+            top.vline(MET2, x + stage.x_en, Y_VDD, Y_EN, 0.14)
 
         # q loads: hold-latch stand-ins on the stop line, the hold pins on the start line
         for row in (stop_row, start_row):
@@ -475,9 +479,10 @@ def main(path):
         top.label(MET2, "p9", tile(PAIRS) + stage.x_q, HC + C_PAD)
 
     # SUPPLIES
+    top.hline(MET2, 1.0, width - 0.4, Y_VDD, 0.3)
     for x in (0.4, width - 1.0):
         top.vline(MET2, x, 0, top_row + RAIL, 0.4)
-        top.vline(MET2, x + 0.6, 0, start_row + HC, 0.4)
+        top.vline(MET2, x + 0.6, Y_VDD - 0.15, start_row + HC, 0.4)
         for y in (stop_row, start_row, top_row):
             top.square(VIA, x, y + 0.3, 0.15)
         for y in (stop_row, start_row):

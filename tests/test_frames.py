@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -104,3 +105,40 @@ def test_mid_rail_level_fails():
     waves = {"time": [0.0, 1e-6], "therm0": [0.9, 0.9]}
     with pytest.raises(frames.RecordError):
         frames.logic_at(waves, "therm0", 0.5e-6, 1.8)
+
+
+# LINES BENCH
+def lines_waves(width_of=lambda code: 25.0, stop_reaches_p9=True):
+    """Waveforms of the lines alone: P9 rises 2 ns after each frame starts, and the
+    start stages passed follow transitions spaced by width_of(code)."""
+    edges = [0.0]
+    for code in range(1, 8):
+        edges.append(edges[-1] + width_of(code))
+    edges = [5.0 + edge for edge in edges]
+    time, columns = [0.0], {name: [0.0] for name in frames.LINES}
+    for frame in stimulus.lines_frames():
+        code = sum(frame.dt_ps >= edge for edge in edges)
+        rise = frame.start + 2e-9
+        for t, high in ((rise - 1e-12, False), (rise + 1e-12, True), (frame.start + frame.high, True),
+                        (frame.start + frame.high + 1e-12, False)):
+            time.append(t)
+            columns["p9"].append(1.8 if high and stop_reaches_p9 else 0.0)
+            for k in range(1, 9):
+                columns[f"s{k}"].append(1.8 if high and k <= code else 0.0)
+    return {"time": np.array(time), **{name: np.array(values) for name, values in columns.items()}}
+
+
+def test_lines_even_codes_give_no_dnl(tmp_path):
+    figures = frames.lines_figures(lines_waves(), 1.8, tmp_path)
+    assert figures["lsb_ps"] == pytest.approx(25.0, abs=0.5)
+    assert figures["dnl_lsb"] < 0.15
+
+
+def test_lines_wide_code_gives_its_dnl(tmp_path):
+    figures = frames.lines_figures(lines_waves(lambda code: 40.0 if code == 4 else 25.0), 1.8, tmp_path)
+    assert figures["dnl_lsb"] == pytest.approx(0.42, abs=0.15)
+
+
+def test_lines_without_stop_edge_fails(tmp_path):
+    with pytest.raises(frames.RecordError):
+        frames.lines_figures(lines_waves(stop_reaches_p9=False), 1.8, tmp_path)
