@@ -22,8 +22,10 @@ transition (25 ps LSB).
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with junction
-areas and estimated wire loads, no layout yet). The function, convert,
+The converter figures below come from the schematic (transistor netlists with
+junction areas and estimated wire loads), as they were before the lines were
+drawn. Every converter bench now simulates the extraction of the drawn lines in
+their place, and the converter figures have not been rerun since. The function, convert,
 calibrate, power and dac figures are from one `signoff run` of this
 configuration on a clean clone, and the stage figures from `signoff sim
 signoff/eistak.toml stage --corner tt`, which `signoff run` does not run
@@ -50,15 +52,42 @@ run. Over the 20 mismatch samples at tt the calibrated LSB spread from 22.2 ps t
 
 
 
+### Drawn line array
+
+The lines alone, from the capacitance-only extraction of the drawn array, fed
+with the nominal currents of trim code 8 (0.36 uA and 0.68 uA) by the lines
+bench of `signoff/eistak_lines.toml`. The figures at tt and ss come from
+`signoff sim signoff/eistak_lines.toml lines --corner tt,ss`, those at ff from
+the same command with `--corner ff`. One run takes 8 to 9 CPU minutes.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| worst DNL, codes 1 to 7, 3 ps staircase | 0.07 LSB | 0.20 LSB | 0.06 LSB | 0.6 LSB |
+| LSB, fit of transitions 1 to 7 | 42.0 ps | 40.0 ps | 48.0 ps | |
+| offset | -20.9 ps | -37.6 ps | -1.6 ps | |
+| DRC (Magic full rules and the kit's KLayout deck) | 0 errors | | | 0 |
+| LVS (netgen) | 370 devices and 16 ports match | | | |
+| area, wiring capacitance | 3820 um2, 547 fF | | | |
+
+The drawn array is slower than the schematic. With start and stop 3 ns apart,
+so that both edges run free, the schematic without wire loads gives tau1 = 159
+ps and tau2 = 137 ps at tt, and the extraction about 265 ps and 228 ps. qb
+carries 1.2 fF of wiring in the extraction, and on the schematic each fF on qb
+adds about 12 ps to the LSB. At the code-8 currents the LSB is 42 ps against
+the stage bench's 24.3 ps, so the trim is expected to land near code 0 in the
+converter. The stop line also takes about 7 ns to reset at ss, more than the
+6 ns that the converter benches leave between frames.
+
 Rows that are not met yet, and parts that are not built yet (the Python model,
-the encoder, the OpenROAD flow, the drawn lines and the datasheet), are listed
-in `signoff/pending` with their reasons.
+the encoder, the OpenROAD flow and the datasheet), are listed in
+`signoff/pending` with their reasons.
 
 
 ## Commands
 
 | command | what it does |
 |---|---|
+| `make layout` | draws the line array into build/gds/tdc_lines.gds |
 | `make sim` | the main job: builds the FSM and the stimuli, then runs the function bench at tt and prints its codes, faults and trim |
 | `make test` | the tests: the Python unit tests, then `signoff run` whole on each configuration in `signoff/` |
 
@@ -77,9 +106,10 @@ that is not built yet, with its reason.
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block: tdc_latch_n, tdc_lines, tdc_edge, tdc_hold, tdc_dac, tdc_top |
+| `layout/` | tdc_lines.py, the klayout.db script that draws the line array |
 | `rtl/` | tdc_cal.sv (the SAR FSM) and its d_cosim wrapper |
 | `benches/` | ngspice decks of the sign-off benches, the FSM bridges, the logic testbenches |
 | `eistak/` | Python: measurement of LSB, DNL, INL and offset, stimulus generator, frame reader |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests, their cases, and planted faults |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and the picture of the layout (with its script) |

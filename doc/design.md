@@ -49,3 +49,38 @@ tdc_cal holds trim at 1000 in reset and starts at the first whole frame after
 release. Each bit takes two frames of 250 ns, the first discarded while the
 bias settles, and a count of six or more ones keeps the trial bit. done rises
 about 2.2 us after release and the trim is frozen until the next reset.
+
+## Line array layout
+
+The array is drawn by layout/tdc_lines.py (`make layout` writes
+build/gds/tdc_lines.gds). Each pair of tdc_latch_n cells is one tile, and the
+tiles run from left to right as idle pair, lead pair, stage pairs 1 to 8, load
+pair and idle pair. The stop stages form the lower row and the start stages the
+upper row, and every cell is placed in the same orientation. The enable channel
+between the rows holds the hold-latch stand-ins of the stop line (XPHN, XPHP),
+and the strip above the start row repeats it with the hold pins s1 to s8. The
+two inverters of the start delay match sit at the left end of the start row.
+
+![tdc_lines as drawn](lines_layout.png)
+
+Inside a cell the n devices sit in the lower half and the p devices in the
+upper half, with the gate contacts between them. From the left the columns are
+two units of the bias diode, the starving device drawn as four units of the
+same W and L, the enable and input devices, the keeper pair, the two output
+inverters and the keeper ties. The diode units and the starving units share one
+poly bar, which is the bias net. qb stays in li1 over the span from the input
+device to the q inverter, because every fF on qb adds about 12 ps to the LSB
+(a schematic with 3.2 fF more on qb gave 63 ps instead of 22 ps).
+
+Every enable wire has the same shape. It leaves qn of Pk on met2, crosses the
+channel with one jog and ends on the enable gate of Sk. qn of Sk drives XSEk
+over a copy of that wire into a row above the array, and q of Pk reaches its
+load in the channel over a copy of the wire from q of Sk to its hold pin. The
+line wires between stages are met2, the bias buses vbn1 and vbn2 are met3, and
+the diode chains run on met3 from each pair to the next. The enable contacts of
+the stop stages are tied down to a vdd line under the array, because the line
+wire crosses the cell above them.
+
+The sizes are a table at the top of the script, keyed by the device names of
+the netlists. The row heights, the channel and the tile pitch are computed from
+it, and a starving device or diode of more units widens the tile.
