@@ -1,4 +1,3 @@
-# Picture of the drawn line array: klayout -zz -r doc/lines_layout.py (after make layout)
 import os
 
 import pya

@@ -184,7 +184,8 @@ PITCH_Y = HC + HCH
 class Stage:
     def __init__(self, layout):
         canvas = self.canvas = Canvas(layout, "tdc_lines_stage")
-        diode_w, diode_l, _ = size("XD")
+        _, diode_l, _ = size("XD")
+        assert DIODE_UNITS % PAIRS == 0, "every pair carries the same number of diode units"
         per_pair = DIODE_UNITS // PAIRS
         self.diodes_x = MARGIN
         x = self.diodes_x + 2 * END + per_pair * diode_l + (per_pair - 1) * GAP + GAP
@@ -301,7 +302,7 @@ class Diodes:
         self.li_bottom = device.li[-1][0]
 
 
-def load_column(canvas, x, y, n_name, p_name, x_pad=None):
+def load_column(canvas, x, y, n_name, p_name):
     """A p device over an n device on one gate, both ends of each tied to its rail."""
     p = Mos(canvas, x, y + C_PB, p_name)
     n = Mos(canvas, x, y + C_NB, n_name)
@@ -453,7 +454,7 @@ def main(path):
         top.mcon(balance.terminals[0], top_row + Y_EN)
         top.via1(balance.terminals[0], top_row + Y_EN)
 
-        # stop-line enable
+        # stop-line enables
         # The ties run down to a vdd line under the array, since the line
         # wire crosses the cell above the enable contact.
         if k == 0:
@@ -476,7 +477,7 @@ def main(path):
             else:
                 top.square(MET2, x + stage.x_q, y, 0.26)
                 top.label(MET2, f"s{k}", x + stage.x_q, y)
-        top.label(MET2, "p9", tile(PAIRS) + stage.x_q, HC + C_PAD)
+    top.label(MET2, "p9", tile(PAIRS) + stage.x_q, HC + C_PAD)
 
     # SUPPLIES
     top.hline(MET2, 1.0, width - 0.4, Y_VDD, 0.3)

@@ -58,7 +58,11 @@ The lines alone, from the capacitance-only extraction of the drawn array, fed
 with the nominal currents of trim code 8 (0.36 uA and 0.68 uA) by the lines
 bench of `signoff/eistak_lines.toml`. The figures at tt and ss come from
 `signoff sim signoff/eistak_lines.toml lines --corner tt,ss`, those at ff from
-the same command with `--corner ff`. One run takes 8 to 9 CPU minutes.
+the same command with `--corner ff`. One run takes 8 to 9 CPU minutes. A whole
+`signoff run signoff/eistak_lines.toml -j 2` gives SIGNOFF PASS in 35 minutes
+(55 CPU minutes), with the same figures, and the planted layout fault (stop
+stage P4 at the far end of a spare row) is caught at every corner with a worst
+DNL of 5.1 to 6.3 LSB.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
