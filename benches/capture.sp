@@ -6,7 +6,7 @@ Eistak capture and soft-close bench
 .include $ROOT/cells/tdc_top.spice
 .include $ROOT/benches/system_load.inc
 
-.param code={vdd > 1.85 ? 4 : 6}
+.param code={vdd > 1.85 ? 3 : 6}
 .param first_dt=100p frames=60 period=12n
 
 vdd vdd 0 {vdd}
