@@ -233,10 +233,7 @@ def lines_figures(waves, vdd, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m eistak.frames")
-    parser.add_argument("bench", choices=["function", "convert", "calibrate", "check"])
-
-
-    parser.add_argument("bench", choices=["function", "convert", "calibrate", "lines"])
+    parser.add_argument("bench", choices=["function", "convert", "calibrate", "check", "lines"])
     parser.add_argument("--folder", type=Path, default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     arguments = parser.parse_args(argv)
@@ -246,15 +243,10 @@ def main(argv=None):
     try:
         if arguments.bench == "check":
             figures = check_figures(arguments.folder, arguments.vdd)
+        elif arguments.bench == "lines":
+            figures = lines_figures(read_waves(arguments.folder / "waves.txt", LINES), arguments.vdd, arguments.folder)
         elif arguments.bench == "function":
             figures = function_figures(read_waves(arguments.folder / "waves.txt"), arguments.vdd)
-
-
-        waves = read_waves(arguments.folder / "waves.txt", LINES if arguments.bench == "lines" else THERM + TRIM + ["done"])
-        if arguments.bench == "lines":
-            figures = lines_figures(waves, arguments.vdd, arguments.folder)
-        elif arguments.bench == "function":
-            figures = function_figures(waves, arguments.vdd)
         elif arguments.bench == "calibrate":
             figures = calibrate_figures(read_waves(arguments.folder / "waves.txt"), arguments.vdd)
         else:

@@ -142,3 +142,8 @@ def test_lines_wide_code_gives_its_dnl(tmp_path):
 def test_lines_without_stop_edge_fails(tmp_path):
     with pytest.raises(frames.RecordError):
         frames.lines_figures(lines_waves(stop_reaches_p9=False), 1.8, tmp_path)
+
+
+def test_command_line_reads_each_bench_name(tmp_path):
+    for bench in ("function", "convert", "calibrate", "check", "lines"):
+        assert frames.main([bench, "--folder", str(tmp_path), "--vdd", "1.8"]) == 1
