@@ -35,11 +35,21 @@ unit:
 logic:
 	bash benches/logic/run.sh
 
+# The configurations run side by side, so the array's runs fill the cores
+# that the converter's last mismatch samples leave idle.
 test: build unit
+	@rm -rf build/test && mkdir -p build/test
 	@for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( signoff run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat build/test/$$name.log; \
+		code=$$(cat build/test/$$name.status 2>/dev/null || echo 1); \
+		[ "$$code" = 0 ] || status=1; \
+	done; exit $$status
 
 # outside CI: stage and calibrate benches at the crossings of the ranges
 crossings: build

@@ -37,9 +37,9 @@ POWER_FRAMES = 10
 POWER_SEED = 7
 SHORT_PULSE = 2e-9
 LATE_STOP = 200e-12        # clkb ahead of the clka fall in the late-stop frame
-# 2 ps rather than 1 ps keeps 20 mismatch runs of the convert bench inside CI's
-# time. Each transition is still placed within 1 ps.
-CONVERT_STEP_PS = 2
+# 3 ps rather than 1 ps keeps the 23 runs of the convert bench inside CI's time,
+# because every frame costs 8 to 11 s. Each transition is placed within 1.5 ps.
+CONVERT_STEP_PS = 3
 LINES_START = 10e-9
 LINES_PERIOD = 14e-9       # the stop line takes 7 ns to reset at ss
 LINES_HIGH = 4.5e-9

@@ -10,11 +10,11 @@ FSM trims it at reset release so that a 150 ps interval sits on the 5/6
 transition (25 ps LSB).
 
 ```
- clka ─┬─► tdc_edge ── start ─► 2 inv ─► S0 ─► S1 ─► ... ─► S8   start line, vbn1 (fixed 0.40 uA)
- clkb ─┼─►          ── stop ──────────► P0 ─► P1 ─► ... ─► P8   stop line, vbn2 (trimmed)
-       │            ── en_stop ─► P0                             Pk closes Sk through its qn
+ clka ─┬─► tdc_edge ── start ─► 2 inv ─► S0 ─► S1 ─► ... ─► S8 ─► S9   start line, vbn1 (fixed 0.36 uA)
+ clkb ─┼─►          ── stop ──────────► P0 ─► P1 ─► ... ─► P8 ─► P9   stop line, vbn2 (trimmed)
+       │            ── en_stop ─► P0                                  Pk closes Sk through its qn
        │                          S1..S8 ─► tdc_hold x8 ─► therm[7:0] ──┐
-       └─ strobe (P8, or clka falling, first wins) ─►                   │
+       └─ strobe (P9, or clka falling, first wins) ─►                   │
  iref ─► tdc_dac ── vbn1, vbn2 (diodes in the array)                    │
             ▲ trim[3:0]                                                 │
  clk, rst_n ─► tdc_cal (SystemVerilog, ngspice d_cosim) ◄── clka, therm ┘ ─► done

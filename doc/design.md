@@ -104,7 +104,8 @@ timed from a stage's edge. Delays are taken at half supply from the clock pin
 to the output, start and stop in frames 2 ns apart. The energy is the
 charge drawn by the block's own supply over one frame with a stop edge, which
 includes the charging of its loads. All figures are from the schematic with
-estimated wire loads.
+estimated wire loads, from `signoff sim signoff/eistak.toml edge --corner
+tt,ss,ff` and the same command at tt with `--samples 20`.
 
 | figure | before | after |
 |---|---|---|
@@ -121,6 +122,37 @@ estimated wire loads.
 | p9 to strobe, tt | 303 ps | 303 ps |
 
 The added 0.21 pJ a conversion is 0.21 uW at 1 MS/s.
+
+### Load pair and capture
+
+A load pair S9/P9 follows stage 8. S9 is never read, and P9 starts the
+capture strobe, so P8 drives a stage input and a hold-latch stand-in like every
+other stop stage. The stage bench at tt (`signoff sim signoff/eistak.toml stage
+--corner tt`, schematic) gives tau1 = 180.06 ps over stages 1 to 7 and
+180.16 ps for stage 8, and tau2 = 151.04 ps and 151.03 ps, at code 8.
+
+The capture bench holds the trim near each corner's landing code (6 at tt and
+ss, 3 at ff) and steps the interval by 2 ps across transitions 5 to 8. It
+prints the widths of codes 5 to 7, how far code 7 lies from the mean of codes
+5 and 6, and the time from S8 rising to the strobe in the first frame that
+reads 8. It also records each start stage's delay against the time from its
+input rising to its partner's qn falling, which is the soft-close curve that
+the model will take.
+
+| figure (schematic, capture bench) | tt | ss | ff |
+|---|---|---|---|
+| trim code | 6 | 6 | 3 |
+| width of codes 5, 6, 7 | 0.975, 0.975, 1.05 LSB | 1.026, 0.947, 1.026 LSB | CAPTURE_FF_WIDTHS |
+| code 7 from the mean of codes 5 and 6 | 0.075 LSB | 0.039 LSB | CAPTURE_FF_SHIFT |
+| strobe after S8, just above transition 8 | 223 ps | 263 ps | CAPTURE_FF_STROBE |
+| free stage delay (the ten widest margins) | 179 ps | 219 ps | CAPTURE_FF_FREE |
+| margin below which the delay is 10% over free | 128 ps | 164 ps | CAPTURE_FF_MARGIN |
+
+At tt a stage closed 100 ps to 110 ps after its input takes 341 ps on average,
+one closed 110 ps to 120 ps after takes 236 ps, and beyond about 140 ps the stage
+runs free. A start stage passes at all only if its partner's qn falls more
+than about 100 ps after its input, since qb must first cross the trip point of
+the output inverter.
 
 With the new block the function testbench at tt still reads every code in
 order, but calibration lands on trim 4 instead of 6 and the 5 ps staircase
