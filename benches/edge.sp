@@ -31,7 +31,7 @@ XMNC2 vdd_load c1 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd
 Cc1 c1 0 0.5f
 
 * STOP AND EN_STOP LOAD
-* The lead stop stage P0, starved near its code-8 current. Its q drives p9,
+* The first stop stage P0, starved near its code-8 current. Its q drives p9,
 * as P9 does in the converter, so the strobe path sees a stage's edge.
 Ibias vdd_load vbn 17u
 XMBIAS vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -28,12 +28,25 @@ def read(folder):
     return table, failures
 
 
+def code_at_target(row, target=25.0):
+    """Trim code where the stage LSB reaches the target, linear between the codes that the stage bench prints."""
+    points = [(code, float(row[f"lsb_code{code}_ps"])) for code in (0, 6, 8, 15) if f"lsb_code{code}_ps" in row]
+    for (low, low_lsb), (high, high_lsb) in zip(points, points[1:]):
+        if low_lsb <= target <= high_lsb:
+            return f"{low + (target - low_lsb) * (high - low) / (high_lsb - low_lsb):.1f}"
+    return "outside 0 to 15" if len(points) == 4 else ""
+
+
 def main(folder):
     table, failures = read(folder)
-    names = FIGURES["calibrate"] + FIGURES["stage"]
+    names = FIGURES["calibrate"] + ["code at 25 ps"] + FIGURES["stage"]
+    for row in table.values():
+        row["code at 25 ps"] = code_at_target(row)
     print("# Crossings of the specified ranges\n")
     print("Written by crossings/table.py from the runs of `make crossings` (schematic, stage and")
-    print("calibrate benches, one run each). A blank cell is a figure that the run did not print.\n")
+    print("calibrate benches, one run each). A blank cell is a figure that the run did not print.")
+    print("The code at 25 ps is read off the stage LSB at codes 0, 6, 8 and 15, linear between them;")
+    print("the trim code is the one that the FSM found in the calibrate run.\n")
     print("| where | " + " | ".join(names) + " |")
     print("|---" * (len(names) + 1) + "|")
     for where in sorted(table):

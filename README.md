@@ -22,38 +22,26 @@ transition (25 ps LSB).
 
 ## Results
 
-The converter figures below come from the schematic (transistor netlists with
-junction areas and estimated wire loads), as they were before the lines were
-drawn. Every converter bench now simulates the extraction of the drawn lines in
-their place, and the converter figures have not been rerun since. The function, convert,
-calibrate, power and dac figures are from one `signoff run` of this
-configuration on a clean clone, and the stage figures from `signoff sim
-signoff/eistak.toml stage --corner tt`, which `signoff run` does not run
-because no row uses it. The trim code is the one that the FSM found in the same
-run. Over the 20 mismatch samples at tt the calibrated LSB spread from 22.2 ps to
-30.0 ps, because the offset moves between samples. The tt calibration settling and
-power figures are from `signoff sim` of the calibrate and power benches after
-the calibration was shortened to 10 frames, and the ss and ff columns have not
-been rerun since.
+The converter figures come from the schematic (transistor netlists with
+junction areas and estimated wire loads), from the clean-clone run of `.ci/run`
+named in each column heading. The drawn line array is signed off on its own
+(below), and the converter benches do not yet simulate its extraction, so the
+lsb and power rows are judged on the schematic lines (see `signoff/pending`).
 
-| figure | tt (1.8 V, 27 C) | ss (1.7 V, -20 C) | ff (1.9 V, 85 C) | limit | bench |
-|---|---|---|---|---|---|
-| code faults (staircase up and down, -10 ps, 2 ns clkb pulse, no clkb, late clkb) | 0 | 0 | 0 | 0 | function |
-| trim code after calibration | 6 | 8 | 1 | | function, calibrate |
-| LSB, fit of transitions 1 to 7 on the 5 ps staircase | 25.0 ps | 26.1 ps | 24.1 ps | 20 to 30 ps (on the 2 ps staircase) | function |
-| reset release to done and settled bias | 2.37 us | 2.20 us | 2.14 us | 5 us | calibrate |
-| DAC full scale (i2 at code 15) | 0.820 uA | 0.820 uA | 0.821 uA | 4 uA | dac |
-| stage delays tau1, tau2 at code 8 | 179 ps, 155 ps | | | | stage |
-| stage LSB at code 0, 8, 15 | 15.6, 24.3, 28.9 ps | | | | stage |
-| trim step (stage LSB) | 0.57 to 1.37 ps | | | | stage |
-| LSB after calibration, 2 ps staircase | 25.07 ps | 26.07 ps | 24.64 ps | 20 to 30 ps | convert |
-| worst DNL, codes 1 to 7 | 0.20 LSB | 0.31 LSB | 0.27 LSB | 0.6 LSB (0.3 stretch) | convert |
-| worst endpoint INL, nominal sample | 0.19 LSB | 0.29 LSB | 0.24 LSB | | convert |
-| worst endpoint INL over 20 mismatch samples | 1.00 LSB (not met, pending) | | | 0.8 LSB | convert |
-| offset after calibration | -3.6 ps | -6.4 ps | -3.9 ps | not binding | convert |
-| power at 1 MS/s, clka high 500 ns | 5.98 uW | | | 20 uW (10 uW stretch) | power |
+CONVERTER_TABLE
 
+The stage bench (`signoff sim signoff/eistak.toml stage --corner tt`, which no
+row uses) gives tau1 = 180.1 ps and tau2 = 151.0 ps at code 8 over stages 1 to
+7, stage 8 within 0.1 ps of them, and a stage LSB of 6.3, 25.8, 29.0 and 36.1 ps
+at codes 0, 6, 8 and 15, with steps of 0.76 ps to 4.8 ps (the large ones near
+code 0).
 
+The search lands inside codes 3 to 13 at every crossing of process with 1.7 V,
+1.9 V, -20 C and 85 C, read off the stage bench at each crossing
+(doc/crossings.md). The starved part of a stage is 0.2 to 0.5 of its delay
+there, not the half that the plan asks for, and the pair-LSB sigma is 4.6 ps to
+5.8 ps over 20 mismatch samples against a 2.5 ps budget
+(doc/failures/starved-cell-tradeoff.md).
 
 ### Drawn line array
 
@@ -87,28 +75,26 @@ converter. The stop line also takes about 7 ns to reset at ss, more than the
 
 ## Bench cost
 
-CPU time of one run at tt on one core, with reltol=1e-4 trtol=1, from
-`signoff sim signoff/eistak.toml BENCH --corner tt` on a shared machine. The
-runs, the options that were tried and rejected, and what is still open are in
-the bench cost note (doc/).
+CPU time of one run on one core, with reltol=1e-4 trtol=1. The first column is
+from the clean-clone run of `.ci/run` named below, read off the process table
+every 15 s while eight or more runs shared the eight cores, so an idle core is
+somewhat faster. The second is from `signoff sim signoff/eistak.toml BENCH
+--corner tt` with at most one other simulation beside it. The runs, the options
+that were tried and rejected, and what is still open are in the bench cost note
+(doc/).
 
-| bench | CPU time | frames | therm load |
-|---|---|---|---|
-| function | 1076 s (1646 s before the shorter calibration) | 10 calibration, 111 test | kit buffers |
-| calibrate | 172 s | 10 calibration | kit flip-flops (the only bench with them, at every corner) |
-| power | 262 s | 10 calibration, 10 of 1 us | kit buffers |
-| convert | not timed since the change | 10 calibration, 136 test | kit buffers |
-| check | not run in its present form | 168 at a fixed trim code | kit buffers |
+BENCH_TABLE
 
 The function, convert and power benches load therm with sky130_fd_sc_hd__buf_2,
 whose input capacitance in the kit's Liberty is within 3% of the D pin of
-sky130_fd_sc_hd__dfxtp_1. The targets (every converter run within 6 min, the
-whole CI within 45 min) are not met yet.
+sky130_fd_sc_hd__dfxtp_1. The calibrate bench keeps the real flip-flops at
+every corner. A conversion frame costs 8 to 11 s at these tolerances, so the
+function bench (111 test frames) and the convert bench (91) stay above the
+6 min of the plan, and both are on the pending list.
 
 Rows that are not met yet, and parts that are not built yet (the Python model,
 the encoder, the OpenROAD flow and the datasheet), are listed in
 `signoff/pending` with their reasons.
-
 
 ## Commands
 
@@ -116,7 +102,8 @@ the encoder, the OpenROAD flow and the datasheet), are listed in
 |---|---|
 | `make layout` | draws the line array into build/gds/tdc_lines.gds |
 | `make sim` | the main job: builds the FSM and the stimuli, then runs the function bench at tt and prints its codes, faults and trim |
-| `make test` | the tests: the Python unit tests, then `signoff run` whole on each configuration in `signoff/` |
+| `make test` | the tests: the Python unit tests, then `signoff run` whole on each configuration in `signoff/`, side by side |
+| `make crossings` | outside CI: the stage and calibrate benches at every crossing of process with 1.7 V, 1.9 V, -20 C and 85 C, and with the passives against the transistors; writes doc/crossings.md |
 
 `make test` is what CI runs (`.ci/run`, which also installs the packages that
 the build uses and prints `signoff/pending`).
@@ -133,10 +120,11 @@ that is not built yet, with its reason.
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block: tdc_latch_n, tdc_lines, tdc_edge, tdc_hold, tdc_dac, tdc_top |
-| `layout/` | tdc_lines.py, the klayout.db script that draws the line array |
+| `layout/` | tdc_lines.py, the klayout.db script that draws the line array, and the LVS netlist writer |
 | `rtl/` | tdc_cal.sv (the SAR FSM) and its d_cosim wrapper |
-| `benches/` | ngspice decks of the sign-off benches, the FSM bridges, the therm loads, the logic testbenches, the option check deck |
-| `eistak/` | Python: measurement of LSB, DNL, INL and offset, stimulus generator, frame reader |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `benches/` | ngspice decks of the sign-off benches, the FSM bridges, the therm loads, the logic testbenches, the option check deck, the stage, capture, pair and edge benches, and the block sweep of the delay cell (sweep/) |
+| `crossings/` | the configuration, script and table writer of `make crossings` |
+| `eistak/` | Python: measurement of LSB, DNL, INL and offset, stimulus generator, frame reader, capture and soft-close reader |
+| `signoff/` | the two configurations (converter and drawn lines), the locked limits and the pending list |
 | `tests/` | unit tests, their cases, and planted faults |
 | `doc/` | design review, design notes and the picture of the layout (with its script) |

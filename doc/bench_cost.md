@@ -88,3 +88,13 @@ in that form yet.
   keep all their frames. Fewer frames would change what the function and
   convert figures check, and was not tried.
 - No CI run was timed after the change.
+
+## Convert staircase and CI
+
+The convert bench places its transitions on a staircase of 3 ps steps from
+-10 ps to 260 ps (91 frames), in place of 2 ps (136 frames), so that its 23
+runs (three corners and 20 mismatch samples) fit in CI's time. A transition is
+then placed within 1.5 ps, which can move a code width by up to 3 ps (0.12 LSB)
+against the 2 ps staircase. The lsb, dnl and inl rows keep their limits. The
+two configurations run side by side in `make test`, so the drawn lines' benches
+use the cores that the converter's last mismatch samples leave idle.

@@ -98,7 +98,7 @@ leads the faster chain.
 
 The edge testbench drives tdc_edge alone, from 50 ps edges through 500 ohm
 and 5 fF, with the loads that it drives in the converter: the delay-match
-inverter on start, the lead stop stage P0 on stop and en_stop, eight hold
+inverter on start, the first stop stage P0 on stop and en_stop, eight hold
 latches and the 15 fF wire on strobe. P0 drives p9, so the strobe is also
 timed from a stage's edge. Delays are taken at half supply from the clock pin
 to the output, start and stop in frames 2 ns apart. The energy is the
