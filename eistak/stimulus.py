@@ -37,9 +37,12 @@ POWER_FRAMES = 10
 POWER_SEED = 7
 SHORT_PULSE = 2e-9
 LATE_STOP = 200e-12        # clkb ahead of the clka fall in the late-stop frame
-# 3 ps rather than 1 ps keeps the 23 runs of the convert bench inside CI's time,
-# because every frame costs 8 to 11 s. Each transition is placed within 1.5 ps.
-CONVERT_STEP_PS = 3
+# 4 ps rather than 1 ps keeps the 23 runs of the convert bench inside CI's time,
+# because every frame costs 8 to 11 s. Each transition is placed within 2 ps.
+# Calibration puts transition 6 at 150 ps, so transition 8 lies below 230 ps
+# for any LSB up to 40 ps.
+CONVERT_STEP_PS = 4
+CONVERT_LAST_PS = 230
 LINES_START = 10e-9
 LINES_PERIOD = 14e-9       # the stop line takes 7 ns to reset at ss
 LINES_HIGH = 4.5e-9
@@ -111,7 +114,7 @@ def function_frames():
 
 
 def convert_frames():
-    return calibration_frames() + test_frames([(dt, "rising", None) for dt in staircase(-10, 260, CONVERT_STEP_PS)])
+    return calibration_frames() + test_frames([(dt, "rising", None) for dt in staircase(-10, CONVERT_LAST_PS, CONVERT_STEP_PS)])
 
 
 def check_frames():

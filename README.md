@@ -24,11 +24,50 @@ transition (25 ps LSB).
 
 The converter figures come from the schematic (transistor netlists with
 junction areas and estimated wire loads), from the clean-clone run of `.ci/run`
-named in each column heading. The drawn line array is signed off on its own
+named above the table. The drawn line array is signed off on its own
 (below), and the converter benches do not yet simulate its extraction, so the
 lsb and power rows are judged on the schematic lines (see `signoff/pending`).
 
-CONVERTER_TABLE
+Clean-clone run of `.ci/run` at commit e018e94. A cell marked not finished had no result when the session stopped.
+
+| figure | tt (1.8 V, 27 C) | ss (1.7 V, -20 C) | ff (1.9 V, 85 C) | limit | bench |
+|---|---|---|---|---|---|
+| code faults (staircase up and down, -10 ps, 2 ns clkb pulse, no clkb, late clkb) | 0 | 0 | 0 | 0 | function |
+| trim code after calibration | 5 | 5 | 3 |  | function |
+| LSB, fit of transitions 1 to 7 on the 5 ps staircase | 23.9 ps | 21.6 ps | 23.4 ps |  | function |
+| reset release to done and settled bias | not finished | not finished | not finished | 5 us | calibrate |
+| LSB after calibration, 3 ps staircase of that run | 23.79 ps | 21.32 ps | 23.89 ps | 20 to 30 ps | convert |
+| worst DNL, codes 1 to 7 | 0.14 LSB | 0.27 LSB | 0.13 LSB | 0.6 LSB (0.3 stretch) | convert |
+| worst endpoint INL, nominal sample | 0.11 LSB | 0.21 LSB | 0.12 LSB |  | convert |
+| offset after calibration | 4.8 ps | 12.1 ps | 0.1 ps | not binding | convert |
+| trim code in the convert run | 5 | 5 | 3 |  | convert |
+| DAC full scale (i2 at code 15) | not finished | not finished | not finished | 4 uA | dac |
+| power at 1 MS/s, clka high 500 ns | not finished | not finished | not finished | 20 uW (10 uW stretch) | power |
+
+Convert samples at tt (run of commit e018e94); a sample with no figures had not finished when this table was written.
+
+| sample | LSB | offset | trim | INL |
+|---|---|---|---|---|
+| 1 | 21.96 ps | 6.5 ps | 4 | 0.28 LSB |
+| 2 | 21.32 ps | 9.1 ps | 5 | 0.35 LSB |
+| 3 | 22.93 ps | 7.4 ps | 4 | 0.25 LSB |
+| 4 | 24.21 ps | 5.2 ps | 6 | 0.37 LSB |
+| 5 | 22.82 ps | 8.2 ps | 7 | 0.61 LSB |
+| 6 | 24.86 ps | 3.1 ps | 5 | 0.22 LSB |
+| 7 | 22.18 ps | 15.1 ps | 6 | 0.88 LSB |
+| 8 | not finished | | | |
+| 9 | not finished | | | |
+| 10 | not finished | | | |
+| 11 | not finished | | | |
+| 12 | not finished | | | |
+| 13 | not finished | | | |
+| 14 | not finished | | | |
+| 15 | not finished | | | |
+| 16 | not finished | | | |
+| 17 | not finished | | | |
+| 18 | not finished | | | |
+| 19 | not finished | | | |
+| 20 | not finished | | | |
 
 The stage bench (`signoff sim signoff/eistak.toml stage --corner tt`, which no
 row uses) gives tau1 = 180.1 ps and tau2 = 151.0 ps at code 8 over stages 1 to
@@ -83,13 +122,18 @@ somewhat faster. The second is from `signoff sim signoff/eistak.toml BENCH
 that were tried and rejected, and what is still open are in the bench cost note
 (doc/).
 
-BENCH_TABLE
+| configuration | bench | CPU time of a finished run | runs still running when the session stopped (CPU so far) |
+|---|---|---|---|
+| eistak | convert | 17.3 to 25.9 min (10 runs) | 7, 0.2 to 15.5 min |
+| eistak | function | 27.4 to 29.6 min (3 runs) | none |
+| eistak_lines | lines | 12.1 to 14.2 min (3 runs) | none |
+| faults | lines | 12.5 to 14.3 min (3 runs) | none |
 
 The function, convert and power benches load therm with sky130_fd_sc_hd__buf_2,
 whose input capacitance in the kit's Liberty is within 3% of the D pin of
 sky130_fd_sc_hd__dfxtp_1. The calibrate bench keeps the real flip-flops at
 every corner. A conversion frame costs 8 to 11 s at these tolerances, so the
-function bench (111 test frames) and the convert bench (91) stay above the
+function bench (111 test frames) and the convert bench (61) stay above the
 6 min of the plan, and both are on the pending list.
 
 Rows that are not met yet, and parts that are not built yet (the Python model,

@@ -91,10 +91,15 @@ in that form yet.
 
 ## Convert staircase and CI
 
-The convert bench places its transitions on a staircase of 3 ps steps from
--10 ps to 260 ps (91 frames), in place of 2 ps (136 frames), so that its 23
-runs (three corners and 20 mismatch samples) fit in CI's time. A transition is
-then placed within 1.5 ps, which can move a code width by up to 3 ps (0.12 LSB)
-against the 2 ps staircase. The lsb, dnl and inl rows keep their limits. The
-two configurations run side by side in `make test`, so the drawn lines' benches
-use the cores that the converter's last mismatch samples leave idle.
+The convert bench places its transitions on a staircase of 4 ps steps from
+-10 ps to 230 ps (61 frames), in place of 2 ps steps up to 260 ps (136
+frames), so that its 23 runs (three corners and 20 mismatch samples) fit in
+CI's time. Calibration puts transition 6 at 150 ps, so transition 8 stays below
+230 ps for any LSB up to 40 ps. A transition is then placed within 2 ps, which
+can move a code width by up to 4 ps (0.16 LSB) against a fine staircase. The
+lsb, dnl and inl rows keep their limits. In a clean-clone run of the previous
+step (3 ps, 91 frames) a convert run took 23 to 26 CPU minutes and a function
+run 27 to 29 with eleven runs on the eight cores, which would have brought the
+whole CI to about 110 of its 120 minutes. The two configurations run side by
+side in `make test`, so the drawn lines' benches use the cores that the
+converter's last mismatch samples leave idle.
