@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from eistak import measure
-from eistak.frames import THERM, RecordError, read_codes, read_waves
+from eistak.frames import THERM, RecordError, print_figures, read_codes, read_waves
 
 # FRAMES
 # The same numbers as the .param line and the clock sources of benches/capture.sp.
@@ -129,8 +129,7 @@ def main(argv=None):
     except (RecordError, measure.MeasurementError) as error:
         print(f"eistak.capture: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 

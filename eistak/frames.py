@@ -231,6 +231,11 @@ def lines_figures(waves, vdd, folder):
             "inl_lsb": result.worst_inl, "bubbles": bubbles}
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m eistak.frames")
     parser.add_argument("bench", choices=["function", "convert", "calibrate", "check", "lines"])
@@ -255,8 +260,7 @@ def main(argv=None):
         print(f"eistak.frames: {arguments.bench}: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 
