@@ -10,14 +10,20 @@ iverilog -g2012 -o "$out/tdc_cal_tb.vvp" \
     "$root/rtl/tdc_cal.sv" "$root/benches/logic/tdc_cal_tb.sv" > "$out/tdc_cal_tb.build.log" 2>&1 \
     || { cat "$out/tdc_cal_tb.build.log" >&2; exit 1; }
 iverilog -g2012 -o "$out/tdc_cal_reset_tb.vvp" \
-    "$root/rtl/tdc_cal.sv" "$root/benches/logic/tdc_cal_reset_tb.sv" > "$out/tdc_cal_reset_tb.build.log" 2>&1 \
+    "$root/rtl/tdc_cal.sv" "$root/rtl/tdc_encode.sv" "$root/benches/logic/tdc_cal_reset_tb.sv" > "$out/tdc_cal_reset_tb.build.log" 2>&1 \
     || { cat "$out/tdc_cal_reset_tb.build.log" >&2; exit 1; }
+
+iverilog -g2012 -o "$out/tdc_encode_tb.vvp" \
+    "$root/rtl/tdc_encode.sv" "$root/benches/logic/tdc_encode_tb.sv" > "$out/tdc_encode_tb.build.log" 2>&1 \
+    || { cat "$out/tdc_encode_tb.build.log" >&2; exit 1; }
 
 # RUN
 vvp -n "$out/tdc_cal_tb.vvp" > "$out/tdc_cal_tb.log" 2>&1 \
     || { cat "$out/tdc_cal_tb.log" >&2; exit 1; }
 vvp -n "$out/tdc_cal_reset_tb.vvp" > "$out/tdc_cal_reset_tb.log" 2>&1 \
     || { cat "$out/tdc_cal_reset_tb.log" >&2; exit 1; }
+vvp -n "$out/tdc_encode_tb.vvp" > "$out/tdc_encode_tb.log" 2>&1 \
+    || { cat "$out/tdc_encode_tb.log" >&2; exit 1; }
 
 # RESULTS
 # A bench that stops early prints no result line or no checks, and that is
@@ -32,7 +38,7 @@ result() {
     echo "$value"
 }
 
-for log in "$out/tdc_cal_tb.log" "$out/tdc_cal_reset_tb.log"; do
+for log in "$out/tdc_cal_tb.log" "$out/tdc_cal_reset_tb.log" "$out/tdc_encode_tb.log"; do
     checks="$(result "$log" checks)"
     if [[ "$checks" -eq 0 ]]; then
         echo "run.sh: no checks ran in $log" >&2
@@ -40,7 +46,9 @@ for log in "$out/tdc_cal_tb.log" "$out/tdc_cal_reset_tb.log"; do
     fi
 done
 
-failures="$(result "$out/tdc_cal_tb.log" failures)"
+cal_failures="$(result "$out/tdc_cal_tb.log" failures)"
+encode_failures="$(result "$out/tdc_encode_tb.log" failures)"
+failures=$((cal_failures + encode_failures))
 unknowns="$(result "$out/tdc_cal_reset_tb.log" reset_unknowns)"
 
 echo "failures = $failures"

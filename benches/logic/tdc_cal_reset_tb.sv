@@ -8,6 +8,7 @@ module tdc_cal_reset_tb;
     logic [7:0] therm;
     logic [3:0] trim;
     logic       done;
+    logic [3:0] code;
 
     int unknowns = 0;
     int checks = 0;
@@ -17,13 +18,18 @@ module tdc_cal_reset_tb;
         .trim(trim), .done(done)
     );
 
+    tdc_encode encoder (.therm(therm), .code(code));
+
     task automatic check_outputs(input string label);
         int bad;
         bad = 0;
         for (int i = 0; i < 4; i++) if ($isunknown(trim[i])) bad++;
         if ($isunknown(done)) bad++;
+
+        // The encoder holds no state, so its code is judged once therm is known.
+        if (!$isunknown(therm)) for (int i = 0; i < 4; i++) if ($isunknown(code[i])) bad++;
         checks++;
-        if (bad != 0) $display("UNKNOWN %0t ns %s: trim=%b done=%b", $realtime, label, trim, done);
+        if (bad != 0) $display("UNKNOWN %0t ns %s: trim=%b done=%b code=%b", $realtime, label, trim, done, code);
         unknowns += bad;
     endtask
 
