@@ -10,7 +10,7 @@ from eistak import measure, stimulus
 THERM = [f"therm{k}" for k in range(8)]
 TRIM = [f"trim{k}" for k in range(4)]
 LINES = [f"s{k}" for k in range(1, 9)] + ["p9"]
-STEP_PS = 5.0
+STEP_PS = float(stimulus.FUNCTION_STEP_PS)
 # A quarter of the smallest trim step of vbn2 (about 5 mV a step at tt).
 BIAS_TOLERANCE = 1e-3
 

@@ -41,6 +41,10 @@ LATE_STOP = 200e-12        # clkb ahead of the clka fall in the late-stop frame
 # because every frame costs 8 to 11 s. Each transition is placed within 2 ps.
 # Calibration puts transition 6 at 150 ps, so transition 8 lies below 230 ps
 # for any LSB up to 40 ps.
+# The function staircase runs both ways on one 10 ps grid. Every code of at
+# least 20 ps holds a frame each way, and the fine placing of transitions is
+# the convert bench's.
+FUNCTION_STEP_PS = 10
 CONVERT_STEP_PS = 4
 CONVERT_LAST_PS = 230
 LINES_START = 10e-9
@@ -101,8 +105,8 @@ def test_frames(intervals):
 
 
 def function_frames():
-    rising = [(dt, "rising", None) for dt in staircase(-10, 250, 5)]
-    falling = [(dt, "falling", None) for dt in staircase(250, -10, -5)]
+    rising = [(dt, "rising", None) for dt in staircase(-10, 250, FUNCTION_STEP_PS)]
+    falling = [(dt, "falling", None) for dt in staircase(250, -10, -FUNCTION_STEP_PS)]
     special = [
         (100.0, "short_pulse", SHORT_PULSE),
         (-10.0, "clear", None),

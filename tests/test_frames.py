@@ -56,13 +56,13 @@ def test_out_of_order_code_is_counted_in_both_staircases():
 
 def test_history_counts_a_shift_of_more_than_one_step():
     test, codes = function_run()
-    shifted = [ideal_code(frame.dt_ps - 12) if frame.kind == "falling" else code for frame, code in zip(test, codes)]
+    shifted = [ideal_code(frame.dt_ps - 22) if frame.kind == "falling" else code for frame, code in zip(test, codes)]
     assert faults_of(test, shifted)["history"] == 8
 
 
 def test_history_allows_one_step():
     test, codes = function_run()
-    shifted = [ideal_code(frame.dt_ps - 5) if frame.kind == "falling" else code for frame, code in zip(test, codes)]
+    shifted = [ideal_code(frame.dt_ps - 10) if frame.kind == "falling" else code for frame, code in zip(test, codes)]
     assert faults_of(test, shifted)["history"] == 0
 
 
