@@ -3,7 +3,7 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build stim layout sim test unit logic signoff crossings clean
+.PHONY: all build stim layout sim test unit logic flow signoff crossings clean
 
 all: build
 
@@ -34,6 +34,10 @@ unit:
 
 logic:
 	bash benches/logic/run.sh
+
+# place and route of the logic, in build/flow
+flow:
+	bash flow/run.sh
 
 # The configurations run side by side, so the array's runs fill the cores
 # that the converter's last mismatch samples leave idle.
