@@ -112,6 +112,42 @@ the stage bench's 24.3 ps, so the trim is expected to land near code 0 in the
 converter. The stop line also takes about 7 ns to reset at ss, more than the
 6 ns that the converter benches leave between frames.
 
+### Logic flow
+
+The calibration FSM (tdc_cal) and the encoder (tdc_encode) are placed and
+routed together as tdc_logic by the stock OpenROAD-flow-scripts with
+sky130_fd_sc_hd, on a 60 um by 60 um die. The encoder reads the same therm bus
+as the FSM, and its code output stays combinational. clk runs at 50 MHz, every
+other port gets 20% of the period as input or output delay, and clka and rst_n
+are not timed because they enter through the FSM's synchronisers.
+
+The flow repairs timing with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty of the cells loaded together, which enclose the specified
+supply and temperature ranges, and with a hold margin of 0.1 ns. After routing,
+slack is read at both corners with a 5% early and late derate, on the
+parasitics that OpenRCX extracts from the routed design. The platform has one
+set of extraction rules, so both corners use nominal RC. The violation count
+adds the detailed router's DRC markers, the antenna check of the routed nets and
+the kit's KLayout DRC deck on the final GDS.
+
+Figures from `signoff sim signoff/eistak.toml flow --corner tt` at commit
+a325ae9 (the bench has no corner of its own). `make flow` gave the same
+figures.
+
+| figure | slow | fast | limit |
+|---|---|---|---|
+| worst setup slack | 5.37 ns | 10.10 ns | at least 0 |
+| worst hold slack | 0.17 ns | 0.11 ns | at least 0 |
+
+The routed design has no routing, antenna or DRC violation (limit 0), and
+holds 131 cells besides fill, with 1207 um2 of cell area.
+
+The worst setup path runs from therm through the encoder's adder tree to code,
+and arrives 10.6 ns after the clock at slow against the 16 ns that the port
+delays leave. The worst hold slack is the removal check of a trim register
+against the reset synchroniser at fast. One run takes about 2.6 min on one core,
+nearly all of it CPU time and more than half of it in the routers' pin access.
+
 ## Bench cost
 
 CPU time of one run on one core, with reltol=1e-4 trtol=1. The first column is
@@ -137,7 +173,7 @@ function bench (111 test frames) and the convert bench (61) stay above the
 6 min of the plan, and both are on the pending list.
 
 Rows that are not met yet, and parts that are not built yet (the Python model,
-the encoder, the OpenROAD flow and the datasheet), are listed in
+the encoder and the datasheet), are listed in
 `signoff/pending` with their reasons.
 
 ## Commands
@@ -147,13 +183,15 @@ the encoder, the OpenROAD flow and the datasheet), are listed in
 | `make layout` | draws the line array into build/gds/tdc_lines.gds |
 | `make sim` | the main job: builds the FSM and the stimuli, then runs the function bench at tt and prints its codes, faults and trim |
 | `make test` | the tests: the Python unit tests, then `signoff run` whole on each configuration in `signoff/`, side by side |
+| `make flow` | places and routes the logic with the stock OpenROAD flow in build/flow, and prints its worst slack and violation count |
 | `make crossings` | outside CI: the stage and calibrate benches at every crossing of process with 1.7 V, 1.9 V, -20 C and 85 C, and with the passives against the transistors; writes doc/crossings.md |
 
 `make test` is what CI runs (`.ci/run`, which also installs the packages that
 the build uses and prints `signoff/pending`).
 
 The project needs `signoff`, the sign-off command of this machine, with
-ngspice 45, Verilator, Icarus Verilog and the SKY130 kit under `PDK_ROOT`. The
+ngspice 45, Verilator, Icarus Verilog, the SKY130 kit under `PDK_ROOT` and
+OpenROAD-flow-scripts under `FLOW_HOME`. The
 last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failing item is on the pending list
 `signoff/pending`, which holds each row that is not met yet and each part
@@ -166,6 +204,7 @@ that is not built yet, with its reason.
 | `cells/` | one SPICE subcircuit a block: tdc_latch_n, tdc_lines, tdc_edge, tdc_hold, tdc_dac, tdc_top |
 | `layout/` | tdc_lines.py, the klayout.db script that draws the line array, and the LVS netlist writer |
 | `rtl/` | tdc_cal.sv (the SAR FSM) and its d_cosim wrapper |
+| `flow/` | the top, configuration, constraints and scripts of the logic's OpenROAD flow |
 | `benches/` | ngspice decks of the sign-off benches, the FSM bridges, the therm loads, the logic testbenches, the option check deck, the stage, capture, pair and edge benches, and the block sweep of the delay cell (sweep/) |
 | `crossings/` | the configuration, script and table writer of `make crossings` |
 | `eistak/` | Python: measurement of LSB, DNL, INL and offset, stimulus generator, frame reader, capture and soft-close reader |
