@@ -18,6 +18,7 @@ set wr_singlescale
 set wr_vecnames
 save v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(trim0) v(trim1) v(trim2) v(trim3) v(done) v(xtop.vbn2)
 run
+rusage time
 linearize v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(trim0) v(trim1) v(trim2) v(trim3) v(done) v(xtop.vbn2)
 wrdata waves.txt v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(trim0) v(trim1) v(trim2) v(trim3) v(done) v(xtop.vbn2)
 .endc

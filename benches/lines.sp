@@ -61,6 +61,7 @@ set wr_singlescale
 set wr_vecnames
 save v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7) v(s8) v(p9)
 run
+rusage time
 wrdata waves.txt v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7) v(s8) v(p9)
 .endc
 .end

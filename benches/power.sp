@@ -16,6 +16,9 @@ vdd vdd 0 {vdd}
 .meas tran power_uw param='-supply_a*supply_v*1e6'
 .meas tran done_v find v(done) at={power_from}
 
+* CPU time of the run, printed in its log
+.options acct
+
 .control
 set num_threads=1
 .endc

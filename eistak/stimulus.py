@@ -37,22 +37,22 @@ POWER_FRAMES = 10
 POWER_SEED = 7
 SHORT_PULSE = 2e-9
 LATE_STOP = 200e-12        # clkb ahead of the clka fall in the late-stop frame
-# 4 ps rather than 1 ps keeps the 23 runs of the convert bench inside CI's time,
-# because every frame costs 8 to 11 s. Each transition is placed within 2 ps.
-# Calibration puts transition 6 at 150 ps, so transition 8 lies below 230 ps
-# for any LSB up to 40 ps.
 # The function staircase runs both ways on one 10 ps grid. Every code of at
 # least 20 ps holds a frame each way, and the fine placing of transitions is
 # the convert bench's.
 FUNCTION_STEP_PS = 10
-CONVERT_STEP_PS = 4
+# 5 ps rather than 1 ps keeps the 23 runs of the convert bench inside CI's time,
+# because every frame costs 8 to 11 s. Each transition is placed within 2.5 ps
+# (0.1 LSB). Calibration puts transition 6 at 150 ps, so transition 8 lies
+# below 230 ps for any LSB up to 40 ps.
+CONVERT_STEP_PS = 5
 CONVERT_LAST_PS = 230
 LINES_START = 10e-9
 LINES_PERIOD = 14e-9       # the stop line takes 7 ns to reset at ss
 LINES_HIGH = 4.5e-9
 LINES_ENABLE_LEAD = 1e-9   # en_stop rises ahead of start
 LINES_READ = 0.3e-9        # after the stop edge has left P9
-LINES_STEP_PS = 3
+LINES_STEP_PS = 6          # 0.15 LSB of the drawn lines' 40 ps
 LINES_LAST_PS = 420
 
 # OPTION CHECK AT A FIXED TRIM CODE

@@ -108,7 +108,7 @@ def test_mid_rail_level_fails():
 
 
 # LINES BENCH
-def lines_waves(width_of=lambda code: 25.0, stop_reaches_p9=True):
+def lines_waves(width_of=lambda code: 24.0, stop_reaches_p9=True):
     """Waveforms of the lines alone: P9 rises 2 ns after each frame starts, and the
     start stages passed follow transitions spaced by width_of(code)."""
     edges = [0.0]
@@ -130,13 +130,13 @@ def lines_waves(width_of=lambda code: 25.0, stop_reaches_p9=True):
 
 def test_lines_even_codes_give_no_dnl(tmp_path):
     figures = frames.lines_figures(lines_waves(), 1.8, tmp_path)
-    assert figures["lsb_ps"] == pytest.approx(25.0, abs=0.5)
-    assert figures["dnl_lsb"] < 0.15
+    assert figures["lsb_ps"] == pytest.approx(24.0, abs=0.5)
+    assert figures["dnl_lsb"] < 0.05
 
 
 def test_lines_wide_code_gives_its_dnl(tmp_path):
-    figures = frames.lines_figures(lines_waves(lambda code: 40.0 if code == 4 else 25.0), 1.8, tmp_path)
-    assert figures["dnl_lsb"] == pytest.approx(0.42, abs=0.15)
+    figures = frames.lines_figures(lines_waves(lambda code: 36.0 if code == 4 else 24.0), 1.8, tmp_path)
+    assert figures["dnl_lsb"] == pytest.approx(0.45, abs=0.15)
 
 
 def test_lines_without_stop_edge_fails(tmp_path):
