@@ -22,52 +22,17 @@ transition (25 ps LSB).
 
 ## Results
 
-The converter figures come from the schematic (transistor netlists with
-junction areas and estimated wire loads), from the clean-clone run of `.ci/run`
-named above the table. The drawn line array is signed off on its own
-(below), and the converter benches do not yet simulate its extraction, so the
-lsb and power rows are judged on the schematic lines (see `signoff/pending`).
+The datasheet (doc/datasheet.md) gives the ports, the timing, the curves and
+every row at every corner. The converter figures come from the schematic
+(transistor netlists with junction areas and estimated wire loads). The drawn
+line array is signed off on its own (below), and the converter benches do not
+yet simulate its extraction, so the lsb and power rows are judged on the
+schematic lines (see `signoff/pending`). The tables below are written by
+doc/results.py from the values and logs of the clean-clone run of `.ci/run`
+that they name, and the convert samples are those of the inl row.
 
-Clean-clone run of `.ci/run` at commit e018e94. A cell marked not finished had no result when the session stopped.
-
-| figure | tt (1.8 V, 27 C) | ss (1.7 V, -20 C) | ff (1.9 V, 85 C) | limit | bench |
-|---|---|---|---|---|---|
-| code faults (staircase up and down, -10 ps, 2 ns clkb pulse, no clkb, late clkb) | 0 | 0 | 0 | 0 | function |
-| trim code after calibration | 5 | 5 | 3 |  | function |
-| LSB, fit of transitions 1 to 7 on the 5 ps staircase | 23.9 ps | 21.6 ps | 23.4 ps |  | function |
-| reset release to done and settled bias | not finished | not finished | not finished | 5 us | calibrate |
-| LSB after calibration, 3 ps staircase of that run | 23.79 ps | 21.32 ps | 23.89 ps | 20 to 30 ps | convert |
-| worst DNL, codes 1 to 7 | 0.14 LSB | 0.27 LSB | 0.13 LSB | 0.6 LSB (0.3 stretch) | convert |
-| worst endpoint INL, nominal sample | 0.11 LSB | 0.21 LSB | 0.12 LSB |  | convert |
-| offset after calibration | 4.8 ps | 12.1 ps | 0.1 ps | not binding | convert |
-| trim code in the convert run | 5 | 5 | 3 |  | convert |
-| DAC full scale (i2 at code 15) | not finished | not finished | not finished | 4 uA | dac |
-| power at 1 MS/s, clka high 500 ns | not finished | not finished | not finished | 20 uW (10 uW stretch) | power |
-
-Convert samples at tt (run of commit e018e94); a sample with no figures had not finished when this table was written.
-
-| sample | LSB | offset | trim | INL |
-|---|---|---|---|---|
-| 1 | 21.96 ps | 6.5 ps | 4 | 0.28 LSB |
-| 2 | 21.32 ps | 9.1 ps | 5 | 0.35 LSB |
-| 3 | 22.93 ps | 7.4 ps | 4 | 0.25 LSB |
-| 4 | 24.21 ps | 5.2 ps | 6 | 0.37 LSB |
-| 5 | 22.82 ps | 8.2 ps | 7 | 0.61 LSB |
-| 6 | 24.86 ps | 3.1 ps | 5 | 0.22 LSB |
-| 7 | 22.18 ps | 15.1 ps | 6 | 0.88 LSB |
-| 8 | not finished | | | |
-| 9 | not finished | | | |
-| 10 | not finished | | | |
-| 11 | not finished | | | |
-| 12 | not finished | | | |
-| 13 | not finished | | | |
-| 14 | not finished | | | |
-| 15 | not finished | | | |
-| 16 | not finished | | | |
-| 17 | not finished | | | |
-| 18 | not finished | | | |
-| 19 | not finished | | | |
-| 20 | not finished | | | |
+<!-- results: written by doc/results.py, do not edit -->
+<!-- end of results -->
 
 The stage bench (`signoff sim signoff/eistak.toml stage --corner tt`, which no
 row uses) gives tau1 = 180.1 ps and tau2 = 151.0 ps at code 8 over stages 1 to
@@ -75,9 +40,10 @@ row uses) gives tau1 = 180.1 ps and tau2 = 151.0 ps at code 8 over stages 1 to
 at codes 0, 6, 8 and 15, with steps of 0.76 ps to 4.8 ps (the large ones near
 code 0).
 
-The search lands inside codes 3 to 13 at every crossing of process with 1.7 V,
-1.9 V, -20 C and 85 C, read off the stage bench at each crossing
-(doc/crossings.md). The starved part of a stage is 0.2 to 0.5 of its delay
+At every crossing of process with 1.7 V, 1.9 V, -20 C and 85 C, and with the
+passives against the transistors, the FSM lands on codes 2 to 10 and settles
+within 2.45 us of reset release (`make crossings`, calibrate bench, schematic,
+doc/crossings.md). The starved part of a stage is 0.2 to 0.5 of its delay
 there, not the half that the plan asks for, and the pair-LSB sigma is 4.6 ps to
 5.8 ps over 20 mismatch samples against a 2.5 ps budget
 (doc/failures/starved-cell-tradeoff.md).
@@ -111,6 +77,16 @@ adds about 12 ps to the LSB. At the code-8 currents the LSB is 42 ps against
 the stage bench's 24.3 ps, so the trim is expected to land near code 0 in the
 converter. The stop line also takes about 7 ns to reset at ss, more than the
 6 ns that the converter benches leave between frames.
+
+### Encoder
+
+tdc_encode turns therm into a binary code of 0 to 8 by counting its ones. A
+stage cut part-way by the stop edge can leave one bubble next to the edge
+(11101000), and the count then reads the code of the clean word with the same
+number of ones, which is within one code of the edge. The logic bench checks
+every clean code, a bubble on either side of the edge at every code and all
+256 words, and the reset test checks that its code is never unknown once therm
+is known.
 
 ### Logic flow
 
@@ -150,26 +126,20 @@ nearly all of it CPU time and more than half of it in the routers' pin access.
 
 ## Bench cost
 
-CPU time of one run on one core, with reltol=1e-4 trtol=1. The first column is
-from the clean-clone run of `.ci/run` named below, read off the process table
-every 15 s while eight or more runs shared the eight cores, so an idle core is
-somewhat faster. The second is from `signoff sim signoff/eistak.toml BENCH
---corner tt` with at most one other simulation beside it. The runs, the options
-that were tried and rejected, and what is still open are in the bench cost note
-(doc/).
+CPU time of one run, as ngspice reports it in the run's log ("Total analysis
+time"), with reltol=1e-4 trtol=1, in the clean-clone run of `.ci/run` named
+below, where every core was busy, so an idle core is somewhat faster. The
+changes that were made and the options that were tried and rejected are in the
+bench cost note (doc/).
 
-| configuration | bench | CPU time of a finished run | runs still running when the session stopped (CPU so far) |
-|---|---|---|---|
-| eistak | convert | 17.3 to 25.9 min (10 runs) | 7, 0.2 to 15.5 min |
-| eistak | function | 27.4 to 29.6 min (3 runs) | none |
-| eistak_lines | lines | 12.1 to 14.2 min (3 runs) | none |
-| faults | lines | 12.5 to 14.3 min (3 runs) | none |
+<!-- cost: written by doc/results.py, do not edit -->
+<!-- end of cost -->
 
 The function, convert and power benches load therm with sky130_fd_sc_hd__buf_2,
 whose input capacitance in the kit's Liberty is within 3% of the D pin of
 sky130_fd_sc_hd__dfxtp_1. The calibrate bench keeps the real flip-flops at
 every corner. A conversion frame costs 8 to 11 s at these tolerances, so the
-function bench (111 test frames) and the convert bench (61) stay above the
+function bench (59 test frames) and the convert bench (49) stay above the
 6 min of the plan, and both are on the pending list.
 
 Rows that are not met yet, and parts that are not built yet (the Python model,
@@ -203,11 +173,11 @@ that is not built yet, with its reason.
 |---|---|
 | `cells/` | one SPICE subcircuit a block: tdc_latch_n, tdc_lines, tdc_edge, tdc_hold, tdc_dac, tdc_top |
 | `layout/` | tdc_lines.py, the klayout.db script that draws the line array, and the LVS netlist writer |
-| `rtl/` | tdc_cal.sv (the SAR FSM) and its d_cosim wrapper |
+| `rtl/` | tdc_cal.sv (the SAR FSM), its d_cosim wrapper, and tdc_encode.sv (the thermometer to binary encoder) |
 | `flow/` | the top, configuration, constraints and scripts of the logic's OpenROAD flow |
 | `benches/` | ngspice decks of the sign-off benches, the FSM bridges, the therm loads, the logic testbenches, the option check deck, the stage, capture, pair and edge benches, and the block sweep of the delay cell (sweep/) |
 | `crossings/` | the configuration, script and table writer of `make crossings` |
 | `eistak/` | Python: measurement of LSB, DNL, INL and offset, stimulus generator, frame reader, capture and soft-close reader |
 | `signoff/` | the two configurations (converter and drawn lines), the locked limits and the pending list |
 | `tests/` | unit tests, their cases, and planted faults |
-| `doc/` | design review, design notes and the picture of the layout (with its script) |
+| `doc/` | datasheet, design review, design notes, failure notes, the datasheet's plots with their script (plots.py), the table writer of the results (results.py), and the picture of the layout (with its script) |

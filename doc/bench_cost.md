@@ -79,27 +79,76 @@ in that form yet.
 
 ## Open
 
-- Every converter run is still above 6 min. At reltol=1e-4 trtol=1 a staircase
-  frame costs about 8 s, so the function bench (111 test frames) cannot come
-  below about 15 min without fewer frames or faster frames.
-- The convert bench was not run after the change. With 136 frames it is
-  expected near 20 min.
-- The falling staircase of the function bench and the 2 ps convert staircase
-  keep all their frames. Fewer frames would change what the function and
-  convert figures check, and was not tried.
-- No CI run was timed after the change.
+- Every converter run is still above 6 min. At reltol=1e-4 trtol=1 a frame
+  costs about 8 s on an idle core, so the function bench (59 test frames and
+  10 calibration frames) cannot come below about 9 min, and the convert bench
+  (49 and 10) about 8 min, without faster frames.
+- The option check bench's windows no longer hold the transitions (below), so
+  no looser option can be judged until they are placed again.
 
-## Convert staircase and CI
+## Device bypass
 
-The convert bench places its transitions on a staircase of 4 ps steps from
--10 ps to 230 ps (61 frames), in place of 2 ps steps up to 260 ps (136
-frames), so that its 23 runs (three corners and 20 mismatch samples) fit in
-CI's time. Calibration puts transition 6 at 150 ps, so transition 8 stays below
-230 ps for any LSB up to 40 ps. A transition is then placed within 2 ps, which
-can move a code width by up to 4 ps (0.16 LSB) against a fine staircase. The
-lsb, dnl and inl rows keep their limits. In a clean-clone run of the previous
-step (3 ps, 91 frames) a convert run took 23 to 26 CPU minutes and a function
-run 27 to 29 with eleven runs on the eight cores, which would have brought the
-whole CI to about 110 of its 120 minutes. The two configurations run side by
-side in `make test`, so the drawn lines' benches use the cores that the
-converter's last mismatch samples leave idle.
+ngspice can skip the evaluation of a device whose terminal voltages have not
+moved (`.option bypass=1`). On a short deck of six 12 ns frames at trim code 6
+and tt, run alone on an idle machine, it cut the transient time from 58.7 s to
+33.4 s with the same number of timepoints. The option check bench was then run
+with bypass in the configuration's options and bypass=0 in its reference pass.
+Both passes read the same code in all 168 frames, but that says nothing,
+because no transition lay inside its window any more: every window read one
+code throughout (the edge detector, the trim DAC and the load pair have moved
+the transitions since the windows were placed). The bypass pass took 1409 s and
+the reference pass 1255 s, each beside four to six other simulations, and a
+function run with bypass took 657 s for 69 frames, no faster per frame than
+before. Bypass was not adopted, and the windows of the check bench must be
+placed again before it is used.
+
+## Function staircase
+
+The rising and falling staircases of the function bench now run on one 10 ps
+grid from -10 ps to 250 ps (27 frames each way) in place of 5 ps (53 each
+way), so the bench has 59 test frames instead of 111. Every code of at least
+20 ps still holds at least one frame each way, which is what the missing-code
+and order checks need. The up and down transitions are compared within one
+step (10 ps) instead of 5 ps. The short pulse at 100 ps is compared with the
+rising staircase at 90 ps and 110 ps. At tt the bench gave code faults 0, trim
+5 and a staircase LSB of 24.29 ps (`signoff sim signoff/eistak.toml function
+--corner tt`, schematic, with bypass on), in 657 s of CPU beside four other
+simulations.
+
+## Convert and lines staircases, and CI
+
+The convert bench places its transitions on a staircase of 5 ps steps from
+-10 ps to 230 ps (49 frames), in place of 2 ps steps up to 260 ps (136 frames)
+at the first landing and 4 ps steps (61 frames) at the previous one, so that
+its 23 runs (three corners and 20 mismatch samples) fit in CI's time beside the
+model and flow benches. Calibration puts transition 6 at 150 ps, so transition
+8 stays below 230 ps for any LSB up to 40 ps. A transition is then placed
+within 2.5 ps, which can move a code width by up to 5 ps (0.2 LSB) and an
+endpoint INL by 0.1 LSB against a fine staircase. The lsb, dnl and inl rows
+keep their limits.
+
+The CI run of the previous landing (4 ps convert steps, 111 function frames)
+took 6500 s of its 7200 s. Its convert runs took 23 to 26 CPU minutes and its
+function runs 27 to 29 with every core busy. The model bench and the model
+fault add about six runs of the model bench, so the convert and function cuts
+are needed to stay well inside the limit.
+
+The lines bench of the drawn array steps by 6 ps from -10 ps to 420 ps (73
+frames) in place of 3 ps (144 frames). Its LSB is about 41 ps, so a transition
+is placed within 0.07 LSB. At tt it gave a worst DNL of 0.17 LSB against 0.07
+LSB at 3 ps, an LSB of 40.93 ps and an offset of -19 ps (`signoff sim
+signoff/eistak_lines.toml lines --corner tt`, extracted), in 379 s of CPU on a
+loaded machine. The planted layout fault gave a DNL of 5 to 6 LSB at 3 ps.
+
+The two configurations run side by side in `make test`, so the drawn lines'
+benches use the cores that the converter's last mismatch samples leave idle.
+
+## FSM clock as a digital source
+
+The calibration clock reaches the FSM through an analog pulse source and an
+ADC bridge, so each of its edges is a breakpoint of the analog solver. With the
+clock written as a digital source (XSPICE d_source) straight into the FSM, the
+calibrate deck at tt took 147 s against 166 s and gave the same trim (5),
+done time (2.141 us) and bias settling (1.842 us), both decks run side by side
+by ngspice on copies of the deck that `signoff sim` wrote. That is 19 s of a
+converter run of several hundred, so the analog clock was kept.

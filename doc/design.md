@@ -62,6 +62,16 @@ sweep puts the sigma of one free-running stage at 7.0 ps at tt (`mismatch '{}'
 0.36`), with the starving device, the input and enable devices and the output
 inverter all at or near minimum area.
 
+`make crossings` runs the stage and calibrate benches at each process corner at
+every combination of 1.7 V, 1.9 V, -20 C and 85 C, and with the passives
+against the transistors (doc/crossings.md, schematic, one run each). With the
+FSM, the search lands on codes 2 (ff, 1.9 V, -20 C) to 10 (ss, 85 C, either
+supply), inside the 2 to 13 of the plan, and settles 2.14 us to 2.45 us after
+reset release. The stage bench alone puts 25 ps at codes 3.4 to 12.6. The FSM
+lands one to two codes lower, because it sets the 5/6 transition to 150 ps and
+the offset takes its share. The passives have no effect on the converter, which
+hold no resistor or capacitor of the kit.
+
 ## Edge detector and capture
 
 clka and clkb pass through identical eight-inverter chains into two OAI21 set
