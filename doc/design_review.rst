@@ -119,7 +119,9 @@ carries and the bench, row or run that covers it.
        input, so K and the trim steps read about 10% low.
      - tau1 and tau2 are taken over stages 1 to 7, which are loaded alike,
        with trig-targ measures, and stage 8 is printed apart.
-     - ``stage`` bench at tt: code-6 LSB against the ``convert`` bench.
+     - ``stage`` bench at tt: code-6 LSB against the ``convert`` bench;
+       ``model`` bench, which fits its stage delays over stages 1 to 7 and
+       compares its LSB with the transistors' (``model_agreement`` row).
    * - FL-2
      - medium
      - The strobe load on P8 and a strobe 38 ps to 46 ps after S8 made code 7
@@ -135,7 +137,9 @@ carries and the bench, row or run that covers it.
      - The patch now says that code 5 narrows because of the soft close.
        The case stays in as a listed miss (doc/failures/stop-stage-bias-fault.md).
      - ``capture`` bench: soft-close curve (stage delay against closing
-       margin) at tt, ss and ff; fault entry of ``function_typical``.
+       margin) at tt, ss and ff; fault entry of ``function_typical``;
+       ``model`` bench, which measures the curve in its own deck and carries
+       it in the race of each conversion.
    * - FL-4
      - high
      - CI took 95 of its 120 minutes, and a function run 16 min alone.

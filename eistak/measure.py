@@ -103,18 +103,24 @@ def transitions(samples, codes=range(1, TOP_CODE + 1)):
 
 
 # LINEARITY
+def line_fit(levels):
+    """LSB and offset in ps of the least-squares line through transitions 1 to 7."""
+    t = np.asarray(levels, dtype=float)
+    if t.shape != (TOP_CODE - 1,):
+        raise MeasurementError(f"expected {TOP_CODE - 1} transitions for the line, found {t.size}")
+    k = np.arange(1, TOP_CODE)
+    lsb = np.sum((k - k.mean()) * (t - t.mean())) / np.sum((k - k.mean()) ** 2)
+    if lsb == 0:
+        raise MeasurementError("transitions do not spread, fitted LSB is zero")
+    return float(lsb), float(t.mean() - lsb * k.mean())
+
+
 def linearity(levels):
     t = np.asarray(levels, dtype=float)
     if t.shape != (TOP_CODE,):
         raise MeasurementError(f"expected {TOP_CODE} transitions, found {t.size}")
 
-    # least-squares line over T1..T7
-    k = np.arange(1, TOP_CODE)
-    t_fit = t[: TOP_CODE - 1]
-    lsb = np.sum((k - k.mean()) * (t_fit - t_fit.mean())) / np.sum((k - k.mean()) ** 2)
-    if lsb == 0:
-        raise MeasurementError("transitions do not spread, fitted LSB is zero")
-    offset = t_fit.mean() - lsb * k.mean()
+    lsb, offset = line_fit(t[: TOP_CODE - 1])
 
     # DNL of codes 1..7
     width = np.diff(t)

@@ -136,8 +136,13 @@ every corner. A conversion frame costs 8 to 11 s at these tolerances, so the
 function bench (111 test frames) and the convert bench (61) stay above the
 6 min of the plan, and both are on the pending list.
 
-Rows that are not met yet, and parts that are not built yet (the Python model,
-the encoder, the OpenROAD flow and the datasheet), are listed in
+The model bench (`signoff sim signoff/eistak.toml model --corner tt`) takes
+5 to 6 CPU minutes a run at each corner, most of it in its 24 converter
+frames. Its
+figures are in the Model section of the design notes.
+
+Rows that are not met yet, and parts that are not built yet (the encoder, the
+OpenROAD flow and the datasheet), are listed in
 `signoff/pending` with their reasons.
 
 ## Commands
@@ -168,7 +173,7 @@ that is not built yet, with its reason.
 | `rtl/` | tdc_cal.sv (the SAR FSM) and its d_cosim wrapper |
 | `benches/` | ngspice decks of the sign-off benches, the FSM bridges, the therm loads, the logic testbenches, the option check deck, the stage, capture, pair and edge benches, and the block sweep of the delay cell (sweep/) |
 | `crossings/` | the configuration, script and table writer of `make crossings` |
-| `eistak/` | Python: measurement of LSB, DNL, INL and offset, stimulus generator, frame reader, capture and soft-close reader |
+| `eistak/` | Python: measurement of LSB, DNL, INL and offset, stimulus generator, frame reader, capture and soft-close reader, the converter model and its model bench |
 | `signoff/` | the two configurations (converter and drawn lines), the locked limits and the pending list |
 | `tests/` | unit tests, their cases, and planted faults |
 | `doc/` | design review, design notes and the picture of the layout (with its script) |

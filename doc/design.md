@@ -137,7 +137,7 @@ prints the widths of codes 5 to 7, how far code 7 lies from the mean of codes
 5 and 6, and the time from S8 rising to the strobe in the first frame that
 reads 8. It also records each start stage's delay against the time from its
 input rising to its partner's qn falling, which is the soft-close curve that
-the model will take.
+the model takes (the model bench measures it again in its own deck).
 
 | figure (schematic, capture bench) | tt | ss | ff |
 |---|---|---|---|
@@ -178,6 +178,141 @@ tdc_cal holds trim at 1000 in reset and starts at the first whole frame after
 release. Each bit takes two frames of 250 ns, the first discarded while the
 bias settles, and a count of six or more ones keeps the trial bit. done rises
 about 2.2 us after release and the trim is frozen until the next reset.
+
+## Model
+
+The converter model (eistak/model.py) runs the race of one conversion stage
+by stage. A stage's delay is
+
+    tau = t0 + K / I
+
+with I1 = 9 x 40 nA on the start line and I2 = (10 + code) x 40 nA on the stop
+line, as the trim DAC is designed. One t0 and one K fitted over both lines
+miss the measured tau2 by up to 0.8 ps at tt and 1.8 ps at ff, because the
+stop-line current bends away from the binary weights at the high codes. The
+model therefore takes tau1 as measured, and tau2 from t0 + K / I2 through the
+two measured codes on either side of the code it needs. The margin of start stage k is the time
+from S(k-1) rising to the fall of qn of its partner Pk. The stage passes the
+edge only if that margin is at least the soft-close threshold, and it then
+takes tau1 plus the soft-close excess at that margin. The code is the number
+of stages S1 to S8 that pass. S0 takes its own free delay, because the delay
+match drives it with a sharper edge than a stage gives.
+
+The trim search is the FSM's rule. It starts from 1000, tries each bit MSB
+first at 150 ps, and keeps the bit when six or more stages pass. The transfer
+curve at the landing code is swept from -10 ps to 260 ps in 0.25 ps steps,
+and eistak.measure gives its LSB, DNL, INL and offset. The residual trim error
+is the LSB at the landing code less 25 ps. A mismatch sample adds a seeded
+Gaussian draw to each start stage, with the 5.2 ps sigma of one pair's LSB
+from the pair bench at tt (Corners and mismatch above). The nominal figures
+carry no draw.
+
+### Parameters
+
+The model bench (`signoff sim signoff/eistak.toml model --corner tt`) runs
+its own decks in sequence, one thread each, through the corner's header and
+netlist, and fits every parameter at that corner.
+
+| parameter | deck | how it is taken |
+|---|---|---|
+| tau1, tau2 | stage | over stages 1 to 7 with both edges free, at codes 0, 3, 8 and 15, around the landing codes (3 and 4 at tt, ss and ff). t0 and K of the whole fit are printed, with its worst residual |
+| threshold, excess | soft close | eight frames at the code whose LSB is nearest 25 ps, Δt from 90 ps in steps of an eighth of that LSB. A passed stage gives (margin, delay), and the threshold lies between the widest cut margin and the narrowest passed one |
+| clka to S0 input, clkb to P0 output, P q to qn | soft close | mean over the frames, with the fitted tau2 taken off the P0 output |
+| S0 free delay | soft close | mean over the frames |
+| stage noise, edge window | noise, stage | see below |
+
+The excess is taken over the deck's own free delay (the ten widest margins),
+because those margins come from S1, which runs about 2 ps faster than the
+stage bench's tau1 after S0's sharp edge.
+
+The bench then runs tdc_top on transistors at the model's landing code, with
+fixed trim and no FSM, over 24 frames of 12 ns from 1.2 LSB below the model's
+transition 1 to 0.6 LSB above its transition 7. The least-squares LSB of
+transitions 1 to 7 is the transistor LSB, and lsb_error_pct is
+|model LSB - transistor LSB| / transistor LSB in percent.
+
+### Jitter estimate
+
+The jitter is an ESTIMATE, and the bench prints it as one. ngspice has no
+periodic noise analysis and its devices are silent in a transient, so the
+noise deck holds one start stage and one stop stage in evaluation (input and
+enable high) on the converter's own bias at the landing code, with qb held at
+half the supply by a probe source. .noise gives the density of the current
+that discharges qb during an edge. That current is integrated as a charge over
+the window of the edge, T = (vdd / 2) / slew, with the slew of qb taken from
+the stage deck, from 1 MHz (the conversion rate) to 100 GHz. The charge over
+qb's capacitance is the output noise at the switching point, and divided by
+the slew it is the stage's timing noise, sigma = charge / current. The
+capacitance cancels. The stages are summed in power over the lead pair and
+stages 1 to 8 of each line, 18 stages.
+
+Note these limits of the estimate:
+- the noise of the output inverters is not counted
+- vbn1 and vbn2 are shared by all stages of a line, so their noise adds
+  coherently, but it is summed here in power with the rest
+- the operating point is static, whereas the edge sweeps qb from the supply
+  to half of it
+
+The noise deck uses the SPARSE solver (the bench fails if KLU appears). The
+stage contains no resistor, and neither does any other cell, so there is no
+poly resistor whose noise needs checking.
+
+### Figures
+
+Schematic with estimated wire loads, from `signoff sim signoff/eistak.toml
+model --corner tt` (and `--corner ss`, `--corner ff` with `--out`), model
+bench, 2026-12-23.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| lsb_error_pct | 1.13% | 2.15% | 0.88% | 10% |
+| jitter_lsb (estimate) | 0.086 LSB | 0.067 LSB | 0.145 LSB | 0.3 LSB at ss |
+| jitter (estimate) | 1.88 ps | 1.30 ps | 3.42 ps | |
+| landing code | 4 | 4 | 3 | |
+| model LSB | 21.75 ps | 19.30 ps | 23.59 ps | |
+| transistor LSB | 22.00 ps | 18.90 ps | 23.80 ps | |
+| model offset | 9.6 ps | 20.7 ps | 7.0 ps | |
+| transistor offset | 3.6 ps | 13.3 ps | 0.9 ps | |
+| model worst DNL, INL | 0.10, 0.19 LSB | 0.13, 0.20 LSB | 0.15, 0.18 LSB | |
+| model worst INL over 20 draws | 0.80 LSB | 0.82 LSB | 0.84 LSB | |
+| t0, K of the whole fit | 122.6 ps, 20.6 ps uA | 164.8 ps, 20.3 ps uA | 94.0 ps, 23.9 ps uA | |
+| worst residual of the whole fit | 0.98 ps | 0.12 ps | 1.84 ps | |
+| soft-close threshold | 102.1 ps | 132.3 ps | 97.0 ps | |
+| CPU time of a run | 5.2 min | 5.8 min | 5.7 min | |
+
+The timing noise of one stage is 0.54 ps (start) and 0.32 ps (stop) at tt,
+0.37 ps and 0.23 ps at ss, and 1.02 ps and 0.52 ps at ff. The CPU times are
+of one run beside one other simulation of the same bench.
+
+The model lands on code 4 at tt and ss, the code that the FSM reached on
+transistors at tt (Load pair and capture above), and on code 3 at ff, with an
+LSB 1.4 ps to 5.7 ps under 25 ps. Its offset reads 6 ps to 7.5 ps higher than
+the transistors' at every corner. Run against the frames of its own soft-close deck at tt, the model
+reads one code low in two frames of eight, so part of the gap is in the race
+itself. We expect the cause is that the race takes each stage's delay from
+its own margin alone, and so ignores the slower input edge that a soft close
+leaves for the next stage. The LSB agreement is limited by the
+staircase, whose steps of about 7 ps place each transistor transition within
+3.5 ps, and by the interpolation of tau2 between the measured codes.
+
+The model does not carry the capture strobe, bias kick or settling, so its
+transition 8 and its DNL of code 7 are not checked against transistors.
+
+### Planted fault
+
+tests/faults/trim_bit2_half_weight.patch draws the bit 2 leg of the trim DAC
+with two mirror units instead of four. The model takes the stop-line current
+of a code between two measured codes from the DAC's binary weights, so
+between codes 3 and 8 it expects the nominal currents, while codes 4 to 7
+carry 80 nA less on transistors. The model bench at tt gives
+lsb_error_pct = 40.7% (model LSB 21.73 ps, transistor LSB 15.45 ps),
+against the 10% of the model_agreement row.
+
+A single slow stage in the middle of a line does not cross the row, because
+the stage deck averages it into tau1 or tau2 and the transistor fit moves the
+same way. With stop stage P3 on the start bias, an earlier version of the
+bench read 20.5 ps from the model and 19.4 ps from the transistors (5.3%,
+tt), so that slip was not kept as the fault.
 
 ## Line array layout
 

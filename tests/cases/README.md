@@ -18,3 +18,17 @@ Every record is an ideal staircase with a 25 ps LSB, code k starting at 3 + 25k 
 | `dnl_positive_last_swapped` | `dnl_positive_last` with the interval negated | LSB -25 ps, same DNL and INL |
 
 The shifts keep both the fitted and the endpoint LSB at exactly 25 ps, so the DNL and INL can be read off the shifts. Note that each uneven record has the opposite INL pattern to its DNL pattern, so the worst-value selection is checked for both signs and both orders in INL as well.
+
+## Model cases
+
+The model tests read small hand-written inputs, which are not generated.
+
+| File | Content | Expected |
+| --- | --- | --- |
+| `model_good.txt` | a parameter file of the converter model | reads, K = 21 ps uA, threshold 108 ps |
+| `model_missing.txt` | the same without `k_ps_ua` | error |
+| `model_garbled.txt` | letter O in the value of `close_ps` | error |
+| `model_no_curve.txt` | the values without the soft-close rows | error |
+| `stage_good.log` | four stage rows as the stage deck of the model bench echoes them | reads |
+| `stage_garbled.log` | letter O in the tau1 of code 8 | error |
+| `stage_failed.log` | a failed tau2 measure (-1) at code 3 | error |
