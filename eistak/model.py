@@ -44,9 +44,8 @@ class StageFit:
     """t0 + K / I, fitted over both lines, with the measured points that the model reads.
 
     Where the points are given, tau1 is the measured one and tau2 follows
-    t0 + K / I through the two measured codes on either side, because the
-    stop-line current bends away from the DAC's binary weights at the high
-    codes (a worst residual of 1.8 ps at ff)."""
+    t0 + K / I through the two measured codes on either side, because one t0
+    and K for all sixteen codes missed tau2 by up to 1.8 ps (ff)."""
     t0_ps: float
     k_ps_ua: float              # K, in ps uA
     residual_ps: float          # worst |measured - fitted| over the points of the fit

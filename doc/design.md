@@ -188,11 +188,13 @@ by stage. A stage's delay is
 
 with I1 = 9 x 40 nA on the start line and I2 = (10 + code) x 40 nA on the stop
 line, as the trim DAC is designed. One t0 and one K fitted over both lines
-miss the measured tau2 by up to 0.8 ps at tt and 1.8 ps at ff, because the
-stop-line current bends away from the binary weights at the high codes. The
-model therefore takes tau1 as measured, and tau2 from t0 + K / I2 through the
-two measured codes on either side of the code it needs. The margin of start stage k is the time
-from S(k-1) rising to the fall of qn of its partner Pk. The stage passes the
+miss the measured tau2 by up to 1.0 ps at tt and 1.8 ps at ff, because tau2
+does not follow 1/I exactly over the sixteen codes. The model therefore takes
+tau1 as measured, and tau2 from t0 + K / I2 through the two measured codes on
+either side of the code it needs.
+
+The margin of start stage k is the time from S(k-1) rising to the fall of qn
+of its partner Pk. The stage passes the
 edge only if that margin is at least the soft-close threshold, and it then
 takes tau1 plus the soft-close excess at that margin. The code is the number
 of stages S1 to S8 that pass. S0 takes its own free delay, because the delay
@@ -304,9 +306,17 @@ tests/faults/trim_bit2_half_weight.patch draws the bit 2 leg of the trim DAC
 with two mirror units instead of four. The model takes the stop-line current
 of a code between two measured codes from the DAC's binary weights, so
 between codes 3 and 8 it expects the nominal currents, while codes 4 to 7
-carry 80 nA less on transistors. The model bench at tt gives
-lsb_error_pct = 40.7% (model LSB 21.73 ps, transistor LSB 15.45 ps),
-against the 10% of the model_agreement row.
+carry 80 nA less on transistors. Against the 10% of the model_agreement
+row, the model bench on the patched copy gives:
+
+| corner | landing code | model LSB | transistor LSB | lsb_error_pct |
+|---|---|---|---|---|
+| tt | 4 | 21.73 ps | 15.45 ps | 40.7% |
+| ss | 5 | 22.11 ps | 16.54 ps | 33.7% |
+| ff | 3 | 22.61 ps | 24.18 ps | 6.5% |
+
+At ff the search lands on code 3, which has no bit 2, so the row holds there
+and the fault is caught at tt and ss only.
 
 A single slow stage in the middle of a line does not cross the row, because
 the stage deck averages it into tau1 or tau2 and the transistor fit moves the
