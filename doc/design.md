@@ -152,15 +152,17 @@ the model takes (the model bench measures it again in its own deck).
 | figure (schematic, capture bench) | tt | ss | ff |
 |---|---|---|---|
 | trim code | 6 | 6 | 3 |
-| width of codes 5, 6, 7 | 0.975, 0.975, 1.05 LSB | 1.026, 0.947, 1.026 LSB | not finished |
-| code 7 from the mean of codes 5 and 6 | 0.075 LSB | 0.039 LSB | not finished |
-| strobe after S8, just above transition 8 | 223 ps | 263 ps | not finished |
-| free stage delay (the ten widest margins) | 179 ps | 219 ps | not finished |
-| margin below which the delay is 10% over free | 128 ps | 164 ps | not finished |
+| width of codes 5, 6, 7 | 0.975, 0.975, 1.05 LSB | 1.026, 0.947, 1.026 LSB | 0.973, 0.973, 1.054 LSB |
+| code 7 from the mean of codes 5 and 6 | 0.075 LSB | 0.039 LSB | 0.081 LSB |
+| strobe after S8, just above transition 8 | 223 ps | 263 ps | 224 ps |
+| free stage delay (the ten widest margins) | 179 ps | 219 ps | 162 ps |
+| margin below which the delay is 10% over free | 128 ps | 164 ps | 112 ps |
 
-The ff run at code 4 never reached code 8 below 218 ps, and the rerun at code
-3 ran at low priority beside the CI run and reached the 30 min limit of the
-bench, so the ff column is open.
+The ff column comes from a later run at code 3 (`signoff sim
+signoff/eistak.toml capture --corner ff`, 781 s of CPU), after the bench's time
+limit was raised to 60 min. An earlier run at code 4 never reached code 8 below
+218 ps. Code 7 lies within 0.1 LSB of codes 5 and 6, and the strobe samples at
+least 100 ps after S8, at every corner.
 
 At tt a stage closed 100 ps to 110 ps after its input takes 341 ps on average,
 one closed 110 ps to 120 ps after takes 236 ps, and beyond about 140 ps the stage
