@@ -298,9 +298,9 @@ The timing noise of one stage is 0.54 ps (start) and 0.32 ps (stop) at tt,
 0.37 ps and 0.23 ps at ss, and 1.02 ps and 0.52 ps at ff. The CPU times are
 of one run beside one other simulation of the same bench.
 
-The model lands on code 4 at tt and ss, the code that the FSM reached on
-transistors at tt (Load pair and capture above), and on code 3 at ff, with an
-LSB 1.4 ps to 5.7 ps under 25 ps. Its offset reads 6 ps to 7.5 ps higher than
+The model lands on code 4 at tt and ss and on code 3 at ff, with an LSB
+1.4 ps to 5.7 ps under 25 ps. The FSM on transistors lands one code higher at
+tt and ss (code 5 in the convert bench) and on the same code at ff (3). Its offset reads 6 ps to 7.5 ps higher than
 the transistors' at every corner. Run against the frames of its own soft-close deck at tt, the model
 reads one code low in two frames of eight, so part of the gap is in the race
 itself. We expect the cause is that the race takes each stage's delay from
