@@ -18,6 +18,21 @@ CORNERS = ("tt", "ss", "ff")
 SIZE = (5.0, 3.2)
 
 
+def label(axes, xlabel, ylabel, legend=0):
+    if xlabel:
+        axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    if legend:
+        axes.legend(fontsize=legend)
+    axes.grid(alpha=0.3)
+
+
+def save(figure, out, name):
+    figure.tight_layout()
+    figure.savefig(out / name, dpi=110)
+    plt.close(figure)
+
+
 def linearity_of(folder):
     record = folder / "record.csv"
     if not record.is_file():
@@ -32,21 +47,14 @@ def transfer(run, out):
     dt, code = zip(*samples)
     figure, (curve, error) = plt.subplots(1, 2, figsize=(8.0, 3.2))
     curve.step(dt, code, where="post")
-    curve.set_xlabel("clkb after clka (ps)")
-    curve.set_ylabel("code")
     curve.set_title(f"LSB {result.lsb_ps:.2f} ps, offset {result.offset_ps:.1f} ps", fontsize=9)
-    curve.grid(alpha=0.3)
+    label(curve, "clkb after clka (ps)", "code")
     error.bar(np.arange(1, 8) - 0.15, result.dnl, width=0.3, label="DNL, codes 1 to 7")
     error.bar(np.arange(1, 9) + 0.15, result.inl, width=0.3, label="INL, transitions 1 to 8")
     error.axhline(0.6, color="grey", linestyle="--", linewidth=0.8)
     error.axhline(-0.6, color="grey", linestyle="--", linewidth=0.8)
-    error.set_xlabel("code or transition")
-    error.set_ylabel("LSB")
-    error.legend(fontsize=7)
-    error.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "transfer_tt.png", dpi=110)
-    plt.close(figure)
+    label(error, "code or transition", "LSB", legend=7)
+    save(figure, out, "transfer_tt.png")
 
 
 # LSB AGAINST TRIM CODE
@@ -62,13 +70,8 @@ def trim_curves(stage, out):
             raise SystemExit(f"plots: {log} has {len(points)} trim codes, not 16")
         axes.plot(*zip(*points), marker="o", markersize=3, label=corner)
     axes.axhline(25, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("trim code")
-    axes.set_ylabel("stage LSB tau1 - tau2 (ps)")
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "lsb_trim.png", dpi=110)
-    plt.close(figure)
+    label(axes, "trim code", "stage LSB tau1 - tau2 (ps)", legend=8)
+    save(figure, out, "lsb_trim.png")
 
 
 # CALIBRATION TRAJECTORY
@@ -82,15 +85,9 @@ def calibration(run, out):
         time = waves["time"] * 1e6
         code_axis.step(time, trim, where="post", label=corner)
         bias_axis.plot(time, waves["xtop.vbn2"], label=corner)
-    code_axis.set_ylabel("trim code")
-    code_axis.legend(fontsize=8)
-    code_axis.grid(alpha=0.3)
-    bias_axis.set_ylabel("vbn2 (V)")
-    bias_axis.set_xlabel("time (us)")
-    bias_axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "calibration.png", dpi=110)
-    plt.close(figure)
+    label(code_axis, None, "trim code", legend=8)
+    label(bias_axis, "time (us)", "vbn2 (V)")
+    save(figure, out, "calibration.png")
 
 
 # INL OVER THE MISMATCH SAMPLES
@@ -101,13 +98,10 @@ def mismatch(run, out, samples):
         worst.append((seed, result.worst_inl))
     figure, axes = plt.subplots(figsize=SIZE)
     axes.bar(*zip(*worst))
+    axes.set_xticks(range(1, samples + 1))
     axes.axhline(0.8, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("mismatch sample")
-    axes.set_ylabel("worst endpoint INL (LSB)")
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "inl_samples.png", dpi=110)
-    plt.close(figure)
+    label(axes, "mismatch sample", "worst endpoint INL (LSB)")
+    save(figure, out, "inl_samples.png")
 
 
 def main(argv=None):

@@ -4,12 +4,17 @@ import csv
 import re
 import statistics
 import sys
+import tomllib
 from pathlib import Path
 
 BEGIN = "<!-- {name}: written by doc/results.py, do not edit -->"
 END = "<!-- end of {name} -->"
 CORNERS = ("tt", "ss", "ff")
 SOURCE = {"schematic": "schematic", "layout": "extracted", "extracted": "extracted", "model": "model"}
+# Rows whose figure is not a transistor simulation of the named netlist.
+ROW_SOURCE = {"jitter": "model (estimate) on schematic block runs", "model_agreement": "model against schematic",
+              "logic_bench": "RTL (Icarus)", "logic_reset": "RTL (Icarus)", "flow_setup": "routed design",
+              "flow_hold": "routed design", "flow_violations": "routed design"}
 
 
 def read_values(run):
@@ -34,25 +39,34 @@ def figures_of(folder):
     return figures
 
 
+def read_limits(path):
+    """Limit of each row, as the locked limits file words it."""
+    limits = {}
+    for row in tomllib.loads(path.read_text()).get("spec", []):
+        bounds = [f"at least {row['min']:g}" if "min" in row else "", f"at most {row['max']:g}" if "max" in row else ""]
+        limits[row["name"]] = ", ".join(bound for bound in bounds if bound) + (" (stretch)" if row.get("stretch") else "")
+    return limits
+
+
 # ROWS AT EACH CORNER
-def row_table(rows, label):
+def row_table(rows, label, limits):
     order = list(dict.fromkeys(row["row"] for row in rows))
-    lines = [f"| row | tt | ss | ff | unit | netlist |", "|---|---|---|---|---|---|"]
+    lines = [f"| row | tt | ss | ff | limit | unit | netlist |", "|---|---|---|---|---|---|---|"]
     for name in order:
         cells, sources, unit = {}, set(), ""
         for row in rows:
-            if row["row"] == name and row["where"] in CORNERS:
-                cells[row["where"]] = f"{float(row['value']):.4g}"
-                sources.add(SOURCE.get(row["netlist"], row["netlist"]))
+            if row["row"] == name:
+                sources.add(ROW_SOURCE.get(name, SOURCE.get(row["netlist"], row["netlist"])))
                 unit = row["unit"]
+                if row["where"] in CORNERS:
+                    cells[row["where"]] = f"{float(row['value']):.4g}"
         samples = [float(row["value"]) for row in rows if row["row"] == name and "sample" in row["where"]]
         if samples:
             cells["tt"] = f"{max(samples):.4g} (worst of {len(samples)} samples)"
-            sources |= {SOURCE.get(row["netlist"], row["netlist"]) for row in rows if row["row"] == name}
         if not cells:
             continue
         lines.append(f"| {name} | " + " | ".join(cells.get(corner, "") for corner in CORNERS)
-                     + f" | {unit} | {', '.join(sorted(sources))} |")
+                     + f" | {limits.get(name, '')} | {unit} | {', '.join(sorted(sources))} |")
     return [f"From {label}."] + [""] + lines
 
 
@@ -83,14 +97,18 @@ def sample_table(run):
 
 # CPU TIME OF EACH BENCH
 def cost_table(runs):
-    """ngspice's own analysis time of every run, from its log."""
+    """CPU time of every run, from ngspice's analysis time in the run's log or a command bench's cpu_s line."""
     lines = ["| configuration | bench | runs | CPU time of one run (s) | median (s) |", "|---|---|---|---|---|"]
     for run in runs:
         benches = {}
-        for log in sorted(run.glob("**/spec/*/*/run.log")):
-            found = re.findall(r"Total analysis time \(seconds\) = (\S+)", log.read_text(errors="replace"))
-            bench = log.parent.parent.name + (" (planted faults)" if "spec" != log.relative_to(run).parts[0] else "")
-            benches.setdefault(bench, []).append(float(found[-1]) if found else None)
+        for folder in sorted(path for path in run.glob("**/spec/*/*") if path.is_dir()):
+            time = None
+            for log, pattern in (("run.log", r"Total analysis time \(seconds\) = (\S+)"), ("command.log", r"^cpu_s = (\S+)$")):
+                if (folder / log).is_file():
+                    found = re.findall(pattern, (folder / log).read_text(errors="replace"), re.M)
+                    time = float(found[-1]) if found else None
+            bench = folder.parent.name + (" (planted faults)" if folder.relative_to(run).parts[0] != "spec" else "")
+            benches.setdefault(bench, []).append(time)
         for bench, times in sorted(benches.items()):
             known = [time for time in times if time is not None]
             missing = len(times) - len(known)
@@ -107,6 +125,7 @@ def main(argv=None):
     parser.add_argument("--run", type=Path, default=Path("build/signoff/eistak"))
     parser.add_argument("--label", required=True, help="the run that made the figures, as the datasheet names it")
     parser.add_argument("--datasheet", type=Path, default=Path("doc/datasheet.md"))
+    parser.add_argument("--limits", type=Path, default=Path("signoff/eistak.limits.toml"))
     parser.add_argument("--marker", default="results", help="name in the markers around the table")
     parser.add_argument("--cost", action="store_true", help="the CPU time of each bench of the runs in place of the rows")
     parser.add_argument("--with", dest="others", type=Path, nargs="*", default=[], help="more runs for the CPU time")
@@ -115,7 +134,8 @@ def main(argv=None):
     if arguments.cost:
         body = [f"From {arguments.label}.", ""] + cost_table([arguments.run, *arguments.others])
     else:
-        body = row_table(read_values(arguments.run), arguments.label) + [""] + sample_table(arguments.run)
+        body = (row_table(read_values(arguments.run), arguments.label, read_limits(arguments.limits))
+                + [""] + sample_table(arguments.run))
     text = "\n".join([begin, ""] + body + ["", end])
     sheet = arguments.datasheet.read_text()
     if begin not in sheet or end not in sheet:

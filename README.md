@@ -32,6 +32,54 @@ doc/results.py from the values and logs of the clean-clone run of `.ci/run`
 that they name, and the convert samples are those of the inl row.
 
 <!-- results: written by doc/results.py, do not edit -->
+
+From the clean-clone run of `.ci/run` at commit 769f0c8 (2026-12-23, 73 min on 8 cores).
+
+| row | tt | ss | ff | limit | unit | netlist |
+|---|---|---|---|---|---|---|
+| function_typical | 0 |  |  | at most 0 | codes | schematic |
+| function | 0 | 0 | 0 | at most 0 | codes | schematic |
+| lsb | 23.93 | 21.61 | 23.39 | at least 20, at most 30 | ps | schematic |
+| dnl | 0.1642 | 0.3884 | 0.145 | at most 0.6 | LSB | schematic |
+| inl | 0.9412 (worst of 20 samples) |  |  | at most 0.8 | LSB | schematic |
+| calibration_time | 2.141 | 2.141 | 2.141 | at most 5 | us | schematic |
+| power | 6.499 |  |  | at most 20 | uW | schematic |
+| dac_full_scale | 0.9999 | 0.9999 | 1 | at most 4 | uA | schematic |
+| jitter |  | 0.06743 |  | at most 0.3 | LSB rms | model (estimate) on schematic block runs |
+| model_agreement | 1.127 | 2.149 | 0.882 | at most 10 | % | model against schematic |
+| logic_bench | 0 |  |  | at most 0 |  | RTL (Icarus) |
+| logic_reset | 0 |  |  | at most 0 |  | RTL (Icarus) |
+| flow_setup | 5.366 |  |  | at least 0 | ns | routed design |
+| flow_hold | 0.1092 |  |  | at least 0 | ns | routed design |
+| flow_violations | 0 |  |  | at most 0 |  | routed design |
+| power_stretch | 6.499 |  |  | at most 10 (stretch) | uW | schematic |
+| dnl_stretch | 0.1642 | 0.3884 | 0.145 | at most 0.3 (stretch) | LSB | schematic |
+
+| sample | LSB (ps) | offset (ps) | trim | INL (LSB) | DNL (LSB) |
+|---|---|---|---|---|---|
+| 1 | 21.96 | 6.1 | 4 | 0.28 | 0.14 |
+| 2 | 21.25 | 10.4 | 5 | 0.30 | 0.41 |
+| 3 | 23.57 | 3.9 | 4 | 0.24 | 0.27 |
+| 4 | 23.75 | 6.8 | 6 | 0.40 | 0.37 |
+| 5 | 23.04 | 7.5 | 7 | 0.60 | 0.52 |
+| 6 | 24.82 | 1.8 | 5 | 0.33 | 0.21 |
+| 7 | 21.96 | 14.6 | 6 | 0.94 | 0.59 |
+| 8 | 20.89 | 17.5 | 6 | 0.39 | 0.28 |
+| 9 | 22.14 | 7.5 | 4 | 0.43 | 0.32 |
+| 10 | 26.43 | -4.6 | 7 | 0.22 | 0.24 |
+| 11 | 23.04 | 2.5 | 4 | 0.27 | 0.30 |
+| 12 | 24.29 | -5.4 | 3 | 0.94 | 0.44 |
+| 13 | 23.21 | 8.2 | 6 | 0.74 | 0.35 |
+| 14 | 22.50 | 19.6 | 8 | 0.60 | 0.56 |
+| 15 | 23.75 | 5.4 | 8 | 0.35 | 0.26 |
+| 16 | 23.39 | 6.8 | 5 | 0.32 | 0.28 |
+| 17 | 24.11 | 1.1 | 9 | 0.74 | 0.38 |
+| 18 | 24.29 | 0.4 | 5 | 0.60 | 0.44 |
+| 19 | 23.21 | 2.5 | 6 | 0.38 | 0.29 |
+| 20 | 23.39 | 13.2 | 5 | 0.47 | 0.50 |
+
+Over 20 samples: INL worst 0.94 LSB and median 0.39 LSB, offset sigma 6.6 ps, LSB 20.89 ps to 26.43 ps.
+
 <!-- end of results -->
 
 The stage bench (`signoff sim signoff/eistak.toml stage --corner tt`, which no
@@ -52,19 +100,17 @@ there, not the half that the plan asks for, and the pair-LSB sigma is 4.6 ps to
 
 The lines alone, from the capacitance-only extraction of the drawn array, fed
 with the nominal currents of trim code 8 (0.36 uA and 0.68 uA) by the lines
-bench of `signoff/eistak_lines.toml`. The figures at tt and ss come from
-`signoff sim signoff/eistak_lines.toml lines --corner tt,ss`, those at ff from
-the same command with `--corner ff`. One run takes 8 to 9 CPU minutes. A whole
-`signoff run signoff/eistak_lines.toml -j 2` gives SIGNOFF PASS in 35 minutes
-(55 CPU minutes), with the same figures, and the planted layout fault (stop
-stage P4 at the far end of a spare row) is caught at every corner with a worst
-DNL of 5.1 to 6.3 LSB.
+bench of `signoff/eistak_lines.toml`. The figures come from the clean-clone run
+of `.ci/run` at commit 769f0c8, where `signoff run signoff/eistak_lines.toml`
+gave SIGNOFF PASS. A lines run took 472 s to 540 s of CPU there, and the
+planted layout fault (stop stage P4 at the far end of a spare row) was caught
+at every corner with a worst DNL of 4.4 to 6.3 LSB.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| worst DNL, codes 1 to 7, 3 ps staircase | 0.07 LSB | 0.20 LSB | 0.06 LSB | 0.6 LSB |
-| LSB, fit of transitions 1 to 7 | 42.0 ps | 40.0 ps | 48.0 ps | |
-| offset | -20.9 ps | -37.6 ps | -1.6 ps | |
+| worst DNL, codes 1 to 7, 6 ps staircase | 0.17 LSB | 0.25 LSB | 0.15 LSB | 0.6 LSB |
+| LSB, fit of transitions 1 to 7 | 40.9 ps | 38.4 ps | 46.9 ps | |
+| offset | -19.0 ps | -32.7 ps | -1.0 ps | |
 | DRC (Magic full rules and the kit's KLayout deck) | 0 errors | | | 0 |
 | LVS (netgen) | 370 devices and 16 ports match | | | |
 | area, wiring capacitance | 3820 um2, 547 fF | | | |
@@ -73,7 +119,7 @@ The drawn array is slower than the schematic. With start and stop 3 ns apart,
 so that both edges run free, the schematic without wire loads gives tau1 = 159
 ps and tau2 = 137 ps at tt, and the extraction about 265 ps and 228 ps. qb
 carries 1.2 fF of wiring in the extraction, and on the schematic each fF on qb
-adds about 12 ps to the LSB. At the code-8 currents the LSB is 42 ps against
+adds about 12 ps to the LSB. At the code-8 currents the LSB is 41 ps against
 the stage bench's 24.3 ps, so the trim is expected to land near code 0 in the
 converter. The stop line also takes about 7 ns to reset at ss, more than the
 6 ns that the converter benches leave between frames.
@@ -133,6 +179,25 @@ changes that were made and the options that were tried and rejected are in the
 bench cost note (doc/).
 
 <!-- cost: written by doc/results.py, do not edit -->
+
+From the clean-clone run of `.ci/run` at commit 769f0c8 (2026-12-23, 73 min on 8 cores, every core busy).
+
+| configuration | bench | runs | CPU time of one run (s) | median (s) |
+|---|---|---|---|---|
+| eistak | calibrate | 3 | 243 to 261 | 253 |
+| eistak | convert | 23 | 669 to 1337 | 797 |
+| eistak | dac | 3 | not in the logs |  |
+| eistak | flow | 1 | not in the logs |  |
+| eistak | function | 3 | 1329 to 1369 | 1356 |
+| eistak | function (planted faults) | 2 | 771 to 814 | 792 |
+| eistak | logic | 1 | not in the logs |  |
+| eistak | logic (planted faults) | 1 | not in the logs |  |
+| eistak | model | 3 | 336 to 410 | 346 |
+| eistak | model (planted faults) | 3 | 337 to 433 | 405 |
+| eistak | power | 1 | 357 to 357 | 357 |
+| eistak_lines | lines | 3 | 472 to 540 | 520 |
+| eistak_lines | lines (planted faults) | 3 | 556 to 661 | 605 |
+
 <!-- end of cost -->
 
 The function, convert and power benches load therm with sky130_fd_sc_hd__buf_2,
@@ -158,6 +223,8 @@ Rows that are not met yet, and parts that are not built yet, are listed in
 | `make test` | the tests: the Python unit tests, then `signoff run` whole on each configuration in `signoff/`, side by side |
 | `make flow` | places and routes the logic with the stock OpenROAD flow in build/flow, and prints its worst slack and violation count |
 | `make crossings` | outside CI: the stage and calibrate benches at every crossing of process with 1.7 V, 1.9 V, -20 C and 85 C, and with the passives against the transistors; writes doc/crossings.md |
+| `python3 doc/results.py --label RUN` | writes the results tables of the README and the datasheet (and, with `--cost --marker cost`, the CPU times) from the run in build/signoff/eistak |
+| `python3 doc/plots.py` | draws the datasheet's curves from the run in build/signoff/eistak and a stage run at tt, ss and ff in build/signoff/eistak.sim.stage |
 
 `make test` is what CI runs (`.ci/run`, which also installs the packages that
 the build uses and prints `signoff/pending`).

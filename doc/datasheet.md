@@ -1,0 +1,196 @@
+# Eistak datasheet
+
+Eistak is an 8-stage Vernier delay-latch time-to-digital converter on SKY130,
+made to sit beside each column of a SPAD time-of-flight sensor as its fine
+interpolator. It converts the interval between a start edge (clka) and a stop
+edge (clkb) into a thermometer code of 0 to 8 with a 25 ps LSB, so it covers
+about 200 ps. A SAR search over a 4-bit current trim runs at reset release and
+sets the LSB against a 150 ps calibration interval from the system. Code 8 is
+overflow. The logic beside it turns the thermometer code into binary.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.7 V to 1.9 V |
+| clka | input | start edge. A rising edge opens a conversion, and clka low resets both lines |
+| clkb | input | stop edge, rising Δt after clka, of any width. A clkb already high when clka rises counts as Δt = 0, and a clkb edge while clka is low is ignored |
+| iref | input | 1 uA reference, sunk from the pin |
+| trim[3:0] | input | trim code from tdc_cal. A higher code gives more stop-line current and a larger LSB |
+| therm[7:0] | output | held thermometer code. therm[k-1] is high when the start edge passed stage k |
+| clk | input (tdc_cal) | 50 MHz during calibration, and can be stopped once done is high |
+| rst_n | input (tdc_cal) | asynchronous reset, released synchronously. trim is 1000 in reset |
+| done | output (tdc_cal) | high once the search has finished and the trim is frozen |
+| code[3:0] | output (tdc_encode) | binary code 0 to 8, the count of ones in therm |
+
+The encoder counts the ones of therm. A stage cut part-way by the stop edge can
+leave one bubble next to the edge (11101000), and the count then reads the code
+of the clean word with the same number of ones, which is within one code of the
+edge.
+
+## Timing
+
+| item | value | note |
+|---|---|---|
+| clka high | 5 ns to 500 ns | the test frames use 6 ns, and a conversion takes about 4 ns from clka rising to the capture strobe |
+| clka low between frames | at least 6 ns | both lines reset in that time on the schematic at every corner; the drawn lines need about 7 ns at ss |
+| Δt range | 0 to about 200 ps | Δt of zero or below reads 0, beyond transition 8 and a missing clkb read 8 |
+| therm valid | from the capture strobe to the next one | the strobe is the stop edge leaving the load stage P9, or clka falling if no stop edge came |
+| reset | rst_n low for at least 1 us after power-up | the bias starts from trim 1000 |
+| calibration frames | 250 ns each, clka high 100 ns, clkb 150 ps after clka | the system sends the nine frames of the search and one more |
+| calibration time | 9 frames, 2.25 us after release | one discarded frame, then two frames a bit, MSB first |
+
+The search keeps a trial bit when the 150 ps interval gives six or more ones,
+so calibration puts the 5/6 transition at 150 ps. An offset o then moves the
+calibrated LSB by -o/6.
+
+## Results
+
+<!-- results: written by doc/results.py, do not edit -->
+
+From the clean-clone run of `.ci/run` at commit 769f0c8 (2026-12-23, 73 min on 8 cores).
+
+| row | tt | ss | ff | limit | unit | netlist |
+|---|---|---|---|---|---|---|
+| function_typical | 0 |  |  | at most 0 | codes | schematic |
+| function | 0 | 0 | 0 | at most 0 | codes | schematic |
+| lsb | 23.93 | 21.61 | 23.39 | at least 20, at most 30 | ps | schematic |
+| dnl | 0.1642 | 0.3884 | 0.145 | at most 0.6 | LSB | schematic |
+| inl | 0.9412 (worst of 20 samples) |  |  | at most 0.8 | LSB | schematic |
+| calibration_time | 2.141 | 2.141 | 2.141 | at most 5 | us | schematic |
+| power | 6.499 |  |  | at most 20 | uW | schematic |
+| dac_full_scale | 0.9999 | 0.9999 | 1 | at most 4 | uA | schematic |
+| jitter |  | 0.06743 |  | at most 0.3 | LSB rms | model (estimate) on schematic block runs |
+| model_agreement | 1.127 | 2.149 | 0.882 | at most 10 | % | model against schematic |
+| logic_bench | 0 |  |  | at most 0 |  | RTL (Icarus) |
+| logic_reset | 0 |  |  | at most 0 |  | RTL (Icarus) |
+| flow_setup | 5.366 |  |  | at least 0 | ns | routed design |
+| flow_hold | 0.1092 |  |  | at least 0 | ns | routed design |
+| flow_violations | 0 |  |  | at most 0 |  | routed design |
+| power_stretch | 6.499 |  |  | at most 10 (stretch) | uW | schematic |
+| dnl_stretch | 0.1642 | 0.3884 | 0.145 | at most 0.3 (stretch) | LSB | schematic |
+
+| sample | LSB (ps) | offset (ps) | trim | INL (LSB) | DNL (LSB) |
+|---|---|---|---|---|---|
+| 1 | 21.96 | 6.1 | 4 | 0.28 | 0.14 |
+| 2 | 21.25 | 10.4 | 5 | 0.30 | 0.41 |
+| 3 | 23.57 | 3.9 | 4 | 0.24 | 0.27 |
+| 4 | 23.75 | 6.8 | 6 | 0.40 | 0.37 |
+| 5 | 23.04 | 7.5 | 7 | 0.60 | 0.52 |
+| 6 | 24.82 | 1.8 | 5 | 0.33 | 0.21 |
+| 7 | 21.96 | 14.6 | 6 | 0.94 | 0.59 |
+| 8 | 20.89 | 17.5 | 6 | 0.39 | 0.28 |
+| 9 | 22.14 | 7.5 | 4 | 0.43 | 0.32 |
+| 10 | 26.43 | -4.6 | 7 | 0.22 | 0.24 |
+| 11 | 23.04 | 2.5 | 4 | 0.27 | 0.30 |
+| 12 | 24.29 | -5.4 | 3 | 0.94 | 0.44 |
+| 13 | 23.21 | 8.2 | 6 | 0.74 | 0.35 |
+| 14 | 22.50 | 19.6 | 8 | 0.60 | 0.56 |
+| 15 | 23.75 | 5.4 | 8 | 0.35 | 0.26 |
+| 16 | 23.39 | 6.8 | 5 | 0.32 | 0.28 |
+| 17 | 24.11 | 1.1 | 9 | 0.74 | 0.38 |
+| 18 | 24.29 | 0.4 | 5 | 0.60 | 0.44 |
+| 19 | 23.21 | 2.5 | 6 | 0.38 | 0.29 |
+| 20 | 23.39 | 13.2 | 5 | 0.47 | 0.50 |
+
+Over 20 samples: INL worst 0.94 LSB and median 0.39 LSB, offset sigma 6.6 ps, LSB 20.89 ps to 26.43 ps.
+
+<!-- end of results -->
+
+The drawn line array alone, extracted:
+
+<!-- lines: written by doc/results.py, do not edit -->
+
+From the clean-clone run of `.ci/run` at commit 769f0c8 (2026-12-23, 73 min on 8 cores).
+
+| row | tt | ss | ff | limit | unit | netlist |
+|---|---|---|---|---|---|---|
+| lines_dnl | 0.1728 | 0.2514 | 0.1507 | at most 0.6 | LSB | extracted |
+
+
+<!-- end of lines -->
+
+## Crossings
+
+`make crossings` runs the stage and calibrate benches outside CI at each
+process corner at every combination of 1.7 V, 1.9 V, -20 C and 85 C, and with
+the resistors and capacitors of the kit against the transistors (schematic,
+one run each, doc/crossings.md). At all fourteen places the FSM lands on trim
+codes 2 to 10 and settles 2.14 us to 2.45 us after reset release.
+
+| place | trim code | settle (us) | stage LSB at code 6 (ps) |
+|---|---|---|---|
+| ff, 1.9 V, -20 C (lowest code) | 2 | 2.41 | 37.1 |
+| ff, 1.9 V, 85 C (ff corner) | 3 | 2.14 | 30.7 |
+| tt, 1.8 V, 27 C (tt corner, not a crossing) | 5 | 2.14 | 25.8 |
+| ss, 1.7 V, -20 C (ss corner) | 5 | 2.14 | 24.7 |
+| ss, 1.7 V, 85 C (highest code) | 10 | 2.45 | 18.0 |
+
+The tt row comes from the calibrate and stage benches at tt of this landing
+(`signoff sim`, schematic). The converter holds no resistor or capacitor of
+the kit, so the passives change nothing.
+
+## Mismatch
+
+The inl row runs the convert bench over 20 fixed-seed mismatch samples at tt,
+and the table under Results gives each sample's LSB, offset, trim code and
+INL. The pair bench (`signoff sim signoff/eistak.toml pairs --corner tt
+--samples 20`, schematic, an earlier run recorded in the design notes) gives a
+sigma of one pair's LSB of 4.6 ps to 5.8 ps, about twice the 2.5 ps of the
+mismatch budget, which is what bows the INL of the worst samples. The skew of
+the edge detector has a sigma of 1.57 ps over 20 samples (edge bench, design
+notes).
+
+## Model and jitter
+
+The model (eistak/model.py) races the start and stop edges stage by stage with
+stage delays fitted at the same corner by its own bench, the soft-close curve,
+the FSM's search and a seeded mismatch draw. Its LSB is compared with the
+transistors' at the model's landing code at every corner (model_agreement).
+The jitter is an estimate: .noise of one start and one stop stage, integrated
+over the window of an edge and divided by the edge's slew, summed in power
+over the 18 stages that the two edges pass. ngspice has no periodic noise
+analysis and its devices are silent in a transient, so no transient run shows
+jitter. The figures of both rows are in the table under Results, and the
+design notes give the model's parameters.
+
+## Curves
+
+The curves are drawn by doc/plots.py from the records of the runs that each
+caption names (`python3 doc/plots.py --run build/signoff/eistak --stage
+build/signoff/eistak.sim.stage`).
+
+![Transfer curve and linearity at tt](transfer_tt.png)
+
+Transfer curve of the convert bench at tt after calibration by the FSM, and
+its DNL (codes 1 to 7) and endpoint INL (transitions 1 to 8). Schematic,
+the clean-clone run of `.ci/run` at commit 769f0c8.
+
+![LSB against trim code](lsb_trim.png)
+
+Stage LSB (tau1 - tau2 over stages 1 to 7) against trim code at the three
+corners, from the stage bench. Schematic, `signoff sim signoff/eistak.toml stage --corner tt,ss,ff` on the cells of commit 769f0c8.
+
+![Calibration](calibration.png)
+
+Trim code and stop-line bias vbn2 from power-up through the search, calibrate
+bench at the three corners with kit flip-flops on therm. Schematic,
+the clean-clone run of `.ci/run` at commit 769f0c8. The co-simulated FSM is
+evaluated only on input events, so its trim outputs read 0 until its clock
+starts 0.1 us before reset release, and the bias starts from code 0 rather
+than 1000 during power-up.
+
+![INL over the mismatch samples](inl_samples.png)
+
+Worst endpoint INL of each of the 20 mismatch samples at tt, convert bench.
+The dashed line is the 0.8 LSB limit. Schematic, the clean-clone run of `.ci/run` at commit 769f0c8.
+
+## Layout
+
+The two delay lines are one drawn array (layout/tdc_lines.py): each start stage
+beside its stop stage, every cell in one orientation, a dummy pair at each end
+and the bias diodes interleaved with the starving devices. It is checked clean
+in Magic and the kit's KLayout deck and matched by netgen in the lines
+configuration, whose figures are in the README.
+
+![tdc_lines as drawn](lines_layout.png)
