@@ -152,3 +152,13 @@ calibrate deck at tt took 147 s against 166 s and gave the same trim (5),
 done time (2.141 us) and bias settling (1.842 us), both decks run side by side
 by ngspice on copies of the deck that `signoff sim` wrote. That is 19 s of a
 converter run of several hundred, so the analog clock was kept.
+
+## Clean-clone run at commit 769f0c8
+
+With the 10 ps function staircase, the 5 ps convert staircase, the 6 ps lines
+staircase, the model bench and the flow bench, `.ci/run` on a clean clone took
+73 minutes on 8 cores, against 108 minutes for the landing before (which had
+neither the model nor the flow). The README gives each bench's CPU time from
+that run. With every core busy a frame cost about 19 s, twice as much as on an
+idle core, so the function runs took 1329 s to 1369 s there and 771 s to 814 s
+in the fault runs that followed with fewer runs beside them.
