@@ -2,7 +2,7 @@ Eistak edge detector bench
 * tdc_edge alone with the loads that it drives in the converter. Frame A has
 * no clkb, so the strobe comes from clka falling. Frame B has clkb 2 ns after
 * clka, so start and stop are measured apart and the strobe comes from p9.
-* Frame C has clkb high before clka, the earliest stop that en_stop must lead.
+* Frame C has clkb high before clka, the earliest stop that en_stop must come before.
 
 vdd vdd 0 {vdd}
 Vedge vdd vdd_edge 0
@@ -134,8 +134,8 @@ let stop_ps = (stop_b - clkb_b) * 1e12
 let skew_ps = stop_ps - start_ps
 let strobe_p9_ps = (strobe_b - p9_b) * 1e12
 let strobe_clka_ps = (strobe_a - clka_fall_a) * 1e12
-let strobe_lead_ps = (clear_a - strobe_a) * 1e12
-let en_lead_ps = (stop_c - en_c) * 1e12
+let strobe_ahead_ps = (clear_a - strobe_a) * 1e12
+let en_ahead_ps = (stop_c - en_c) * 1e12
 let energy_fj = charge_b * supply * 1e15
 if failed > 0
   echo "edge_measures = failed"
@@ -146,8 +146,8 @@ else
   echo "skew_ps = $&skew_ps"
   echo "strobe_p9_ps = $&strobe_p9_ps"
   echo "strobe_clka_ps = $&strobe_clka_ps"
-  echo "strobe_lead_ps = $&strobe_lead_ps"
-  echo "en_lead_ps = $&en_lead_ps"
+  echo "strobe_ahead_ps = $&strobe_ahead_ps"
+  echo "en_ahead_ps = $&en_ahead_ps"
   echo "energy_fj = $&energy_fj"
   echo "function_faults = $&function_faults"
 end

@@ -68,8 +68,8 @@ XMPTO stop stop_n vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 ad=0.9744 as=0.9
 XMNTO stop stop_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ARMING
-* en_stop leads clka_d by two inverters, so P1 is enabled before any stop edge.
-* Skewed like the chain, so that it still leads the faster chain by 75 ps.
+* en_stop rises two inverters ahead of clka_d, so P1 is enabled before any stop edge.
+* Skewed like the chain, so that it still rises 75 ps ahead of the faster chain.
 XMPE1 en_n ca4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNE1 en_n ca4 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPE2 en_stop en_n vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

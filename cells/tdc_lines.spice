@@ -10,7 +10,7 @@ XMNC2 start_d c1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122
 XMNC2L vss start_d vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   ; the stop set gate's feedback input, which loads stop
 XMPC2L vdd start_d vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* LEAD STAGES
+* FRONT STAGES
 * S0 and P0 form a pair like any other but S0 is never read. Every stage
 * then follows one that the stop edge may have cut short, as stage 1 did
 * not, which made code 1 twice as wide as the rest.

@@ -149,15 +149,15 @@ def fit_soft_close(passed, cut, free_points=10):
 class Converter:
     """The race of one conversion, in ps from the clka and clkb edges at the source.
 
-    start_lag_ps: clka to the input of the lead start stage S0.
-    stop_lag_ps: clkb to the output of the lead stop stage P0, less tau2.
+    start_lag_ps: clka to the input of the front start stage S0.
+    stop_lag_ps: clkb to the output of the front stop stage P0, less tau2.
     close_ps: a stop stage's q rising to its qn falling."""
     fit: StageFit
     soft_close: SoftClose
     start_lag_ps: float
     stop_lag_ps: float
     close_ps: float
-    lead_ps: float | None = None                   # free delay of S0, which the delay match drives; None for tau1
+    front_ps: float | None = None                   # free delay of S0, which the delay match drives; None for tau1
     start_draw_ps: tuple = (0.0,) * (STAGES + 1)   # mismatch of S0..S8
     stop_draw_ps: tuple = (0.0,) * (STAGES + 1)    # mismatch of P0..P8
 
@@ -165,8 +165,8 @@ class Converter:
         tau1 = self.fit.start_delay()
         tau2 = self.fit.stop_delay(code)
         start = [tau1] * (STAGES + 1)
-        if self.lead_ps is not None:
-            start[0] = self.lead_ps
+        if self.front_ps is not None:
+            start[0] = self.front_ps
         return ([delay + draw for delay, draw in zip(start, self.start_draw_ps)],
                 [tau2 + draw for draw in self.stop_draw_ps])
 
@@ -298,7 +298,7 @@ def read_parameters(path):
                           if name.startswith("tau2_code_")))
     fit = StageFit(values["t0_ps"], values["k_ps_ua"], values.get("residual_ps", 0.0), values.get("tau1_ps"), points)
     return Converter(fit, soft_close, values["start_lag_ps"], values["stop_lag_ps"], values["close_ps"],
-                     values.get("lead_ps"))
+                     values.get("front_ps"))
 
 
 def write_parameters(path, converter):
@@ -311,7 +311,7 @@ def write_parameters(path, converter):
              f"stop_lag_ps = {converter.stop_lag_ps:.4f}",
              f"close_ps = {converter.close_ps:.4f}",
              f"threshold_ps = {converter.soft_close.threshold_ps:.4f}",
-             *([f"lead_ps = {converter.lead_ps:.4f}"] if converter.lead_ps is not None else []),
+             *([f"front_ps = {converter.front_ps:.4f}"] if converter.front_ps is not None else []),
              "# soft close: margin_ps, excess_ps"]
     lines += [f"{m:.2f},{e:.3f}" for m, e in zip(converter.soft_close.margin_ps, converter.soft_close.excess_ps)]
     with open(path, "w", encoding="utf-8") as handle:

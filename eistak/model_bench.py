@@ -40,7 +40,7 @@ NOISE_POINTS = 20
 # model's offset came out 7 ps to 8 ps high at tt and ss.
 CONVERTER_FRAMES = 24
 CONVERTER_START = 20e-9
-CONVERTER_LEAD_LSB = 1.2
+CONVERTER_BELOW_LSB = 1.2
 CONVERTER_MARGIN_LSB = 0.6
 
 MISMATCH_SIGMA_PS = 5.2        # one pair's LSB sigma, pair bench at tt over 20 samples
@@ -273,7 +273,7 @@ def soft_close_results(output, nodes, vdd):
         raise BenchError(f"soft-close deck gave {len(table)} frames, expected {SOFT_FRAMES}")
     index = {node: n for n, node in enumerate(nodes)}
     clka = CLKA_AT + stimulus.EDGE / 2
-    passed, cut, start_lag, stop_lag, close, lead = [], [], [], [], [], []
+    passed, cut, start_lag, stop_lag, close, front = [], [], [], [], [], []
     for row in table:
         dt = row[1]
         times = {node: row[2 + n] for node, n in index.items()}
@@ -287,21 +287,21 @@ def soft_close_results(output, nodes, vdd):
         stop_lag.append(stop[0] - clkb)
         close += [b - a for a, b in zip(stop, close_edge)]
         # S0 is driven by the sharp edge of the delay match and runs about 7 ps
-        # faster than a stage driven by a stage, so it gives the lead delay
+        # faster than a stage driven by a stage, so it gives the front delay
         # and no point of the curve.
         if start[0] <= 0:
             continue
-        lead.append(start[0] - times["xtop.xlines.start_d"])
+        front.append(start[0] - times["xtop.xlines.start_d"])
         for k in range(1, 9):
             margin = (close_edge[k] - start[k - 1]) * 1e12
             if start[k] <= 0:
                 cut.append(margin)
                 break
             passed.append((margin, (start[k] - start[k - 1]) * 1e12))
-    if not lead:
+    if not front:
         raise BenchError("S0 was cut in every soft-close frame")
     return (passed, cut, float(np.mean(start_lag)) * 1e12, float(np.mean(stop_lag)) * 1e12,
-            float(np.mean(close)) * 1e12, float(np.mean(lead)) * 1e12)
+            float(np.mean(close)) * 1e12, float(np.mean(front)) * 1e12)
 
 
 # TRANSISTOR STAIRCASE
@@ -353,7 +353,7 @@ def run(runner, environment, vdd):
     step = fit.lsb(soft_code) / SOFT_FRAMES
     intervals = [SOFT_FIRST_DT_PS + n * step for n in range(SOFT_FRAMES)]
     text, nodes = soft_close_deck(environment, vdd, soft_code, intervals)
-    passed, cut, start_lag, stop_lag, close, lead = soft_close_results(
+    passed, cut, start_lag, stop_lag, close, front = soft_close_results(
         runner.run("soft_close", text, measures_may_fail=True), nodes, vdd)
     # The excess is taken over the deck's own free delay, because its widest
     # margins come from S1, which S0's sharp edge makes about 2 ps faster
@@ -362,7 +362,7 @@ def run(runner, environment, vdd):
     # P0 is driven by tdc_edge, not by a stage, so its own delay differs from
     # tau2. The lag is taken to P0's output and the fitted tau2 is taken off.
     stop_lag -= fit.stop_delay(soft_code)
-    converter = model.Converter(fit, soft_close, start_lag, stop_lag, close, lead)
+    converter = model.Converter(fit, soft_close, start_lag, stop_lag, close, front)
     model.write_parameters(folder / "model_parameters.txt", converter)
 
     # trim search and the predicted curve
@@ -386,7 +386,7 @@ def run(runner, environment, vdd):
 
     # transistors at the landing code
     lsb = predicted.lsb_ps
-    frames = converter_frames(levels[0] - CONVERTER_LEAD_LSB * lsb, levels[6] + CONVERTER_MARGIN_LSB * lsb)
+    frames = converter_frames(levels[0] - CONVERTER_BELOW_LSB * lsb, levels[6] + CONVERTER_MARGIN_LSB * lsb)
     runner.run("converter", converter_deck(environment, landing, frames))
     transistor_lsb, transistor_offset, transistor_levels, bubbles = converter_results(folder, frames, vdd)
 
@@ -420,7 +420,7 @@ def run(runner, environment, vdd):
     figure("soft_close_threshold_ps", soft_close.threshold_ps)
     figure("soft_close_code", soft_code)
     figure("free_delay_ps", free)
-    figure("lead_delay_ps", lead)
+    figure("front_delay_ps", front)
     figure("bubbles", bubbles)
     figure("cpu_s", sum(runner.cpu.values()))
 

@@ -50,7 +50,7 @@ CONVERT_LAST_PS = 230
 LINES_START = 10e-9
 LINES_PERIOD = 14e-9       # the stop line takes 7 ns to reset at ss
 LINES_HIGH = 4.5e-9
-LINES_ENABLE_LEAD = 1e-9   # en_stop rises ahead of start
+LINES_ENABLE_AHEAD = 1e-9   # en_stop rises ahead of start
 LINES_READ = 0.3e-9        # after the stop edge has left P9
 LINES_STEP_PS = 6          # 0.15 LSB of the drawn lines' 40 ps
 LINES_LAST_PS = 420
@@ -230,7 +230,7 @@ def include_text(bench):
 def enable_points(frames):
     points = [(0.0, "0")]
     for frame in frames:
-        rise = frame.start - LINES_ENABLE_LEAD
+        rise = frame.start - LINES_ENABLE_AHEAD
         fall = frame.start + frame.high
         points += [(rise, "0"), (rise + EDGE, "{vdd}"), (fall, "{vdd}"), (fall + EDGE, "0")]
     return points

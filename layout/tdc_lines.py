@@ -32,7 +32,7 @@ SIZE = {
     "XMNC2L": (0.84, 0.15),
 }
 DIODE_UNITS = 20   # series units in each bias diode
-PAIRS = 10         # lead pair, stage pairs 1 to 8, load pair
+PAIRS = 10         # front pair, stage pairs 1 to 8, load pair
 
 # LAYERS
 NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
@@ -361,7 +361,7 @@ def main(path):
     top = Canvas(layout, "tdc_lines")
 
     # FLOORPLAN
-    # Tiles from left: idle pair DL, lead pair 0, stage pairs 1 to 8, load
+    # Tiles from left: idle pair DL, front pair 0, stage pairs 1 to 8, load
     # pair 9, idle pair DR. The stop row is at y = 0, the start row one pitch up.
     x_start = 1.6
     match = []

@@ -17,7 +17,7 @@ bench at tt (tau1 = 179 ps at I1 = 0.36 uA, tau2 = 155 ps at code 8).
 
 Stop stage k closes start stage k through its qn, two inverters after its own
 qb switched. Two inverters ahead of the start line stand in for that path, and
-the first of them is drawn at L=0.2 to put the offset near zero. A lead pair
+the first of them is drawn at L=0.2 to put the offset near zero. A front pair
 S0 and P0, closed like every other pair but never read, gives stage 1 the same
 neighbours as the rest.
 
@@ -93,7 +93,7 @@ of it in the set gate, whose top input rises only two inverters before it
 fires. The start output pfet is therefore narrower than the stop one, and this
 trim tracks the corners because the skew it cancels scales with the path
 delay. The arming inverters are skewed the same way so that en_stop still
-leads the faster chain.
+rises ahead of the faster chain.
 
 | devices (W in um, L=0.15) | before | after |
 |---|---|---|
@@ -126,7 +126,7 @@ tt,ss,ff` and the same command at tt with `--samples 20`.
 | skew sigma over 20 mismatch samples, tt | 10.5 ps | 1.6 ps |
 | clka to start, tt | 430 ps | 223 ps |
 | energy a conversion, tt | 0.54 pJ | 0.75 pJ |
-| en_stop lead over the earliest stop edge, tt (ff) | 196 ps (156 ps) | 91 ps (77 ps) |
+| en_stop margin over the earliest stop edge, tt (ff) | 196 ps (156 ps) | 91 ps (77 ps) |
 | clka falling to strobe, tt | 261 ps | 374 ps |
 | strobe ahead of the start clear, tt (worst sample) | 77 ps (61 ps) | 361 ps (335 ps) |
 | p9 to strobe, tt | 303 ps | 303 ps |
@@ -257,7 +257,7 @@ the window of the edge, T = (vdd / 2) / slew, with the slew of qb taken from
 the stage deck, from 1 MHz (the conversion rate) to 100 GHz. The charge over
 qb's capacitance is the output noise at the switching point, and divided by
 the slew it is the stage's timing noise, sigma = charge / current. The
-capacitance cancels. The stages are summed in power over the lead pair and
+capacitance cancels. The stages are summed in power over the front pair and
 stages 1 to 8 of each line, 18 stages.
 
 Note these limits of the estimate:
@@ -340,7 +340,7 @@ tt), so that slip was not kept as the fault.
 
 The array is drawn by layout/tdc_lines.py (`make layout` writes
 build/gds/tdc_lines.gds). Each pair of tdc_latch_n cells is one tile, and the
-tiles run from left to right as idle pair, lead pair, stage pairs 1 to 8, load
+tiles run from left to right as idle pair, front pair, stage pairs 1 to 8, load
 pair and idle pair. The stop stages form the lower row and the start stages the
 upper row, and every cell is placed in the same orientation. The enable channel
 between the rows holds the hold-latch stand-ins of the stop line (XPHN, XPHP),

@@ -4,5 +4,5 @@ With the strobe taken straight from P8, transition 8 lay 20 ps late, because the
 hold latch of stage 8 sampled s8 before its output edge had finished.
 
 Fix: four more inverters between P8 and the strobe gate. The strobe from clka
-falling is not delayed, and it still leads the first line clear by four
-inverters.
+falling is not delayed, and it still comes four inverters ahead of the first
+line clear.
