@@ -112,7 +112,9 @@ def cost_table(runs):
         for bench, times in sorted(benches.items()):
             known = [time for time in times if time is not None]
             missing = len(times) - len(known)
-            spread = f"{min(known):.0f} to {max(known):.0f}" if known else "not in the logs"
+            spread = "not in the logs"
+            if known:
+                spread = f"{min(known):.0f}" if len(known) == 1 else f"{min(known):.0f} to {max(known):.0f}"
             if missing and known:
                 spread += f" ({missing} logs without a time)"
             median = f"{statistics.median(known):.0f}" if known else ""

@@ -194,7 +194,7 @@ From the clean-clone run of `.ci/run` at commit 769f0c8 (2026-12-23, 73 min on 8
 | eistak | logic (planted faults) | 1 | not in the logs |  |
 | eistak | model | 3 | 336 to 410 | 346 |
 | eistak | model (planted faults) | 3 | 337 to 433 | 405 |
-| eistak | power | 1 | 357 to 357 | 357 |
+| eistak | power | 1 | 357 | 357 |
 | eistak_lines | lines | 3 | 472 to 540 | 520 |
 | eistak_lines | lines (planted faults) | 3 | 556 to 661 | 605 |
 
