@@ -1,5 +1,4 @@
 * CONVERTER UNDER TEST
-.include $ROOT/cells/tdc_lines.spice
 .include $ROOT/cells/tdc_top.spice
 
 * REFERENCE

@@ -2,7 +2,7 @@ Eistak lines bench
 * The drawn lines alone at the nominal currents of trim code 8. In each frame
 * en_stop rises first, then start, then stop dt later, each from a 50 ps
 * source edge through 500 ohm and two inverters.
-.param ibias1=0.36u ibias2=0.68u
+.param ibias1=0.5u ibias2=1.0u
 .include $ROOT/build/stim/lines.inc
 .include $ROOT/cells/tdc_lines.spice
 

@@ -2,7 +2,7 @@
 * REFERENCE
 * The mirror gates hang on the cascode drain, so the reference units sit
 * at the same low drain voltage as every output unit.
-XMR1 ref_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; unit of 40 nA, 8 um2 so the small bits hold the code monotonic under mismatch
+XMR1 ref_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 18 units share 1 uA: 55.6 nA a unit, so the drawn lines' code-8 LSB sits near 25 ps; 8 um2 so the small bits hold the code monotonic under mismatch
 XMR2 ref_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR3 ref_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR4 ref_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -20,20 +20,13 @@ XMR15 ref_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58
 XMR16 ref_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR17 ref_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR18 ref_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR19 ref_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR20 ref_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR21 ref_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR22 ref_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR23 ref_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR24 ref_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR25 ref_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRC iref vcas ref_d vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 m=25 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; cascode unit, shared by every leg so the gate-source voltages match
+XMRC iref vcas ref_d vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 m=18 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; cascode unit, shared by every leg so the gate-source voltages match
 
 * CASCODE BIAS
 * vcas is a diode-connected cascode replica above a long drop device, so
 * every mirror unit sees that drop and the body effect of its cascode is matched.
 * The copy feeding vnbias has no cascode, so a dead vcas still starts the bias.
-XMQC1 vnbias iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; two units, 80 nA
+XMQC1 vnbias iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; two units, 111 nA
 XMQC2 vnbias iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQN1 vnbias vnbias vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMQN2 vcas vnbias vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -42,7 +35,7 @@ XMQD2 rep_d vcas rep_m vdd sky130_fd_pr__pfet_01v8 W=0.42 L=12 ad=0.1218 as=0.12
 XMQR vcas vcas rep_d vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * START LINE CURRENT
-XMA1 i1_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 0.36 uA
+XMA1 i1_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 0.50 uA
 XMA2 i1_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMA3 i1_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMA4 i1_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -54,7 +47,7 @@ XMA9 i1_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 p
 XMAC i1 vcas i1_d vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 m=9 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * STOP LINE BASE CURRENT
-XMB1 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 0.40 uA, low enough for the fast and cold end of the supply and temperature ranges
+XMB1 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 0.56 uA, low enough for the fast and cold end of the supply and temperature ranges
 XMB2 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB3 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB4 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -67,10 +60,9 @@ XMB10 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 
 XMBC i2 vcas i2_d vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 m=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * TRIM BITS
-* 40 nA a code, so the sixteen codes span 0.40 uA to 1.00 uA, which covers the
-* stop-line current that every combination of process, supply and temperature
-* ends needs with two codes to spare at each end.
-XMT3U1 bit3_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 320 nA
+* 55.6 nA a code, so the sixteen codes span 0.56 uA to 1.39 uA, the stop-line
+* current that the drawn lines need over process, supply and temperature.
+XMT3U1 bit3_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 444 nA
 XMT3U2 bit3_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT3U3 bit3_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT3U4 bit3_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -79,15 +71,15 @@ XMT3U6 bit3_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.
 XMT3U7 bit3_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT3U8 bit3_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT3C bit3_s vcas bit3_d vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMT2U1 bit2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 160 nA
+XMT2U1 bit2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 222 nA
 XMT2U2 bit2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT2U3 bit2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT2U4 bit2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT2C bit2_s vcas bit2_d vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMT1U1 bit1_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 80 nA
+XMT1U1 bit1_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 111 nA
 XMT1U2 bit1_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT1C bit1_s vcas bit1_d vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMT0U1 bit0_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 40 nA
+XMT0U1 bit0_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 56 nA
 XMT0C bit0_s vcas bit0_d vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * STEERING

@@ -45,17 +45,21 @@ XMNB8 cb8 cb7 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 
 * with the top device already on, because a gate fired from its top input
 * ran 12 ps ahead. The start gate is the stop gate with clkb replaced by
 * clka itself, and its clear taken two inverters early.
-* With equal output inverters the start path ran 12 ps ahead, 7 ps of it in
-* the set gate, whose top input rises only two inverters before it fires.
-* The start output pfet is narrowed to take that back, and the skew stays
-* under 2 ps at every corner.
+* The set gate's top input rises only two inverters before it fires, which
+* puts the start path about 7 ps ahead. The drawn lines' delay match drives
+* 5 fF more wire than the stop input, and with the start output pfet at 1.5
+* um the converter's offset was +20 ps at tt and +34 ps at ss. The start
+* output pfet is now the wider one, which takes the offset to about -5 ps, so
+* that the search, which lands at or below the 25 ps target, centres the LSB.
+* The offset is taken from the converter with the extracted lines, and scales
+* with the path delay over the corners.
 XMNSB start_n ca6 xs vss sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XMNSA1 xs ca8 vss vss sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XMNSA2 xs start vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPSB start_n ca6 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPSA1 ys ca8 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPSA2 start_n start ys vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPSO start start_n vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; narrower than XMPTO, see below
+XMPSO start start_n vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3   ; stronger than XMPTO, see the note above
 XMNSO start start_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 XMNTB stop_n ca8 xt vss sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
@@ -64,7 +68,7 @@ XMNTA2 xt stop vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436
 XMPTB stop_n ca8 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPTA1 yt cb8 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPTA2 stop_n stop yt vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPTO stop stop_n vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMPTO stop stop_n vdd vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; weaker than XMPSO, see the note above
 XMNTO stop stop_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ARMING

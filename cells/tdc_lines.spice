@@ -138,31 +138,4 @@ XS10P vdd s9 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=
 XSH9N vss s9 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSH9P vdd s9 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* WIRE LOAD ESTIMATE
-* Dropped once the lines are drawn. The enable wire crosses from each stop
-* stage to its start stage, so qn carries the longer estimate on both lines.
-CWSN1 sn1 vss 0.8f
-CWPN1 pn1 vss 0.8f
-CWSN2 sn2 vss 0.8f
-CWPN2 pn2 vss 0.8f
-CWSN3 sn3 vss 0.8f
-CWPN3 pn3 vss 0.8f
-CWSN4 sn4 vss 0.8f
-CWPN4 pn4 vss 0.8f
-CWSN5 sn5 vss 0.8f
-CWPN5 pn5 vss 0.8f
-CWSN6 sn6 vss 0.8f
-CWPN6 pn6 vss 0.8f
-CWSN7 sn7 vss 0.8f
-CWPN7 pn7 vss 0.8f
-CWSN8 sn8 vss 0.8f
-CWPN8 pn8 vss 0.8f
-CWSN9 sn9 vss 0.8f
-CWPN9 pn9 vss 0.8f
-CWC1 c1 vss 0.5f
-CWSTD start_d vss 0.5f
-CWSN0 sn0 vss 0.8f
-CWPN0 pn0 vss 0.8f
-CWVBN1 vbn1 vss 5f
-CWVBN2 vbn2 vss 5f
 .ends tdc_lines

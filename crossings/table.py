@@ -43,8 +43,9 @@ def main(folder):
     for row in table.values():
         row["code at 25 ps"] = code_at_target(row)
     print("# Crossings of the specified ranges\n")
-    print("Written by crossings/table.py from the runs of `make crossings` (schematic, stage and")
-    print("calibrate benches, one run each). A blank cell is a figure that the run did not print.")
+    print("Written by crossings/table.py from the runs of `make crossings` (extraction of the drawn")
+    print("line array, the other cells from their schematics; stage and calibrate benches, one run")
+    print("each). A blank cell is a figure that the run did not print.")
     print("The code at 25 ps is read off the stage LSB at codes 0, 6, 8 and 15, linear between them;")
     print("the trim code is the one that the FSM found in the calibrate run.\n")
     print("| where | " + " | ".join(names) + " |")

@@ -92,9 +92,13 @@ whose cover is not built yet is on the pending list, ``signoff/pending``.
    * - R2-3
      - medium
      - Rising staircases alone hide a dependence on the previous conversion.
-     - None needed in the circuit so far. The bench now checks it.
+     - On the extracted lines a run of high codes kicked vbn1 down and slowed
+       the start line in the frames after it (20 ps at transitions 6 to 8 at
+       12 ns frames). The bias recovers in about 100 ns, so the datasheet
+       gives 100 ns as the shortest conversion period and the test frames
+       come every 100 ns (doc/failures/bias-kick-history.md).
      - ``function`` bench repeats the staircase downwards and counts a fault
-       where a transition moves by more than one 5 ps step.
+       where a transition moves by more than one 10 ps step.
 
 First landing
 -------------
@@ -152,7 +156,9 @@ carries and the bench, row or run that covers it.
    * - FL-5
      - high
      - The trim railed at crossings inside the specified ranges.
-     - The stop-line DAC spans 0.40 uA to 1.00 uA in 40 nA steps. The
+     - The stop-line DAC spans 0.56 uA to 1.39 uA in 55.6 nA steps, for the
+       extracted lines (0.40 uA to 1.00 uA in 40 nA steps on the schematic
+       lines). The
        starved part of a stage stays below half at the slow and hot
        crossings (doc/failures/starved-cell-tradeoff.md, pending).
      - ``make crossings``, recorded in doc/crossings.md; ``lsb`` row at

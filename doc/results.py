@@ -12,7 +12,7 @@ END = "<!-- end of {name} -->"
 CORNERS = ("tt", "ss", "ff")
 SOURCE = {"schematic": "schematic", "layout": "extracted", "extracted": "extracted", "model": "model"}
 # Rows whose figure is not a transistor simulation of the named netlist.
-ROW_SOURCE = {"jitter": "model (estimate) on schematic block runs", "model_agreement": "model against schematic",
+ROW_SOURCE = {"jitter": "model (estimate) on block runs", "model_agreement": "model against transistors",
               "logic_bench": "RTL (Icarus)", "logic_reset": "RTL (Icarus)", "flow_setup": "routed design",
               "flow_hold": "routed design", "flow_violations": "routed design"}
 
@@ -49,14 +49,31 @@ def read_limits(path):
 
 
 # ROWS AT EACH CORNER
-def row_table(rows, label, limits):
+def drawn_cells(run):
+    """Cells that the run extracted from their layout (signoff keeps a folder for each)."""
+    folder = run / "cells"
+    return sorted(path.name for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+
+
+def source_of(name, row, drawn):
+    """Where a row's figure comes from. A run with drawn cells simulates them extracted
+    beside the schematics of the rest, which values.csv still calls schematic."""
+    source = SOURCE.get(row["netlist"], row["netlist"])
+    if drawn and row["netlist"] == "schematic":
+        source = f"extracted {' and '.join(drawn)}, other cells schematic"
+    if name in ROW_SOURCE:
+        return f"{ROW_SOURCE[name]} ({source})" if name in ("jitter", "model_agreement") else ROW_SOURCE[name]
+    return source
+
+
+def row_table(rows, label, limits, drawn=()):
     order = list(dict.fromkeys(row["row"] for row in rows))
     lines = [f"| row | tt | ss | ff | limit | unit | netlist |", "|---|---|---|---|---|---|---|"]
     for name in order:
         cells, sources, unit = {}, set(), ""
         for row in rows:
             if row["row"] == name:
-                sources.add(ROW_SOURCE.get(name, SOURCE.get(row["netlist"], row["netlist"])))
+                sources.add(source_of(name, row, drawn))
                 unit = row["unit"]
                 if row["where"] in CORNERS:
                     cells[row["where"]] = f"{float(row['value']):.4g}"
@@ -136,7 +153,8 @@ def main(argv=None):
     if arguments.cost:
         body = [f"From {arguments.label}.", ""] + cost_table([arguments.run, *arguments.others])
     else:
-        body = (row_table(read_values(arguments.run), arguments.label, read_limits(arguments.limits))
+        body = (row_table(read_values(arguments.run), arguments.label, read_limits(arguments.limits),
+                          drawn_cells(arguments.run))
                 + [""] + sample_table(arguments.run))
     text = "\n".join([begin, ""] + body + ["", end])
     sheet = arguments.datasheet.read_text()

@@ -12,9 +12,9 @@ KEEP_ONES = 6
 RESET_CODE = 0b1000
 TARGET_LSB_PS = 25.0
 
-# The trim DAC in units of 40 nA: nine for the start line, a base of ten and
-# one a code for the stop line (tdc_dac).
-UNIT_UA = 0.04
+# The trim DAC in units of 1 uA / 18 (55.6 nA): nine for the start line, a
+# base of ten and one a code for the stop line (tdc_dac).
+UNIT_UA = 1.0 / 18
 START_UNITS = 9
 STOP_BASE_UNITS = 10
 

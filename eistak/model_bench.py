@@ -25,7 +25,7 @@ SLEW_STAGE = 4
 
 # SOFT-CLOSE DECK
 SOFT_FRAMES = 8
-SOFT_FIRST_DT_PS = 90.0
+SOFT_FIRST_DT_PS = 130.0       # five stages pass, so the eight frames give the fit its 20 points
 SOFT_STOP = 7e-9
 
 # NOISE DECK
@@ -84,14 +84,25 @@ def crossing(name, node, edge, level="$&half"):
             f"meas tran {name} when v({node})={level} {edge}=1"]
 
 
+def inner_node(environment, stage):
+    """qb of a stage inside tdc_lines: xs4.qb in the schematic, xs4_qb in the flat extraction."""
+    try:
+        netlist = Path(environment["SIGNOFF_NETLIST"]).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist: {error}") from None
+    flat = f"{stage}_qb"
+    return f"xtop.xlines.{flat}" if flat in netlist else f"xtop.xlines.{stage}.qb"
+
+
 def stage_deck(environment, vdd):
     half = vdd / 2
+    start_qb, stop_qb = inner_node(environment, f"xs{SLEW_STAGE}"), inner_node(environment, f"xp{SLEW_STAGE}")
     lines = [deck_head("stage delays", environment)]
     lines += converter_lines(STAGE_CODES[0])
     lines += [f"Vclka clka_source 0 pwl(0 0 {CLKA_AT:.4e} 0 {CLKA_AT + stimulus.EDGE:.4e} {{vdd}})",
               f"Vclkb clkb_source 0 pwl(0 0 {STAGE_CLKB_AT:.4e} 0 {STAGE_CLKB_AT + stimulus.EDGE:.4e} {{vdd}})",
               ".control", "set num_threads=1",
-              f"save v(xtop.s1) v(xtop.s7) v(xtop.xlines.p1) v(xtop.xlines.p7) v(xtop.xlines.xs{SLEW_STAGE}.qb) v(xtop.xlines.xp{SLEW_STAGE}.qb)",
+              f"save v(xtop.s1) v(xtop.s7) v(xtop.xlines.p1) v(xtop.xlines.p7) v({start_qb}) v({stop_qb})",
               f"let half = {half}"]
     for code in STAGE_CODES:
         lines += alter_trim(code, vdd)
@@ -100,7 +111,7 @@ def stage_deck(environment, vdd):
             lines += [f"let {name} = {FAILED}",
                       f"meas tran {name} trig v({first}) val=$&half rise=1 targ v({last}) val=$&half rise=1"]
         # ngspice's meas has no deriv, so the slew is taken between 40% and 60% of the supply
-        for name, node in (("slew1", f"xtop.xlines.xs{SLEW_STAGE}.qb"), ("slew2", f"xtop.xlines.xp{SLEW_STAGE}.qb")):
+        for name, node in (("slew1", start_qb), ("slew2", stop_qb)):
             lines += [f"let {name} = {FAILED}",
                       f"meas tran {name} trig v({node}) val={0.6 * vdd} fall=1 targ v({node}) val={0.4 * vdd} fall=1",
                       f"let {name} = {0.2 * vdd} / {name}"]
@@ -140,8 +151,7 @@ def noise_deck(environment, vdd, code):
 
     Each stage's qb is held at half the supply by a probe source, so the noise
     of the current that discharges qb during an edge is read through it."""
-    lines = [deck_head("stage noise", environment), f".include {ROOT}/cells/tdc_lines.spice",
-             "vdd vdd 0 {vdd}", "Iref iref 0 1u"]
+    lines = [deck_head("stage noise", environment), "vdd vdd 0 {vdd}", "Iref iref 0 1u"]
     lines += trim_sources(code)
     lines += ["xdac iref trim0 trim1 trim2 trim3 vbn1 vbn2 vdd 0 tdc_dac",
               "xlines 0 0 0 vbn1 vbn2 s1 s2 s3 s4 s5 s6 s7 s8 p9 vdd 0 tdc_lines"]

@@ -22,13 +22,17 @@ CAL_FRAMES = 10
 CAL_END = CAL_START + CAL_FRAMES * CAL_PERIOD
 CLK_START = RESET_RELEASE - 5 * CLK_PERIOD
 CLK_STOP = CAL_END
+WAKE_AT = 2e-9              # one clock pulse in reset, for d_cosim (clk_source)
 
 # TEST FRAMES
 # clka stays high 6 ns, which leaves 2 ns of margin over a conversion of 4 ns
 # from clka rising to the capture strobe. The test frames start once done has
-# risen and the stop-line bias has settled (calibrate bench).
+# risen and the stop-line bias has settled (calibrate bench). They come every
+# 100 ns: each stage that fires kicks its line's bias, which on the drawn lines
+# takes about 100 ns to recover, and at 12 ns a run of high codes slowed the
+# start line by 2 ps a stage for the frames after it (doc/failures/bias-kick-history.md).
 TEST_START = CAL_END + 0.1e-6
-TEST_PERIOD = 12e-9
+TEST_PERIOD = 100e-9
 TEST_HIGH = 6e-9
 READ_DELAY = 4e-9          # after clka falls, long after the capture strobe
 POWER_PERIOD = 1e-6
@@ -48,12 +52,12 @@ FUNCTION_STEP_PS = 10
 CONVERT_STEP_PS = 5
 CONVERT_LAST_PS = 230
 LINES_START = 10e-9
-LINES_PERIOD = 14e-9       # the stop line takes 7 ns to reset at ss
+LINES_PERIOD = 100e-9      # the bias recovers from each frame's kick, as in the converter benches
 LINES_HIGH = 4.5e-9
 LINES_ENABLE_AHEAD = 1e-9   # en_stop rises ahead of start
 LINES_READ = 0.3e-9        # after the stop edge has left P9
-LINES_STEP_PS = 6          # 0.15 LSB of the drawn lines' 40 ps
-LINES_LAST_PS = 420
+LINES_STEP_PS = 4          # 0.16 LSB of the drawn lines' 25 ps at the code-8 currents
+LINES_LAST_PS = 280
 
 # OPTION CHECK AT A FIXED TRIM CODE
 # Fine windows (centre, half width, step, in ps) around transitions 1 to 8 of
@@ -200,10 +204,16 @@ def clkb_points(frames):
 
 def clk_source(bench, frames):
     # The calibration clock runs only around the search, as in the system. The
-    # FSM needs no clock edge while rst_n holds it.
+    # FSM needs no clock edge while rst_n holds it, but d_cosim evaluates the
+    # FSM only on an input event, so its outputs would read 0 until the first
+    # one. A single clock pulse shortly after power-up, while rst_n is low,
+    # makes it evaluate the asynchronous reset, and trim reads 1000 from then
+    # on as the RTL gives on silicon. The two sources add and never overlap.
     cycles = int((CLK_STOP - CLK_START) / CLK_PERIOD)
-    return (f"Vclk clk 0 pulse(0 {{vdd}} {CLK_START:.4e} 100p 100p {CLK_PERIOD / 2 - 100e-12:.4e} "
-            f"{CLK_PERIOD:.4e} {cycles})")
+    return (f"Vclk clk clk_wake pulse(0 {{vdd}} {CLK_START:.4e} 100p 100p {CLK_PERIOD / 2 - 100e-12:.4e} "
+            f"{CLK_PERIOD:.4e} {cycles})\n"
+            f"Vclk_wake clk_wake 0 pulse(0 {{vdd}} {WAKE_AT:.4e} 100p 100p {CLK_PERIOD / 2 - 100e-12:.4e} "
+            f"{CLK_PERIOD:.4e} 1)")
 
 
 def include_text(bench):

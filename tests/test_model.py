@@ -13,17 +13,17 @@ sys.path.insert(0, str(ROOT))
 from eistak import measure, model, model_bench  # noqa: E402
 
 # HAND CASE
-# t0 = 120 ps and K = 21 ps uA give tau1 = 120 + 21 / 0.36 = 178.333 ps. With
-# no lags and no soft close, start stage k passes when
-# dt + tau2 - k LSB >= threshold, so with a threshold of 150 ps transition k
-# sits at 150 - tau2 + k LSB.
-#   code 4: tau2 = 157.500, LSB = 20.833, T6 = 117.50 (six ones at 150 ps, kept)
-#   code 5: tau2 = 155.000, LSB = 23.333, T6 = 135.00 (kept)
-#   code 6: tau2 = 152.813, LSB = 25.521, T6 = 150.31 (five ones, dropped)
-#   code 8: tau2 = 149.167, LSB = 29.167, T6 = 175.83 (dropped)
+# t0 = 120 ps and K = 30 ps uA give tau1 = 120 + 30 / 0.5 = 180 ps, with the
+# DAC's 1/18 uA units (start 9 units, stop 10 + code units). With no lags and
+# no soft close, start stage k passes when dt + tau2 - k LSB >= threshold, so
+# with a threshold of 150 ps transition k sits at 150 - tau2 + k LSB.
+#   code 4: tau2 = 158.571, LSB = 21.429, T6 = 120.00 (six ones at 150 ps, kept)
+#   code 5: tau2 = 156.000, LSB = 24.000, T6 = 138.00 (kept)
+#   code 6: tau2 = 153.750, LSB = 26.250, T6 = 153.75 (five ones, dropped)
+#   code 8: tau2 = 150.000, LSB = 30.000, T6 = 180.00 (dropped)
 # The search tries 8, 4, 6 and 5 and lands on 5.
 T0_PS = 120.0
-K_PS_UA = 21.0
+K_PS_UA = 30.0
 THRESHOLD_PS = 150.0
 STEP_PS = 0.25
 
@@ -55,8 +55,8 @@ def test_stop_delay_passes_through_measured_codes():
     fit = model.fit_stage({code: 180.0 for code in tau2}, tau2)
     for code, value in tau2.items():
         assert fit.stop_delay(code) == pytest.approx(value, abs=1e-9)
-    k = (158.5 - 150.9) / (1 / 0.56 - 1 / 0.72)
-    assert fit.stop_delay(6) == pytest.approx(150.9 + k * (1 / 0.64 - 1 / 0.72), abs=1e-9)
+    k = (158.5 - 150.9) / (1 / model.stop_current_ua(4) - 1 / model.stop_current_ua(8))
+    assert fit.stop_delay(6) == pytest.approx(150.9 + k * (1 / model.stop_current_ua(6) - 1 / model.stop_current_ua(8)), abs=1e-9)
     assert fit.lsb(6) == pytest.approx(180.0 - fit.stop_delay(6))
     assert fit.residual_ps > 0.3
 
@@ -69,7 +69,7 @@ def test_fit_rejects_delay_that_grows_with_current():
 def test_known_lsb_and_flat_dnl():
     result = hand_converter().linearity(5)
     assert result.lsb_ps == pytest.approx(hand_lsb(5), abs=0.1)
-    assert result.offset_ps == pytest.approx(THRESHOLD_PS - (T0_PS + K_PS_UA / 0.6), abs=0.3)
+    assert result.offset_ps == pytest.approx(THRESHOLD_PS - (T0_PS + K_PS_UA / model.stop_current_ua(5)), abs=0.3)
     assert result.worst_dnl < 0.02
 
 
@@ -110,9 +110,9 @@ def test_search_lands_on_hand_code():
 
 
 def test_search_keeps_on_six_not_five():
-    # A threshold of 149 ps puts T6 at 149.31 ps at code 6 (six ones, kept) and
-    # at 162.82 ps at code 7 (dropped), so the search lands on 6.
-    curve = model.SoftClose((0.0, 500.0), (0.0, 0.0), THRESHOLD_PS - 1.0)
+    # A threshold of 146 ps puts T6 at 149.75 ps at code 6 (six ones, kept) and
+    # at 163.65 ps at code 7 (dropped), so the search lands on 6.
+    curve = model.SoftClose((0.0, 500.0), (0.0, 0.0), THRESHOLD_PS - 4.0)
     code, trials = model.search(hand_converter(soft_close=curve))
     assert trials[2] == (6, 6)
     assert code == 6

@@ -10,7 +10,7 @@ FSM trims it at reset release so that a 150 ps interval sits on the 5/6
 transition (25 ps LSB).
 
 ```
- clka ─┬─► tdc_edge ── start ─► 2 inv ─► S0 ─► S1 ─► ... ─► S8 ─► S9   start line, vbn1 (fixed 0.36 uA)
+ clka ─┬─► tdc_edge ── start ─► 2 inv ─► S0 ─► S1 ─► ... ─► S8 ─► S9   start line, vbn1 (fixed 0.50 uA)
  clkb ─┼─►          ── stop ──────────► P0 ─► P1 ─► ... ─► P8 ─► P9   stop line, vbn2 (trimmed)
        │            ── en_stop ─► P0                                  Pk closes Sk through its qn
        │                          S1..S8 ─► tdc_hold x8 ─► therm[7:0] ──┐
@@ -23,11 +23,11 @@ transition (25 ps LSB).
 ## Results
 
 The datasheet (doc/datasheet.md) gives the ports, the timing, the curves and
-every row at every corner. The converter figures come from the schematic
-(transistor netlists with junction areas and estimated wire loads). The drawn
-line array is signed off on its own (below), and the converter benches do not
-yet simulate its extraction, so the lsb and power rows are judged on the
-schematic lines (see `signoff/pending`). The tables below are written by
+every row at every corner. The converter figures come from the extraction of
+the drawn line array (capacitance only) with the edge detector, the hold
+latches and the DAC from their schematics (transistor netlists with junction
+areas and estimated wire loads). The array is also signed off on its own
+(below). The tables below are written by
 doc/results.py from the values and logs of the clean-clone run of `.ci/run`
 that they name, and the convert samples are those of the inl row.
 
@@ -89,17 +89,18 @@ at codes 0, 6, 8 and 15, with steps of 0.76 ps to 4.8 ps (the large ones near
 code 0).
 
 At every crossing of process with 1.7 V, 1.9 V, -20 C and 85 C, and with the
-passives against the transistors, the FSM lands on codes 2 to 10 and settles
-within 2.45 us of reset release (`make crossings`, calibrate bench, schematic,
-doc/crossings.md). The starved part of a stage is 0.2 to 0.5 of its delay
-there, not the half that the plan asks for, and the pair-LSB sigma is 4.6 ps to
+passives against the transistors, the FSM lands on codes 4 to 12 and settles
+within 2.77 us of reset release (`make crossings`, 2026-12-24, calibrate
+bench, extracted lines, doc/crossings.md). The starved part of a stage was
+0.2 to 0.5 of its delay over the crossings on the schematic, not the half
+that the plan asks for, and the pair-LSB sigma is 4.6 ps to
 5.8 ps over 20 mismatch samples against a 2.5 ps budget
 (doc/failures/starved-cell-tradeoff.md).
 
 ### Drawn line array
 
 The lines alone, from the capacitance-only extraction of the drawn array, fed
-with the nominal currents of trim code 8 (0.36 uA and 0.68 uA) by the lines
+with the nominal currents of trim code 8 (0.50 uA and 1.00 uA) by the lines
 bench of `signoff/eistak_lines.toml`. The figures come from the clean-clone run
 of `.ci/run` at commit 769f0c8, where `signoff run signoff/eistak_lines.toml`
 gave SIGNOFF PASS. A lines run took 472 s to 540 s of CPU there, and the
@@ -116,13 +117,14 @@ at every corner with a worst DNL of 4.4 to 6.3 LSB.
 | area, wiring capacitance | 3820 um2, 547 fF | | | |
 
 The drawn array is slower than the schematic. With start and stop 3 ns apart,
-so that both edges run free, the schematic without wire loads gives tau1 = 159
-ps and tau2 = 137 ps at tt, and the extraction about 265 ps and 228 ps. qb
-carries 1.2 fF of wiring in the extraction, and on the schematic each fF on qb
-adds about 12 ps to the LSB. At the code-8 currents the LSB is 41 ps against
-the stage bench's 24.3 ps, so the trim is expected to land near code 0 in the
-converter. The stop line also takes about 7 ns to reset at ss, more than the
-6 ns that the converter benches leave between frames.
+so that both edges run free, the schematic without wire loads gave tau1 = 159
+ps and tau2 = 137 ps at tt at the old code-8 currents (0.36 uA and 0.68 uA),
+and the extraction about 265 ps and 228 ps. qb carries 1.2 fF of wiring in
+the extraction, and on the schematic each fF on qb adds about 12 ps to the
+LSB. At those currents the drawn lines gave an LSB of 41 ps, so every DAC
+current was raised 1.39 times, which brings the drawn lines to 26 ps to 28 ps
+at code 8 (design notes, Bias and trim). The converter benches simulate this
+extraction (design notes, Drawn lines in the converter).
 
 ### Encoder
 

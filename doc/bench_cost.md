@@ -18,7 +18,8 @@ percent above those of an idle core.
   (a first discarded frame, then two frames a bit), and one more is margin. The
   frames before release were never used by the FSM.
 - The FSM clock runs from 0.1 us before reset release until the spare frame has
-  been sampled, and not during the reset.
+  been sampled, and during the reset only for one pulse 2 ns after power-up,
+  which makes the co-simulated FSM evaluate its reset (trim 1000).
 - The test frames start 0.1 us after the spare frame (3.8 us, before 5.0 us).
   The calibrate bench now runs up to that time and watches the stop-line bias
   in the idle time after its last frame as well, so its settling figure covers

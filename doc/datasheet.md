@@ -33,7 +33,7 @@ edge.
 | item | value | note |
 |---|---|---|
 | clka high | 5 ns to 500 ns | the test frames use 6 ns, and a conversion takes about 4 ns from clka rising to the capture strobe |
-| clka low between frames | at least 6 ns | both lines reset in that time on the schematic at every corner; the drawn lines need about 7 ns at ss |
+| conversion period | at least 100 ns (1 us at 1 MS/s) | each conversion kicks the line biases, which recover in about 100 ns; at a 12 ns period a run of high codes slowed the start line in the frames after it (doc/failures/bias-kick-history.md). |
 | Δt range | 0 to about 200 ps | Δt of zero or below reads 0, beyond transition 8 and a missing clkb read 8 |
 | therm valid | from the capture strobe to the next one | the strobe is the stop edge leaving the load stage P9, or clka falling if no stop edge came |
 | reset | rst_n low for at least 1 us after power-up | the bias starts from trim 1000 |
@@ -114,21 +114,23 @@ From the clean-clone run of `.ci/run` at commit 769f0c8 (2026-12-23, 73 min on 8
 
 `make crossings` runs the stage and calibrate benches outside CI at each
 process corner at every combination of 1.7 V, 1.9 V, -20 C and 85 C, and with
-the resistors and capacitors of the kit against the transistors (schematic,
-one run each, doc/crossings.md). At all fourteen places the FSM lands on trim
-codes 2 to 10 and settles 2.14 us to 2.45 us after reset release.
+the resistors and capacitors of the kit against the transistors (extracted
+lines, the other cells from their schematics, one run each, 2026-12-24,
+doc/crossings.md). At all fourteen places the FSM lands on trim codes 4 to 12,
+inside the 2 to 13 of the plan, and settles 2.75 us to 2.77 us after reset
+release. The settling is that of the bias after the kick of the last (spare)
+calibration frame.
 
 | place | trim code | settle (us) | stage LSB at code 6 (ps) |
 |---|---|---|---|
-| ff, 1.9 V, -20 C (lowest code) | 2 | 2.41 | 37.1 |
-| ff, 1.9 V, 85 C (ff corner) | 3 | 2.14 | 30.7 |
-| tt, 1.8 V, 27 C (tt corner, not a crossing) | 5 | 2.14 | 25.8 |
-| ss, 1.7 V, -20 C (ss corner) | 5 | 2.14 | 24.7 |
-| ss, 1.7 V, 85 C (highest code) | 10 | 2.45 | 18.0 |
+| ff, 1.9 V, -20 C (lowest code) | 4 | 2.76 | 29.4 |
+| ff, 1.9 V, 85 C (ff corner) | 6 | 2.77 | 22.6 |
+| ss, 1.7 V, -20 C (ss corner) | 8 | 2.76 | 22.3 |
+| tt, 1.7 V, 85 C (highest code) | 12 | 2.75 | 17.1 |
+| ss, 1.7 V, 85 C and 1.9 V, 85 C (highest code) | 12 | 2.75, 2.76 | 17.3, 17.5 |
 
-The tt row comes from the calibrate and stage benches at tt of this landing
-(`signoff sim`, schematic). The converter holds no resistor or capacitor of
-the kit, so the passives change nothing.
+The converter holds no resistor or capacitor of the kit, so the passives
+change nothing.
 
 ## Mismatch
 
@@ -176,9 +178,9 @@ corners, from the stage bench. Schematic, `signoff sim signoff/eistak.toml stage
 Trim code and stop-line bias vbn2 from power-up through the search, calibrate
 bench at the three corners with kit flip-flops on therm. Schematic,
 the clean-clone run of `.ci/run` at commit 769f0c8. The co-simulated FSM is
-evaluated only on input events, so its trim outputs read 0 until its clock
-starts 0.1 us before reset release, and the bias starts from code 0 rather
-than 1000 during power-up.
+evaluated only on input events, so the benches give its clock one pulse 2 ns
+after power-up, while rst_n is low, and trim reads 1000 from then on, as the
+asynchronous reset gives it on silicon.
 
 ![INL over the mismatch samples](inl_samples.png)
 

@@ -12,8 +12,10 @@ of the frame.
 
 The stage delay is close to t0 + K/I, where I is the diode current of the bias
 that starves it. Because the start line and the stop line share the cell, t0
-cancels and LSB = K (1/I1 - 1/I2). We measured K near 17 ps uA from the stage
-bench at tt (tau1 = 179 ps at I1 = 0.36 uA, tau2 = 155 ps at code 8).
+cancels and LSB = K (1/I1 - 1/I2). On the extracted lines the model bench at
+tt fits K = 25.2 ps uA and t0 = 190 ps (tau1 = 239 ps at I1 = 0.50 uA, tau2 =
+215 ps at code 8). The schematic with estimated wire loads gave K near 17 ps
+uA (tau1 = 179 ps at 0.36 uA).
 
 Stop stage k closes start stage k through its qn, two inverters after its own
 qb switched. Two inverters ahead of the start line stand in for that path, and
@@ -23,22 +25,79 @@ neighbours as the rest.
 
 ## Bias and trim
 
-tdc_dac mirrors the 1 uA reference through cascoded pfet units of W=1 L=8
-(40 nA each). The start line gets 9 units (0.36 uA). The stop line gets a base
-of 10 units (0.40 uA) and a 4-bit binary trim of 320, 160, 80 and 40 nA, so the
-sixteen codes span 0.40 uA to 1.00 uA and a higher code gives a larger LSB. A
-cleared bit is steered to ground, so every source stays settled. The currents
-feed diodes of twenty series nfet units (W=0.5 L=1) that sit in the array
-beside the stages, and each starving device is four such units wide.
+tdc_dac mirrors the 1 uA reference through cascoded pfet units of W=1 L=8.
+Eighteen units share the reference, so each unit carries 55.6 nA. The start
+line gets 9 units (0.50 uA). The stop line gets a base of 10 units (0.56 uA)
+and a 4-bit binary trim of 444, 222, 111 and 56 nA, so the sixteen codes span
+0.56 uA to 1.39 uA and a higher code gives a larger LSB. A cleared bit is
+steered to ground, so every source stays settled. The currents feed diodes of
+twenty series nfet units (W=0.5 L=1) that sit in the array beside the stages,
+and each starving device is four such units wide.
 
-The trim range was widened from 0.52 to 0.82 uA, because at the crossings of
-the supply and temperature ranges the stop-line current that gives 25 ps runs
-from about 0.52 uA (ff, 1.9 V, -20 C) to about 0.90 uA (ss, 1.9 V, 85 C) in the
-block sweep of the cell (benches/sweep/cell_sweep.py, `trim '{}' 0.36`). The
-code-0 current is 0.40 uA, 56% of the code-8 current, which is below the 75%
-floor of the plan. It still exceeds the start-line current, so the stop line is
-never the slower one. The price is a coarser step: 1.5 ps near the landing code
-at tt, and up to 4.9 ps near code 0 (stage bench at tt).
+The reference was shared by 25 units (40 nA each, 0.36 uA on the start line)
+while the lines were simulated from the schematic with estimated wire loads.
+The drawn lines are slower: at the old code-8 currents the extracted array
+gave an LSB of 40.9 ps against 24.3 ps on the schematic (lines bench, tt).
+With every current 25/18 = 1.39 times higher, the extracted array gives
+26.0 ps, 26.9 ps and 28.4 ps at code 8 at tt, ss and ff (`signoff sim
+signoff/eistak_lines.toml lines --corner tt,ss,ff`, 2026-12-24), close to the
+schematic's figure, so the trim lands near where it did on the schematic.
+The DAC bench gives a full scale of 1.39 uA at every corner, with steps of
+55.1 nA to 55.6 nA (`signoff sim signoff/eistak.toml dac --corner tt,ss,ff`).
+
+The trim range was widened from 0.52 to 0.82 uA (in the 40 nA units), because
+at the crossings of the supply and temperature ranges the stop-line current
+that gives 25 ps ran from about 0.52 uA (ff, 1.9 V, -20 C) to about 0.90 uA
+(ss, 1.9 V, 85 C) in the block sweep of the schematic cell
+(benches/sweep/cell_sweep.py, `trim '{}' 0.36`). The code-0 current is 56% of
+the code-8 current, which is below the 75% floor of the plan. It still
+exceeds the start-line current, so the stop line is never the slower one.
+
+## Drawn lines in the converter
+
+Every converter bench simulates the extraction of the drawn array
+(build/gds/tdc_lines.gds, capacitance only, as `signoff run` extracts it) with
+the edge detector, the hold latches and the DAC from their schematics. The
+array's own wire-load estimates are gone from cells/tdc_lines.spice. Three
+things had to move with it:
+
+- The currents. The array is slower than its schematic (tau1 = 239 ps at
+  0.50 uA against 179 ps at 0.36 uA), so every DAC current is 1.39 times
+  higher (Bias and trim above).
+- The offset. The delay match drives 5.6 fF of wire on start_d, against the
+  0.5 fF estimate, which put the start path behind. With the old edge
+  detector the converter's offset was +20 ps at tt and +34 ps at ss, and the
+  calibrated LSB was 20.0 ps and 16.1 ps (convert bench, trims 5 and 4). The
+  edge detector's start output pfet is now the wider one (3.36 um against
+  2.0 um on stop), which gives offsets of -9 ps, -15 ps and -5 ps. A short
+  deck of one frame with the converter at a fixed trim, taking the time from
+  clka to S0 and from clkb to P0 for each width, chose the sizes, and the
+  convert bench confirmed them.
+- The frame period. Each stage that fires kicks its line's bias, and the
+  drawn bias nets recover in about 100 ns. At the old 12 ns frames the
+  falling staircase read transitions 6 to 8 about 20 ps later than the rising
+  one, so the test frames now come every 100 ns
+  (doc/failures/bias-kick-history.md).
+
+From `signoff sim signoff/eistak.toml convert --corner tt,ss,ff --samples 0`,
+`function --corner tt,ss`, `power --corner tt` and `calibrate --corner tt`,
+2026-12-24, extracted lines:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| landing code (convert bench) | 8 | 8 | 6 |
+| LSB | 24.46 ps | 25.54 ps | 23.39 ps |
+| offset | -8.9 ps | -14.6 ps | -4.6 ps |
+| worst DNL | 0.23 LSB | 0.57 LSB | 0.15 LSB |
+| function faults | 0 | 0 | |
+| power | 7.97 uW | | |
+| calibration, reset release to settled bias | 2.76 us | | |
+
+The worst DNL at ss is that of code 1, whose transitions fall at 2.5 ps and
+42.5 ps on the 5 ps staircase. A transition is only placed within 2.5 ps, so
+the width of one code is known to 0.2 LSB. The settling time is set by the
+bias recovering from the kick of the last (spare) calibration frame, 0.62 us
+after done rose.
 
 ## Corners and mismatch
 
@@ -64,13 +123,13 @@ inverter all at or near minimum area.
 
 `make crossings` runs the stage and calibrate benches at each process corner at
 every combination of 1.7 V, 1.9 V, -20 C and 85 C, and with the passives
-against the transistors (doc/crossings.md, schematic, one run each). With the
-FSM, the search lands on codes 2 (ff, 1.9 V, -20 C) to 10 (ss, 85 C, either
-supply), inside the 2 to 13 of the plan, and settles 2.14 us to 2.45 us after
-reset release. The stage bench alone puts 25 ps at codes 3.4 to 12.6. The FSM
-lands one to two codes lower, because it sets the 5/6 transition to 150 ps and
-the offset takes its share. The passives have no effect on the converter, which
-hold no resistor or capacitor of the kit.
+against the transistors (doc/crossings.md, one run each). On the extracted
+lines (2026-12-24) the FSM lands on codes 4 (ff, 1.9 V, -20 C) to 12 (85 C at
+1.7 V, and ss at either supply), inside the 2 to 13 of the plan, and the
+bias settles 2.75 us to 2.77 us after reset release. The stage bench alone
+puts 25 ps at codes 4.9 to 12.3. On the schematic lines the codes ran from 2
+to 10. The passives have no effect on the converter, which holds no resistor
+or capacitor of the kit.
 
 ## Edge detector and capture
 
@@ -198,7 +257,7 @@ by stage. A stage's delay is
 
     tau = t0 + K / I
 
-with I1 = 9 x 40 nA on the start line and I2 = (10 + code) x 40 nA on the stop
+with I1 = 9 x 55.6 nA on the start line and I2 = (10 + code) x 55.6 nA on the stop
 line, as the trim DAC is designed. One t0 and one K fitted over both lines
 miss the measured tau2 by up to 1.0 ps at tt and 1.8 ps at ff, because tau2
 does not follow 1/I exactly over the sixteen codes. The model therefore takes
@@ -229,8 +288,8 @@ netlist, and fits every parameter at that corner.
 
 | parameter | deck | how it is taken |
 |---|---|---|
-| tau1, tau2 | stage | over stages 1 to 7 with both edges free, at codes 0, 3, 8 and 15, around the landing codes (3 and 4 at tt, ss and ff). t0 and K of the whole fit are printed, with its worst residual |
-| threshold, excess | soft close | eight frames at the code whose LSB is nearest 25 ps, Δt from 90 ps in steps of an eighth of that LSB. A passed stage gives (margin, delay), and the threshold lies between the widest cut margin and the narrowest passed one |
+| tau1, tau2 | stage | over stages 1 to 7 with both edges free, at codes 0, 3, 8 and 15 (the landing codes are 8 and 9 on the extracted lines). t0 and K of the whole fit are printed, with its worst residual |
+| threshold, excess | soft close | eight frames at the code whose LSB is nearest 25 ps, Δt from 130 ps in steps of an eighth of that LSB, so that about five stages pass in each frame. A passed stage gives (margin, delay), and the threshold lies between the widest cut margin and the narrowest passed one |
 | clka to S0 input, clkb to P0 output, P q to qn | soft close | mean over the frames, with the fitted tau2 taken off the P0 output |
 | S0 free delay | soft close | mean over the frames |
 | stage noise, edge window | noise, stage | see below |
@@ -240,7 +299,7 @@ because those margins come from S1, which runs about 2 ps faster than the
 stage bench's tau1 after S0's sharp edge.
 
 The bench then runs tdc_top on transistors at the model's landing code, with
-fixed trim and no FSM, over 24 frames of 12 ns from 1.2 LSB below the model's
+fixed trim and no FSM, over 24 frames of 100 ns from 1.2 LSB below the model's
 transition 1 to 0.6 LSB above its transition 7. The least-squares LSB of
 transitions 1 to 7 is the transistor LSB, and lsb_error_pct is
 |model LSB - transistor LSB| / transistor LSB in percent.
@@ -267,47 +326,50 @@ Note these limits of the estimate:
 - the operating point is static, whereas the edge sweeps qb from the supply
   to half of it
 
+The noise deck's two stages are tdc_latch_n from its schematic (with its
+estimated wire loads) on the bias of the DAC and the extracted lines, because
+qb is held by the probe source and its wiring does not enter the noise
+current. The slew comes from the extracted lines in the stage deck.
+
 The noise deck uses the SPARSE solver (the bench fails if KLU appears). The
 stage contains no resistor, and neither does any other cell, so there is no
 poly resistor whose noise needs checking.
 
 ### Figures
 
-Schematic with estimated wire loads, from `signoff sim signoff/eistak.toml
-model --corner tt` (and `--corner ss`, `--corner ff` with `--out`), model
-bench, 2026-12-23.
+Extracted lines, with the edge detector, the hold latches and the DAC from
+their schematics, from `signoff sim signoff/eistak.toml model --corner tt`
+and `--corner ss,ff` (with `--out`), model bench, 2026-12-24.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| lsb_error_pct | 1.13% | 2.15% | 0.88% | 10% |
-| jitter_lsb (estimate) | 0.086 LSB | 0.067 LSB | 0.145 LSB | 0.3 LSB at ss |
-| jitter (estimate) | 1.88 ps | 1.30 ps | 3.42 ps | |
-| landing code | 4 | 4 | 3 | |
-| model LSB | 21.75 ps | 19.30 ps | 23.59 ps | |
-| transistor LSB | 22.00 ps | 18.90 ps | 23.80 ps | |
-| model offset | 9.6 ps | 20.7 ps | 7.0 ps | |
-| transistor offset | 3.6 ps | 13.3 ps | 0.9 ps | |
-| model worst DNL, INL | 0.10, 0.19 LSB | 0.13, 0.20 LSB | 0.15, 0.18 LSB | |
-| model worst INL over 20 draws | 0.80 LSB | 0.82 LSB | 0.84 LSB | |
-| t0, K of the whole fit | 122.6 ps, 20.6 ps uA | 164.8 ps, 20.3 ps uA | 94.0 ps, 23.9 ps uA | |
-| worst residual of the whole fit | 0.98 ps | 0.12 ps | 1.84 ps | |
-| soft-close threshold | 102.1 ps | 132.3 ps | 97.0 ps | |
-| CPU time of a run | 5.2 min | 5.8 min | 5.7 min | |
+| lsb_error_pct | 5.19% | 2.31% | 8.06% | 10% |
+| jitter_lsb (estimate) | 0.060 LSB | 0.044 LSB | 0.090 LSB | 0.3 LSB at ss |
+| jitter (estimate) | 1.48 ps | 1.11 ps | 2.24 ps | |
+| landing code | 9 | 8 | 8 | |
+| model LSB | 24.80 ps | 25.34 ps | 24.82 ps | |
+| transistor LSB | 26.16 ps | 25.94 ps | 27.00 ps | |
+| model offset | -6.6 ps | -10.6 ps | -2.1 ps | |
+| transistor offset | -9.7 ps | -17.1 ps | -3.8 ps | |
+| model worst DNL, INL | 0.12, 0.25 LSB | 0.11, 0.25 LSB | 0.09, 0.23 LSB | |
+| model worst INL over 20 draws | 0.92 LSB | 0.81 LSB | 0.96 LSB | |
+| t0, K of the whole fit | 189.6 ps, 25.2 ps uA | 255.7 ps, 27.8 ps uA | 149.4 ps, 26.0 ps uA | |
+| worst residual of the whole fit | 2.40 ps | 3.82 ps | 1.32 ps | |
+| soft-close threshold | 145.3 ps | 194.0 ps | 124.9 ps | |
+| CPU time of a run | 443 s | 518 s | 494 s | |
 
-The timing noise of one stage is 0.54 ps (start) and 0.32 ps (stop) at tt,
-0.37 ps and 0.23 ps at ss, and 1.02 ps and 0.52 ps at ff. The CPU times are
-of one run beside one other simulation of the same bench.
+The CPU times are of one run with six to nine other simulations on the
+machine's eight cores. On the schematic lines (2026-12-23) the errors were
+1.1%, 2.1% and 0.9%, at landing codes 4, 4 and 3.
 
-The model lands on code 4 at tt and ss and on code 3 at ff, with an LSB
-1.4 ps to 5.7 ps under 25 ps. The FSM on transistors lands one code higher at
-tt and ss (code 5 in the convert bench) and on the same code at ff (3). Its offset reads 6 ps to 7.5 ps higher than
-the transistors' at every corner. Run against the frames of its own soft-close deck at tt, the model
-reads one code low in two frames of eight, so part of the gap is in the race
-itself. We expect the cause is that the race takes each stage's delay from
-its own margin alone, and so ignores the slower input edge that a soft close
-leaves for the next stage. The LSB agreement is limited by the
-staircase, whose steps of about 7 ps place each transistor transition within
-3.5 ps, and by the interpolation of tau2 between the measured codes.
+The model reads the LSB 0.6 ps to 2.2 ps low against the transistors at
+every corner. The transistor staircase has steps of about 7 ps, which places
+each transition within 3.5 ps, and the whole fit of tau2 misses the measured
+codes by up to 3.8 ps on the extracted lines, against 1.8 ps on the
+schematic. The model's offset is 1.7 ps to 6.5 ps higher than the
+transistors', as on the schematic. We expect the cause is that the race
+takes each stage's delay from its own margin alone, and so ignores the slower
+input edge that a soft close leaves for the next stage.
 
 The model does not carry the capture strobe, bias kick or settling, so its
 transition 8 and its DNL of code 7 are not checked against transistors.
@@ -316,19 +378,27 @@ transition 8 and its DNL of code 7 are not checked against transistors.
 
 tests/faults/trim_bit2_half_weight.patch draws the bit 2 leg of the trim DAC
 with two mirror units instead of four. The model takes the stop-line current
-of a code between two measured codes from the DAC's binary weights, so
-between codes 3 and 8 it expects the nominal currents, while codes 4 to 7
-carry 80 nA less on transistors. Against the 10% of the model_agreement
-row, the model bench on the patched copy gives:
+of a code between two measured codes (0, 3, 8 and 15) from the DAC's binary
+weights, so at a landing code that sets bit 2 it expects more current than
+the transistors carry. On the schematic lines, where the model landed on
+codes 4 and 5 at tt and ss, the fault crossed the 10% of the model_agreement
+row (40.7% at tt, 33.7% at ss, 6.5% at ff on code 3).
 
-| corner | landing code | model LSB | transistor LSB | lsb_error_pct |
-|---|---|---|---|---|
-| tt | 4 | 21.73 ps | 15.45 ps | 40.7% |
-| ss | 5 | 22.11 ps | 16.54 ps | 33.7% |
-| ff | 3 | 22.61 ps | 24.18 ps | 6.5% |
+On the extracted lines the model lands on codes 8 to 10, which leave bit 2
+clear, and the model bench on the patched copy gives 7.3% at tt (code 10) and
+5.8% at ss (code 9), both under the limit (`signoff sim signoff/eistak.toml
+model --corner tt,ss` on a patched copy, 2026-12-24). The fault stays in as a
+listed miss. Two other slips of the DAC were run on patched copies the same
+way and not kept, since neither crosses the row:
 
-At ff the search lands on code 3, which has no bit 2, so the row holds there
-and the fault is caught at tt and ss only.
+| slip | tt | ss | ff |
+|---|---|---|---|
+| trim bits 1 and 2 swapped at the DAC's inputs | 5.2% (code 9) | 2.3% (code 8) | not run |
+| bit 0 leg drawn with four units, as bit 2's | no figure: the transistor record at the model's code never reaches code 7 | 6.1% (code 8) | 4.9% (code 8) |
+
+The landing codes 8 and 9 are measured codes or next to one, so a slip of the
+DAC's weights moves the model and the transistors alike there. A planted
+fault that crosses the model row is still to be found (pending).
 
 A single slow stage in the middle of a line does not cross the row, because
 the stage deck averages it into tau1 or tau2 and the transistor fit moves the

@@ -16,3 +16,16 @@ it does, the case stays in as a listed miss, and the capture bench measures
 the soft-close curve (delay against closing margin) for the model. Later
 faults are checked on a short bench to cross a row limit before they are
 added.
+
+## On the drawn array
+
+Since the converter benches simulate the extracted array, the patch moves P5
+to vbn1 in the layout script as well as in the schematic: the stop row's vbn2
+bus is broken around P5's bias contact and hops over it on met4, and a met4
+jumper takes the contact up to vbn1. The poly bar that carries P5's bias also
+gates the two bias-diode units beside it, so they move to vbn1 too, and the
+faulty array still matches its patched schematic in LVS (`signoff extract` on
+a patched copy). The function bench at tt on that copy (`signoff sim
+signoff/eistak.toml function --corner tt`, extracted lines, 2026-12-24, trim
+9) read every code 0 to 8 on the 10 ps staircase, codes 4 and 5 each 20 ps
+wide, so the fault is still not caught and stays a listed miss.
