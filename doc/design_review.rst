@@ -166,8 +166,10 @@ carries and the bench, row or run that covers it.
    * - FL-6
      - high
      - Worst endpoint INL over the 20 samples was 1.00 LSB.
-     - Not fixed (0.94 LSB in the clean-clone run at commit 769f0c8). The
-       pair bench measures a pair-LSB sigma of 4.6 ps to 5.8 ps, twice the
+     - Not fixed (0.94 LSB in the clean-clone run at commit 769f0c8 on the
+       schematic lines, 1.23 LSB at commit 103aba1 on the extracted lines,
+       doc/failures/extracted-mismatch-samples.md). The pair bench measures
+       a pair-LSB sigma of 4.6 ps to 5.8 ps on the schematic, twice the
        budget; the cell sweep found no size that lowers it
        without losing the trim range (doc/failures/starved-cell-tradeoff.md).
      - ``inl`` row over 20 samples (pending); ``pairs`` bench over 20
@@ -178,9 +180,12 @@ carries and the bench, row or run that covers it.
        because the offset moved.
      - The start and stop paths of tdc_edge are widened on the side that
        drives the timed edge. Skew sigma 1.57 ps over 20 samples at tt, and
-       systematic skew under 2 ps at every corner. The converter's offset
-       sigma is still 6.6 ps against 6 ps, and the calibrated LSB spans
-       20.9 ps to 26.4 ps (run at commit 769f0c8, pending), because the
-       stage pairs add to it.
+       systematic skew under 2 ps at every corner (edge bench, schematic
+       lines). With the extracted lines the output pfets are sized against the
+       converter's offset (-9 ps, -15 ps and -5 ps at tt, ss and ff). The
+       converter's offset sigma is still above 6 ps (6.6 ps at commit 769f0c8
+       on the schematic lines, 9.7 ps at commit 103aba1 on the extracted
+       lines), and the calibrated LSB spans 19.6 ps to 27.9 ps (pending),
+       because the stage pairs add to it.
      - ``edge`` bench over 20 samples; LSB and offset of every convert
        sample in the README.

@@ -33,60 +33,64 @@ that they name, and the convert samples are those of the inl row.
 
 <!-- results: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit 769f0c8 (2026-12-23, 73 min on 8 cores).
+From the clean-clone run of `.ci/run` at commit 103aba1 (2026-12-24, 89 min on 8 cores).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
-| function_typical | 0 |  |  | at most 0 | codes | schematic |
-| function | 0 | 0 | 0 | at most 0 | codes | schematic |
-| lsb | 23.93 | 21.61 | 23.39 | at least 20, at most 30 | ps | schematic |
-| dnl | 0.1642 | 0.3884 | 0.145 | at most 0.6 | LSB | schematic |
-| inl | 0.9412 (worst of 20 samples) |  |  | at most 0.8 | LSB | schematic |
-| calibration_time | 2.141 | 2.141 | 2.141 | at most 5 | us | schematic |
-| power | 6.499 |  |  | at most 20 | uW | schematic |
-| dac_full_scale | 0.9999 | 0.9999 | 1 | at most 4 | uA | schematic |
-| jitter |  | 0.06743 |  | at most 0.3 | LSB rms | model (estimate) on schematic block runs |
-| model_agreement | 1.127 | 2.149 | 0.882 | at most 10 | % | model against schematic |
+| function_typical | 0 |  |  | at most 0 | codes | extracted tdc_lines, other cells schematic |
+| function | 0 | 0 | 0 | at most 0 | codes | extracted tdc_lines, other cells schematic |
+| lsb | 24.46 | 25.54 | 23.39 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
+| dnl | 0.2263 | 0.5664 | 0.145 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
+| inl | 1.231 (worst of 20 samples) |  |  | at most 0.8 | LSB | extracted tdc_lines, other cells schematic |
+| calibration_time | 2.763 | 2.76 | 2.767 | at most 5 | us | extracted tdc_lines, other cells schematic |
+| power | 7.973 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
+| dac_full_scale | 1.389 | 1.387 | 1.389 | at most 4 | uA | extracted tdc_lines, other cells schematic |
+| jitter |  | 0.04365 |  | at most 0.3 | LSB rms | model (estimate) on block runs (extracted tdc_lines, other cells schematic) |
+| model_agreement | 5.186 | 2.309 | 8.059 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
 | logic_bench | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | logic_reset | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | flow_setup | 5.366 |  |  | at least 0 | ns | routed design |
 | flow_hold | 0.1092 |  |  | at least 0 | ns | routed design |
 | flow_violations | 0 |  |  | at most 0 |  | routed design |
-| power_stretch | 6.499 |  |  | at most 10 (stretch) | uW | schematic |
-| dnl_stretch | 0.1642 | 0.3884 | 0.145 | at most 0.3 (stretch) | LSB | schematic |
+| power_stretch | 7.973 |  |  | at most 10 (stretch) | uW | extracted tdc_lines, other cells schematic |
+| dnl_stretch | 0.2263 | 0.5664 | 0.145 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
 
 | sample | LSB (ps) | offset (ps) | trim | INL (LSB) | DNL (LSB) |
 |---|---|---|---|---|---|
-| 1 | 21.96 | 6.1 | 4 | 0.28 | 0.14 |
-| 2 | 21.25 | 10.4 | 5 | 0.30 | 0.41 |
-| 3 | 23.57 | 3.9 | 4 | 0.24 | 0.27 |
-| 4 | 23.75 | 6.8 | 6 | 0.40 | 0.37 |
-| 5 | 23.04 | 7.5 | 7 | 0.60 | 0.52 |
-| 6 | 24.82 | 1.8 | 5 | 0.33 | 0.21 |
-| 7 | 21.96 | 14.6 | 6 | 0.94 | 0.59 |
-| 8 | 20.89 | 17.5 | 6 | 0.39 | 0.28 |
-| 9 | 22.14 | 7.5 | 4 | 0.43 | 0.32 |
-| 10 | 26.43 | -4.6 | 7 | 0.22 | 0.24 |
-| 11 | 23.04 | 2.5 | 4 | 0.27 | 0.30 |
-| 12 | 24.29 | -5.4 | 3 | 0.94 | 0.44 |
-| 13 | 23.21 | 8.2 | 6 | 0.74 | 0.35 |
-| 14 | 22.50 | 19.6 | 8 | 0.60 | 0.56 |
-| 15 | 23.75 | 5.4 | 8 | 0.35 | 0.26 |
-| 16 | 23.39 | 6.8 | 5 | 0.32 | 0.28 |
-| 17 | 24.11 | 1.1 | 9 | 0.74 | 0.38 |
-| 18 | 24.29 | 0.4 | 5 | 0.60 | 0.44 |
-| 19 | 23.21 | 2.5 | 6 | 0.38 | 0.29 |
-| 20 | 23.39 | 13.2 | 5 | 0.47 | 0.50 |
+| 1 | 22.50 | 3.2 | 7 | 0.31 | 0.33 |
+| 2 | 26.07 | -17.5 | 8 | 0.47 | 0.34 |
+| 3 | 23.57 | -4.6 | 6 | 0.38 | 0.36 |
+| 4 | 21.61 | 7.5 | 10 | 0.13 | 0.16 |
+| 5 | 24.11 | -1.1 | 6 | 0.44 | 0.45 |
+| 6 | 22.14 | 10.4 | 10 | 1.23 | 1.26 |
+| 7 | 26.25 | -13.9 | 12 | 0.68 | 0.33 |
+| 8 | 22.86 | -1.1 | 6 | 0.39 | 0.31 |
+| 9 | 23.21 | -4.6 | 7 | 0.27 | 0.35 |
+| 10 | 24.11 | -5.4 | 8 | 0.20 | 0.24 |
+| 11 | 27.86 | -26.8 | 8 | 0.31 | 0.28 |
+| 12 | 26.07 | -16.8 | 8 | 0.45 | 0.53 |
+| 13 | 23.39 | -6.8 | 8 | 0.71 | 0.50 |
+| 14 | 19.64 | 13.9 | 15 | 1.09 | 1.29 |
+| 15 | 24.82 | -8.9 | 12 | 0.33 | 0.21 |
+| 16 | 25.54 | -3.9 | 8 | 0.62 | 0.57 |
+| 17 | 25.89 | -9.6 | 7 | 0.62 | 0.74 |
+| 18 | 23.57 | -0.4 | 7 | 0.90 | 0.58 |
+| 19 | 23.75 | -4.6 | 7 | 0.48 | 0.47 |
+| 20 | 23.75 | -1.8 | 11 | 0.60 | 0.68 |
 
-Over 20 samples: INL worst 0.94 LSB and median 0.39 LSB, offset sigma 6.6 ps, LSB 20.89 ps to 26.43 ps.
+Over 20 samples: INL worst 1.23 LSB and median 0.46 LSB, offset sigma 9.7 ps, LSB 19.64 ps to 27.86 ps.
 
 <!-- end of results -->
 
-The stage bench (`signoff sim signoff/eistak.toml stage --corner tt`, which no
-row uses) gives tau1 = 180.1 ps and tau2 = 151.0 ps at code 8 over stages 1 to
-7, stage 8 within 0.1 ps of them, and a stage LSB of 6.3, 25.8, 29.0 and 36.1 ps
-at codes 0, 6, 8 and 15, with steps of 0.76 ps to 4.8 ps (the large ones near
-code 0).
+On the extracted lines the model bench at tt fits tau1 = 239 ps and tau2 =
+215 ps at code 8 over stages 1 to 7 (t0 = 190 ps, K = 25.2 ps uA), and the
+FSM lands on code 8 at tt and ss and 6 at ff. The two worst mismatch samples
+(6 and 14) have their two top codes 15 ps to 25 ps too wide, and sample 14
+rails the trim at code 15 with an LSB of 19.6 ps; the cause is not traced yet
+(doc/failures/extracted-mismatch-samples.md). The stage bench on the
+schematic lines gave a stage LSB of 6.3, 25.8, 29.0 and 36.1 ps at codes 0, 6,
+8 and 15 (commit 769f0c8); the crossings table gives it on the extracted lines
+at every crossing.
 
 At every crossing of process with 1.7 V, 1.9 V, -20 C and 85 C, and with the
 passives against the transistors, the FSM lands on codes 4 to 12 and settles
@@ -101,17 +105,17 @@ that the plan asks for, and the pair-LSB sigma is 4.6 ps to
 
 The lines alone, from the capacitance-only extraction of the drawn array, fed
 with the nominal currents of trim code 8 (0.50 uA and 1.00 uA) by the lines
-bench of `signoff/eistak_lines.toml`. The figures come from the clean-clone run
-of `.ci/run` at commit 769f0c8, where `signoff run signoff/eistak_lines.toml`
-gave SIGNOFF PASS. A lines run took 472 s to 540 s of CPU there, and the
-planted layout fault (stop stage P4 at the far end of a spare row) was caught
-at every corner with a worst DNL of 4.4 to 6.3 LSB.
+bench of `signoff/eistak_lines.toml`, frames every 100 ns. The figures come
+from the clean-clone run of `.ci/run` at commit 103aba1, where `signoff run
+signoff/eistak_lines.toml` gave SIGNOFF PASS. A lines run took 408 s to 439 s
+of CPU there, and the planted layout fault (stop stage P4 at the far end of a
+spare row) was caught at every corner with a worst DNL of 5.1 to 6.5 LSB.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| worst DNL, codes 1 to 7, 6 ps staircase | 0.17 LSB | 0.25 LSB | 0.15 LSB | 0.6 LSB |
-| LSB, fit of transitions 1 to 7 | 40.9 ps | 38.4 ps | 46.9 ps | |
-| offset | -19.0 ps | -32.7 ps | -1.0 ps | |
+| worst DNL, codes 1 to 7, 4 ps staircase | 0.31 LSB | 0.23 LSB | 0.09 LSB | 0.6 LSB |
+| LSB, fit of transitions 1 to 7 | 24.4 ps | 26.0 ps | 26.4 ps | |
+| offset | -12.6 ps | -25.7 ps | -1.1 ps | |
 | DRC (Magic full rules and the kit's KLayout deck) | 0 errors | | | 0 |
 | LVS (netgen) | 370 devices and 16 ports match | | | |
 | area, wiring capacitance | 3820 um2, 547 fF | | | |
@@ -182,23 +186,23 @@ bench cost note (doc/).
 
 <!-- cost: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit 769f0c8 (2026-12-23, 73 min on 8 cores, every core busy).
+From the clean-clone run of `.ci/run` at commit 103aba1 (2026-12-24, 89 min on 8 cores, every core busy).
 
 | configuration | bench | runs | CPU time of one run (s) | median (s) |
 |---|---|---|---|---|
-| eistak | calibrate | 3 | 243 to 261 | 253 |
-| eistak | convert | 23 | 669 to 1337 | 797 |
+| eistak | calibrate | 3 | 270 to 299 | 295 |
+| eistak | convert | 23 | 856 to 1259 | 1013 |
 | eistak | dac | 3 | not in the logs |  |
 | eistak | flow | 1 | not in the logs |  |
-| eistak | function | 3 | 1329 to 1369 | 1356 |
-| eistak | function (planted faults) | 2 | 771 to 814 | 792 |
+| eistak | function | 3 | 1348 to 1408 | 1354 |
+| eistak | function (planted faults) | 2 | 1232 to 1237 | 1235 |
 | eistak | logic | 1 | not in the logs |  |
 | eistak | logic (planted faults) | 1 | not in the logs |  |
-| eistak | model | 3 | 336 to 410 | 346 |
-| eistak | model (planted faults) | 3 | 337 to 433 | 405 |
-| eistak | power | 1 | 357 | 357 |
-| eistak_lines | lines | 3 | 472 to 540 | 520 |
-| eistak_lines | lines (planted faults) | 3 | 556 to 661 | 605 |
+| eistak | model | 3 | 468 to 514 | 489 |
+| eistak | model (planted faults) | 3 | 573 to 583 (1 logs without a time) | 578 |
+| eistak | power | 1 | 420 | 420 |
+| eistak_lines | lines | 3 | 408 to 439 | 431 |
+| eistak_lines | lines (planted faults) | 3 | 419 to 508 | 435 |
 
 <!-- end of cost -->
 
@@ -209,9 +213,10 @@ every corner. A conversion frame costs 8 to 11 s at these tolerances, so the
 function bench (59 test frames) and the convert bench (49) stay above the
 6 min of the plan, and both are on the pending list.
 
-The model bench (`signoff sim signoff/eistak.toml model --corner tt`) takes
-5 to 6 CPU minutes a run at each corner, most of it in its 24 converter
-frames. Its figures are in the Model section of the design notes.
+The model bench (`signoff sim signoff/eistak.toml model --corner tt`) took
+468 s to 514 s of CPU a run in that CI run, most of it in its 24 converter
+frames. CI took 89 minutes, against 73 minutes at commit 769f0c8 with the
+schematic lines and the 45 minutes of the plan (pending, bench_cost). Its figures are in the Model section of the design notes.
 
 Rows that are not met yet, and parts that are not built yet, are listed in
 `signoff/pending` with their reasons.

@@ -163,3 +163,31 @@ neither the model nor the flow). The README gives each bench's CPU time from
 that run. With every core busy a frame cost about 19 s, twice as much as on an
 idle core, so the function runs took 1329 s to 1369 s there and 771 s to 814 s
 in the fault runs that followed with fewer runs beside them.
+
+## Extracted lines and 100 ns frames
+
+The converter benches now simulate the extraction of the drawn array (about
+1900 capacitors more than the schematic lines) and run their test frames every
+100 ns instead of 12 ns (doc/failures/bias-kick-history.md). The gap costs
+little, because nothing switches in it and the simulator takes its 1 ns
+maximum step: a short deck of nine frames (eight at one interval, then one
+with both edges free) took 88 s to 130 s at a 12 ns period and 92 s to 113 s
+at 30 ns, 60 ns and 100 ns, with six to eight simulations on the machine's
+eight cores. In the runs of `signoff sim` that chose the new currents and
+sizes (2026-12-24, six to nine simulations at once), ngspice's analysis time
+was 940 s and 995 s for a function run at tt and ss, 640 s to 765 s for a
+convert run, 194 s for a calibrate run and 325 s for the power run, about what
+the schematic lines cost in the CI run at commit 769f0c8.
+
+## Clean-clone run at commit 103aba1
+
+With the extracted lines in every converter bench, 100 ns test frames and the
+same staircases, `.ci/run` on a clean clone took 89 minutes on 8 cores
+(73 minutes at commit 769f0c8). The spec check took 4099 s and the faults
+1244 s of wall time. With every core busy, a function run took 1348 s to
+1408 s of CPU, a convert run 856 s to 1259 s (median 1013 s) and a model run
+468 s to 514 s; the README gives every bench. A function run cost about what
+it did at commit 769f0c8 (1329 s to 1369 s), a convert run about 27% more
+(median 797 s there), and a model run about 40% more (336 s to 410 s there).
+The runs of `signoff sim` with six to nine simulations beside them were about
+30% cheaper (940 s for a function run at tt).

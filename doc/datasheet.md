@@ -48,52 +48,52 @@ calibrated LSB by -o/6.
 
 <!-- results: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit 769f0c8 (2026-12-23, 73 min on 8 cores).
+From the clean-clone run of `.ci/run` at commit 103aba1 (2026-12-24, 89 min on 8 cores).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
-| function_typical | 0 |  |  | at most 0 | codes | schematic |
-| function | 0 | 0 | 0 | at most 0 | codes | schematic |
-| lsb | 23.93 | 21.61 | 23.39 | at least 20, at most 30 | ps | schematic |
-| dnl | 0.1642 | 0.3884 | 0.145 | at most 0.6 | LSB | schematic |
-| inl | 0.9412 (worst of 20 samples) |  |  | at most 0.8 | LSB | schematic |
-| calibration_time | 2.141 | 2.141 | 2.141 | at most 5 | us | schematic |
-| power | 6.499 |  |  | at most 20 | uW | schematic |
-| dac_full_scale | 0.9999 | 0.9999 | 1 | at most 4 | uA | schematic |
-| jitter |  | 0.06743 |  | at most 0.3 | LSB rms | model (estimate) on schematic block runs |
-| model_agreement | 1.127 | 2.149 | 0.882 | at most 10 | % | model against schematic |
+| function_typical | 0 |  |  | at most 0 | codes | extracted tdc_lines, other cells schematic |
+| function | 0 | 0 | 0 | at most 0 | codes | extracted tdc_lines, other cells schematic |
+| lsb | 24.46 | 25.54 | 23.39 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
+| dnl | 0.2263 | 0.5664 | 0.145 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
+| inl | 1.231 (worst of 20 samples) |  |  | at most 0.8 | LSB | extracted tdc_lines, other cells schematic |
+| calibration_time | 2.763 | 2.76 | 2.767 | at most 5 | us | extracted tdc_lines, other cells schematic |
+| power | 7.973 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
+| dac_full_scale | 1.389 | 1.387 | 1.389 | at most 4 | uA | extracted tdc_lines, other cells schematic |
+| jitter |  | 0.04365 |  | at most 0.3 | LSB rms | model (estimate) on block runs (extracted tdc_lines, other cells schematic) |
+| model_agreement | 5.186 | 2.309 | 8.059 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
 | logic_bench | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | logic_reset | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | flow_setup | 5.366 |  |  | at least 0 | ns | routed design |
 | flow_hold | 0.1092 |  |  | at least 0 | ns | routed design |
 | flow_violations | 0 |  |  | at most 0 |  | routed design |
-| power_stretch | 6.499 |  |  | at most 10 (stretch) | uW | schematic |
-| dnl_stretch | 0.1642 | 0.3884 | 0.145 | at most 0.3 (stretch) | LSB | schematic |
+| power_stretch | 7.973 |  |  | at most 10 (stretch) | uW | extracted tdc_lines, other cells schematic |
+| dnl_stretch | 0.2263 | 0.5664 | 0.145 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
 
 | sample | LSB (ps) | offset (ps) | trim | INL (LSB) | DNL (LSB) |
 |---|---|---|---|---|---|
-| 1 | 21.96 | 6.1 | 4 | 0.28 | 0.14 |
-| 2 | 21.25 | 10.4 | 5 | 0.30 | 0.41 |
-| 3 | 23.57 | 3.9 | 4 | 0.24 | 0.27 |
-| 4 | 23.75 | 6.8 | 6 | 0.40 | 0.37 |
-| 5 | 23.04 | 7.5 | 7 | 0.60 | 0.52 |
-| 6 | 24.82 | 1.8 | 5 | 0.33 | 0.21 |
-| 7 | 21.96 | 14.6 | 6 | 0.94 | 0.59 |
-| 8 | 20.89 | 17.5 | 6 | 0.39 | 0.28 |
-| 9 | 22.14 | 7.5 | 4 | 0.43 | 0.32 |
-| 10 | 26.43 | -4.6 | 7 | 0.22 | 0.24 |
-| 11 | 23.04 | 2.5 | 4 | 0.27 | 0.30 |
-| 12 | 24.29 | -5.4 | 3 | 0.94 | 0.44 |
-| 13 | 23.21 | 8.2 | 6 | 0.74 | 0.35 |
-| 14 | 22.50 | 19.6 | 8 | 0.60 | 0.56 |
-| 15 | 23.75 | 5.4 | 8 | 0.35 | 0.26 |
-| 16 | 23.39 | 6.8 | 5 | 0.32 | 0.28 |
-| 17 | 24.11 | 1.1 | 9 | 0.74 | 0.38 |
-| 18 | 24.29 | 0.4 | 5 | 0.60 | 0.44 |
-| 19 | 23.21 | 2.5 | 6 | 0.38 | 0.29 |
-| 20 | 23.39 | 13.2 | 5 | 0.47 | 0.50 |
+| 1 | 22.50 | 3.2 | 7 | 0.31 | 0.33 |
+| 2 | 26.07 | -17.5 | 8 | 0.47 | 0.34 |
+| 3 | 23.57 | -4.6 | 6 | 0.38 | 0.36 |
+| 4 | 21.61 | 7.5 | 10 | 0.13 | 0.16 |
+| 5 | 24.11 | -1.1 | 6 | 0.44 | 0.45 |
+| 6 | 22.14 | 10.4 | 10 | 1.23 | 1.26 |
+| 7 | 26.25 | -13.9 | 12 | 0.68 | 0.33 |
+| 8 | 22.86 | -1.1 | 6 | 0.39 | 0.31 |
+| 9 | 23.21 | -4.6 | 7 | 0.27 | 0.35 |
+| 10 | 24.11 | -5.4 | 8 | 0.20 | 0.24 |
+| 11 | 27.86 | -26.8 | 8 | 0.31 | 0.28 |
+| 12 | 26.07 | -16.8 | 8 | 0.45 | 0.53 |
+| 13 | 23.39 | -6.8 | 8 | 0.71 | 0.50 |
+| 14 | 19.64 | 13.9 | 15 | 1.09 | 1.29 |
+| 15 | 24.82 | -8.9 | 12 | 0.33 | 0.21 |
+| 16 | 25.54 | -3.9 | 8 | 0.62 | 0.57 |
+| 17 | 25.89 | -9.6 | 7 | 0.62 | 0.74 |
+| 18 | 23.57 | -0.4 | 7 | 0.90 | 0.58 |
+| 19 | 23.75 | -4.6 | 7 | 0.48 | 0.47 |
+| 20 | 23.75 | -1.8 | 11 | 0.60 | 0.68 |
 
-Over 20 samples: INL worst 0.94 LSB and median 0.39 LSB, offset sigma 6.6 ps, LSB 20.89 ps to 26.43 ps.
+Over 20 samples: INL worst 1.23 LSB and median 0.46 LSB, offset sigma 9.7 ps, LSB 19.64 ps to 27.86 ps.
 
 <!-- end of results -->
 
@@ -101,11 +101,11 @@ The drawn line array alone, extracted:
 
 <!-- lines: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit 769f0c8 (2026-12-23, 73 min on 8 cores).
+From the clean-clone run of `.ci/run` at commit 103aba1 (2026-12-24, 89 min on 8 cores).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
-| lines_dnl | 0.1728 | 0.2514 | 0.1507 | at most 0.6 | LSB | extracted |
+| lines_dnl | 0.3099 | 0.2308 | 0.09189 | at most 0.6 | LSB | extracted |
 
 
 <!-- end of lines -->
@@ -165,19 +165,18 @@ build/signoff/eistak.sim.stage`).
 ![Transfer curve and linearity at tt](transfer_tt.png)
 
 Transfer curve of the convert bench at tt after calibration by the FSM, and
-its DNL (codes 1 to 7) and endpoint INL (transitions 1 to 8). Schematic,
-the clean-clone run of `.ci/run` at commit 769f0c8.
+its DNL (codes 1 to 7) and endpoint INL (transitions 1 to 8). Extracted lines with the other cells from their schematics, the clean-clone run of `.ci/run` at commit 103aba1.
 
 ![LSB against trim code](lsb_trim.png)
 
 Stage LSB (tau1 - tau2 over stages 1 to 7) against trim code at the three
-corners, from the stage bench. Schematic, `signoff sim signoff/eistak.toml stage --corner tt,ss,ff` on the cells of commit 769f0c8.
+corners, from the stage bench. Extracted lines, `signoff sim signoff/eistak.toml stage --corner tt,ss,ff` on the cells of commit 103aba1.
 
 ![Calibration](calibration.png)
 
 Trim code and stop-line bias vbn2 from power-up through the search, calibrate
-bench at the three corners with kit flip-flops on therm. Schematic,
-the clean-clone run of `.ci/run` at commit 769f0c8. The co-simulated FSM is
+bench at the three corners with kit flip-flops on therm. Extracted lines,
+the clean-clone run of `.ci/run` at commit 103aba1. The co-simulated FSM is
 evaluated only on input events, so the benches give its clock one pulse 2 ns
 after power-up, while rst_n is low, and trim reads 1000 from then on, as the
 asynchronous reset gives it on silicon.
@@ -185,7 +184,7 @@ asynchronous reset gives it on silicon.
 ![INL over the mismatch samples](inl_samples.png)
 
 Worst endpoint INL of each of the 20 mismatch samples at tt, convert bench.
-The dashed line is the 0.8 LSB limit. Schematic, the clean-clone run of `.ci/run` at commit 769f0c8.
+The dashed line is the 0.8 LSB limit. Extracted lines with the other cells from their schematics, the clean-clone run of `.ci/run` at commit 103aba1.
 
 ## Layout
 

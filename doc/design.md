@@ -79,9 +79,9 @@ things had to move with it:
   one, so the test frames now come every 100 ns
   (doc/failures/bias-kick-history.md).
 
-From `signoff sim signoff/eistak.toml convert --corner tt,ss,ff --samples 0`,
-`function --corner tt,ss`, `power --corner tt` and `calibrate --corner tt`,
-2026-12-24, extracted lines:
+From the clean-clone run of `.ci/run` at commit 103aba1 (2026-12-24), which
+gave the same figures as the runs of `signoff sim` that chose the sizes,
+extracted lines:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -89,9 +89,9 @@ From `signoff sim signoff/eistak.toml convert --corner tt,ss,ff --samples 0`,
 | LSB | 24.46 ps | 25.54 ps | 23.39 ps |
 | offset | -8.9 ps | -14.6 ps | -4.6 ps |
 | worst DNL | 0.23 LSB | 0.57 LSB | 0.15 LSB |
-| function faults | 0 | 0 | |
+| function faults | 0 | 0 | 0 |
 | power | 7.97 uW | | |
-| calibration, reset release to settled bias | 2.76 us | | |
+| calibration, reset release to settled bias | 2.76 us | 2.76 us | 2.77 us |
 
 The worst DNL at ss is that of code 1, whose transitions fall at 2.5 ps and
 42.5 ps on the 5 ps staircase. A transition is only placed within 2.5 ps, so
@@ -191,6 +191,13 @@ tt,ss,ff` and the same command at tt with `--samples 20`.
 | p9 to strobe, tt | 303 ps | 303 ps |
 
 The added 0.21 pJ a conversion is 0.21 uW at 1 MS/s.
+
+With the drawn lines in the converter, the output pfets were sized again
+against the converter's offset rather than the skew at the block's pins: the
+start output pfet is now 3.36 um and the stop output pfet 2.0 um (Drawn lines
+in the converter). The table above and the skew figures are those of the edge
+bench with the schematic lines, before that change, and the edge bench has
+not been run since.
 
 ### Load pair and capture
 
@@ -387,8 +394,13 @@ row (40.7% at tt, 33.7% at ss, 6.5% at ff on code 3).
 On the extracted lines the model lands on codes 8 to 10, which leave bit 2
 clear, and the model bench on the patched copy gives 7.3% at tt (code 10) and
 5.8% at ss (code 9), both under the limit (`signoff sim signoff/eistak.toml
-model --corner tt,ss` on a patched copy, 2026-12-24). The fault stays in as a
-listed miss. Two other slips of the DAC were run on patched copies the same
+model --corner tt,ss` on a patched copy, 2026-12-24, and the same figures in
+the clean-clone run at commit 103aba1). At ff that run landed on code 9, and
+the transistor staircase, which the bench sizes from the model's transitions,
+stopped short of the transistors' transition 7, so the bench gave no figure.
+The measured code 15 carries the fault, so the model's tau2 between codes 8
+and 15 is off there; the bench should widen its staircase when the record
+stops short instead of failing. The fault stays in as a listed miss. Two other slips of the DAC were run on patched copies the same
 way and not kept, since neither crosses the row:
 
 | slip | tt | ss | ff |
