@@ -86,8 +86,8 @@ On the extracted lines the model bench at tt fits tau1 = 239 ps and tau2 =
 215 ps at code 8 over stages 1 to 7 (t0 = 190 ps, K = 25.2 ps uA), and the
 FSM lands on code 8 at tt and ss and 6 at ff. The two worst mismatch samples
 (6 and 14) have their two top codes 15 ps to 25 ps too wide, and sample 14
-rails the trim at code 15 with an LSB of 19.6 ps; the cause is not traced yet
-(doc/failures/extracted-mismatch-samples.md). The stage bench on the
+rails the trim at code 15 with an LSB of 19.6 ps. In sample 6, start stage S7
+is 18 ps slower than nominal (doc/failures/extracted-mismatch-samples.md). The stage bench on the
 schematic lines gave a stage LSB of 6.3, 25.8, 29.0 and 36.1 ps at codes 0, 6,
 8 and 15 (commit 769f0c8); the crossings table gives it on the extracted lines
 at every crossing.

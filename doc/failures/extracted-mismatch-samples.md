@@ -23,24 +23,38 @@ over the samples).
 
 ## Cause
 
-Not traced. Two codes 15 ps to 25 ps too wide at the top of a line is about
-four times the pair-LSB sigma of the pair bench (4.6 ps to 5.8 ps on the
-schematic), and it happens in two samples of twenty, so a random draw of two
-pairs is unlikely to be all of it. Both samples run at high trim codes, where
-the stop line is fastest, and a late capture of S7 and S8 against the strobe
-would push transitions 7 and 8 up in this way. Sample 4 also lands on code 10
-and has an INL of 0.13 LSB, so the trim code alone does not explain it.
+Traced for sample 6 by a hand run of the convert bench over samples 1 to 6 at
+tt (a copy whose deck also wrote S6, S7, S8, P7, P8 and P9; not kept as a
+bench), which reproduced the CI figures (sample 6: INL 1.23 LSB, trim 10). In
+each frame the time of each rising edge was taken from clka:
 
-The capture bench, which measures the strobe against S8, could not be run at
-the new 100 ns frame period: eistak/capture.py reads its frames at the 12 ns
-period of the deck, and a run with `--at period=100n` gave no record.
+| figure, at Δt = 230 ps | sample 6 | no mismatch |
+|---|---|---|
+| S6 rises | 2043 ps | 2040 ps |
+| S7 rises | 2296 ps | 2276 ps |
+| S7's own delay | 253 ps | 235 ps |
+| P8's own delay (P7 to P8) | 209 ps | 214 ps |
+
+Start stage S7 of sample 6 is 18 ps slower than its nominal 235 ps, which
+widens code 6 by that much (40 ps against about 22 ps). S8 then needs its
+partner's close about 84 ps after S7 rises to pass, a few ps more than
+without mismatch, and P8 is 5 ps faster, which together widen code 7 to
+50 ps. S8 never rose in the frames below 230 ps, so the capture strobe is not
+the cause: the stage did not pass. An 18 ps stage is 2.6 times the 7 ps sigma
+of one free-running stage that the block sweep gave on the schematic, about
+the largest of the 160 stages of 20 samples. It is the stage mismatch of the
+inl row, made worse on the drawn lines, whose stages are slower (240 ps
+against 180 ps) while the starved share stays near 0.2.
+
+Sample 14 was not traced the same way. Its two top codes are wide in the same
+pattern, and its offset of +13.9 ps rails the trim.
 
 ## Next
 
-- Give the capture bench its frame period as a parameter that its reader
-  takes, and measure the strobe after S8 at codes 8, 12 and 15 at tt, ss and
-  ff on the extracted lines.
-- Run the pair bench over the 20 samples on the extracted lines, to see
-  whether pairs 7 and 8 of samples 6 and 14 are the slow ones.
+- Redesign the stage stack so that the unstarved part, which carries most of
+  the mismatch, is a smaller share of the delay (the third INL attempt).
 - Re-centre the offset under mismatch: a sample with an offset of +14 ps needs
   more than code 15.
+- Give the capture bench its frame period as a parameter that its reader
+  takes, so that it can run at the 100 ns frames; with `--at period=100n` its
+  reader still took 12 ns frames and gave no record.
