@@ -187,3 +187,26 @@ def test_stage_output_reads():
 def test_missing_noise_spectrum_fails(tmp_path):
     with pytest.raises(model_bench.BenchError):
         model_bench.noise_spectrum(tmp_path / "noise1.txt")
+
+
+# DAC CONSTANTS
+# The model's unit current and unit counts are written again from
+# cells/tdc_dac.spice, and the lines bench's currents from both. This reads
+# the netlist so that the copies cannot drift apart.
+def test_dac_units_match_the_netlist():
+    import re
+    dac = (ROOT / "cells" / "tdc_dac.spice").read_text()
+
+    def units(prefix):
+        return len(re.findall(rf"^{prefix}\d+ ", dac, re.M))
+
+    assert model.UNIT_UA == pytest.approx(1.0 / units("XMR"))
+    assert model.START_UNITS == units("XMA")
+    assert model.STOP_BASE_UNITS == units("XMB")
+    for bit in range(4):
+        assert units(f"XMT{bit}U") == 2 ** bit
+    lines = (ROOT / "benches" / "lines.sp").read_text()
+    found = re.search(r"^\.param ibias1=([0-9.]+)u ibias2=([0-9.]+)u", lines, re.M)
+    assert found, "benches/lines.sp has no .param line of ibias1 and ibias2 in uA"
+    assert float(found.group(1)) == pytest.approx(model.start_current_ua(), rel=0.01)
+    assert float(found.group(2)) == pytest.approx(model.stop_current_ua(8), rel=0.01)
