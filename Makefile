@@ -24,10 +24,11 @@ build/gds/tdc_lines.gds: layout/tdc_lines.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/tdc_lines.py $@
 
-# function bench at tt, with its codes and LSB
+# calibration by the FSM and one frame in every code at tt, with the CPU time
 sim: build
-	signoff sim signoff/eistak.toml function --corner tt
-	@cat build/signoff/eistak.sim.function/spec/function/tt/post.log
+	signoff sim signoff/eistak.toml main --corner tt
+	@cat build/signoff/eistak.sim.main/spec/main/tt/post.log
+	@grep "Total analysis time" build/signoff/eistak.sim.main/spec/main/tt/run.log
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -189,3 +189,69 @@ carries and the bench, row or run that covers it.
        because the stage pairs add to it.
      - ``edge`` bench over 20 samples; LSB and offset of every convert
        sample in the README.
+
+The landing at commit bcf2a2a, with the extracted line array, the model, the
+encoder and the flow, was read again as netlists, benches and waveforms, with
+a device-by-device perturbation of one stage pair, a free conversion with the
+diode bias against a held bias and a DC deck of the keeper. Its findings on
+how the design is judged (RV-5 to RV-7) are covered here, and the starved-part
+budget is withdrawn (RV-8). The findings on the stage, the keeper, the bias
+kick and the offset (RV-1 to RV-4) are not covered yet and stay on the
+pending list through the ``inl``, ``offset_sigma`` and ``sample_trim`` items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV-5
+     - medium
+     - The model row was judged on a transistor staircase of 7 ps to 8.5 ps
+       steps, the model read its DAC currents from constants, so a DAC slip
+       moved model and transistors alike, and the jitter estimate left out the
+       input nfet and the pfet that pulls q up, and added the shared bias
+       noise in power.
+     - The model bench places the transistors' transitions 1 to 7 to 0.5 ps,
+       takes I1 and I2 at every trim code from its own DAC deck at the same
+       corner, counts every device of a stage in the jitter and adds the bias
+       noise coherently over the stages an edge passes.
+     - ``model`` bench at tt, ss and ff (``model_agreement`` and ``jitter``
+       rows) in the clean-clone run at commit b3d8eca (3.8%, 1.3% and 5.4%;
+       jitter 0.13 LSB at ss); the planted fault hold7_wire_tenfold (22.2% at
+       tt, 15.5% at ff; ss pending, fault_figures).
+   * - RV-6
+     - high
+     - A 5 ps staircase placed each transition within 2.5 ps, so a code width
+       was known to 0.2 LSB and the ``dnl`` row at ss (0.566 LSB) could not be
+       shown to be met.
+     - The convert and lines benches place every transition 1 to 8 to 0.5 ps
+       (0.02 LSB) by prediction and bisection, each conversion a run of its own
+       from the operating point at the landing trim, with 38 to 44
+       conversions against the 49 frames of the staircase.
+     - ``convert`` bench at tt, ss, ff and over 20 samples, ``lines`` bench at
+       tt, ss and ff; ``tests/test_placement.py``; the same two samples placed
+       both ways at tt (bench cost note, Convert bench: placement); clean-clone run at commit
+       b3d8eca (dnl 0.28, 0.50 and 0.15 LSB at tt, ss and ff).
+   * - RV-7
+     - high
+     - CI took 89 min on 8 cores, about 11.7 CPU-hours, and a clean-clone
+       ``make sim`` 33.5 min, and two circuit faults reran the function bench.
+     - Fewer and cheaper runs: the placement, device bypass, a 10 ns maximum
+       step in the benches that calibrate, a shorter function staircase, the
+       circuit faults on the short ``codes`` bench, and ``make sim`` on the
+       short ``main`` bench.
+     - CPU time of every bench and the CPU sum of the clean-clone run in the
+       README; the clean-clone run at commit b3d8eca took 5.6 CPU-hours and 54
+       min (pending, bench_cost), and ``make sim`` 258 s on a clean clone.
+   * - RV-8
+     - medium
+     - A starved share of half the stage delay doubled the stage sigma, while
+       the widened trim already landed on codes 4 to 12 at every crossing.
+     - The starved-part budget is withdrawn. The trim-range budget (codes 2 to
+       13 at every crossing and in every sample) carries its purpose.
+     - ``make crossings`` (doc/crossings.md); the rerun after the stage is
+       resized is pending with the ``inl`` item.

@@ -44,7 +44,7 @@ def linearity_of(folder):
 # TRANSFER CURVE AND LINEARITY AT TT
 def transfer(run, out):
     samples, result = linearity_of(run / "spec" / "convert" / "tt")
-    dt, code = zip(*samples)
+    dt, code = zip(*sorted(samples))
     figure, (curve, error) = plt.subplots(1, 2, figsize=(8.0, 3.2))
     curve.step(dt, code, where="post")
     curve.set_title(f"LSB {result.lsb_ps:.2f} ps, offset {result.offset_ps:.1f} ps", fontsize=9)

@@ -29,9 +29,9 @@ def read_values(run):
 
 
 def figures_of(folder):
-    """name = value lines of a post log or run log."""
+    """name = value lines of a post log, run log or command log."""
     figures = {}
-    for log in ("post.log", "run.log"):
+    for log in ("post.log", "run.log", "command.log"):
         path = folder / log
         if path.is_file():
             for name, value in re.findall(r"^(\w+) = (\S+)$", path.read_text(errors="replace"), re.M):

@@ -9,7 +9,6 @@ from eistak import measure, stimulus
 
 THERM = [f"therm{k}" for k in range(8)]
 TRIM = [f"trim{k}" for k in range(4)]
-LINES = [f"s{k}" for k in range(1, 9)] + ["p9"]
 STEP_PS = float(stimulus.FUNCTION_STEP_PS)
 # A quarter of the smallest trim step of vbn2 (about 5 mV a step at tt).
 BIAS_TOLERANCE = 1e-3
@@ -67,12 +66,10 @@ def trim_after(waves, time, vdd):
 
 
 # FUNCTION FAULTS
-def staircase_transitions(intervals, codes):
-    samples = list(zip(intervals, codes))
-    try:
-        return measure.transitions(samples)
-    except measure.MeasurementError:
-        return None
+def within_neighbours(lookup, dt, code):
+    """Whether code lies between the rising codes one step either side of dt."""
+    near = [lookup[at] for at in (dt - STEP_PS, dt, dt + STEP_PS) if at in lookup]
+    return bool(near) and min(near) <= code <= max(near)
 
 
 def function_faults(frames, codes, bubbles):
@@ -88,14 +85,11 @@ def function_faults(frames, codes, bubbles):
     faults["out_of_order"] += sum(later > earlier for earlier, later in zip(falling_codes, falling_codes[1:]))
     faults["below_zero"] = sum(code != 0 for dt, code in rising + falling if dt <= -10)
 
-    up = staircase_transitions(*zip(*rising))
-    down = staircase_transitions(*zip(*falling))
-    if up is None or down is None:
-        faults["history"] = 8
-    else:
-        faults["history"] = sum(abs(a - b) > STEP_PS for a, b in zip(up, down))
-
+    # A falling frame may read what the rising staircase reads up to one step
+    # away, so the up and down transitions agree within one step.
     lookup = dict(rising)
+    faults["history"] = sum(not within_neighbours(lookup, dt, code) for dt, code in falling)
+
     faults["short_pulse"] = 0
     faults["missing_stop"] = 0
     for frame, code in zip(frames, codes):
@@ -107,7 +101,56 @@ def function_faults(frames, codes, bubbles):
     return faults
 
 
+# CODES FAULTS
+def codes_faults(frames, codes, bubbles):
+    """Counts of each kind of wrong code on the frames of code_intervals. Every count must be zero."""
+    faults = {"bubble": sum(bubbles), "missing": 0, "repeated": 0, "out_of_order": 0,
+              "below_zero": 0, "missing_stop": 0}
+    middle = [code for _, code in sorted((frame.code, code) for frame, code in zip(frames, codes) if frame.kind == "code")]
+    if len(middle) != 9:
+        raise RecordError(f"{len(middle)} frames in the middle of a code, not 9")
+    faults["missing"] = len(set(range(9)) - set(middle))
+    faults["repeated"] = len(middle) - len(set(middle))
+    faults["out_of_order"] = sum(higher <= lower for lower, higher in zip(middle, middle[1:]))
+    for frame, code in zip(frames, codes):
+        if frame.kind == "below_zero":
+            faults["below_zero"] += code != 0
+        elif frame.kind == "no_stop":
+            faults["missing_stop"] += code != 8
+    return faults
+
+
+def print_codes(frames, codes, bubbles):
+    for frame, code, bubble in zip(frames, codes, bubbles):
+        name = f"code {frame.code}" if frame.kind == "code" else frame.kind.replace("_", " ")
+        print(f"{name:<12} reads {code}" + ("  (not a thermometer code)" if bubble else ""))
+
+
 # BENCH FIGURES
+def frame_code_figures(frames, waves, vdd):
+    """Code faults of frames that each must read one code."""
+    codes, bubbles = read_codes(waves, frames, vdd)
+    print_codes(frames, codes, bubbles)
+    faults = codes_faults(frames, codes, bubbles)
+    figures = {"code_faults": sum(faults.values())}
+    figures.update({f"faults_{name}": count for name, count in faults.items()})
+    return figures
+
+
+def codes_figures(waves, vdd):
+    return frame_code_figures(stimulus.codes_frames(), waves, vdd)
+
+
+def main_figures(waves, vdd):
+    frames = [frame for frame in stimulus.main_frames() if frame.kind != "calibration"]
+    first = frames[0].start
+    if logic_at(waves, "done", first, vdd) != 1:
+        raise RecordError("the calibration had not finished when the test frames began")
+    trim = trim_after(waves, first, vdd)
+    print(f"trim {trim} after calibration")
+    return {**frame_code_figures(frames, waves, vdd), "trim": trim}
+
+
 def function_figures(waves, vdd):
     frames = [frame for frame in stimulus.function_frames() if frame.kind != "calibration"]
     first = frames[0].start
@@ -124,19 +167,6 @@ def function_figures(waves, vdd):
         pass
     figures.update({f"faults_{name}": count for name, count in faults.items()})
     return figures
-
-
-def convert_figures(waves, vdd, folder):
-    frames = [frame for frame in stimulus.convert_frames() if frame.kind != "calibration"]
-    first = frames[0].start
-    if logic_at(waves, "done", first, vdd) != 1:
-        raise RecordError("the calibration had not finished when the staircase began")
-    codes, bubbles = read_codes(waves, frames, vdd)
-    record = folder / "record.csv"
-    record.write_text("dt_ps,code\n" + "".join(f"{frame.dt_ps:g},{code}\n" for frame, code in zip(frames, codes)))
-    result = measure.linearity(measure.transitions(measure.read_record(record)))
-    return {"lsb_ps": result.lsb_ps, "dnl_lsb": result.worst_dnl, "inl_lsb": result.worst_inl,
-            "offset_ps": result.offset_ps, "trim": trim_after(waves, first, vdd), "bubbles": sum(bubbles)}
 
 
 def calibrate_figures(waves, vdd):
@@ -169,66 +199,46 @@ def calibrate_figures(waves, vdd):
     }
 
 
-def window_transitions(frames, codes):
-    """Transition k from the window of frames around it, by counting the frames below code k."""
-    levels = []
-    for k, (centre, half_width, _) in enumerate(stimulus.CHECK_WINDOWS_PS, start=1):
-        window = [(frame.dt_ps, code) for frame, code in zip(frames, codes)
-                  if abs(frame.dt_ps - centre) <= half_width + 1e-6]
-        dt = [sample[0] for sample in window]
-        below = sum(code < k for _, code in window)
-        if any(not k - 1 <= code <= k for _, code in window):
-            raise RecordError(f"a code outside {k - 1} and {k} in the window around {centre:g} ps")
-        if below in (0, len(window)):
-            raise RecordError(f"transition {k} is outside its window around {centre:g} ps")
-        levels.append((dt[below - 1] + dt[below]) / 2)
-    return levels
+# MAXIMUM STEP CHECK
+STAGES = [f"xtop.s{k}" for k in range(1, 9)] + [f"xtop.xlines.p{k}" for k in range(1, 9)] + ["xtop.p9"]
 
 
-def check_figures(folder, vdd):
-    """Largest shift of a transition between the options of the configuration and the reference options."""
-    frames = stimulus.check_frames()
-    levels = {}
-    for name in ("waves.txt", "waves_reference.txt"):
-        codes, bubbles = read_codes(read_waves(folder / name, THERM), frames, vdd)
-        if any(bubbles):
-            raise RecordError(f"{name}: {sum(bubbles)} frames read a code that is not a thermometer code")
-        levels[name] = window_transitions(frames, codes)
-    shifts = [a - b for a, b in zip(levels["waves.txt"], levels["waves_reference.txt"])]
-    for k, (level, reference) in enumerate(zip(levels["waves.txt"], levels["waves_reference.txt"]), start=1):
-        print(f"transition {k}: {level:.2f} ps, reference {reference:.2f} ps")
-    return {"shift_ps": max(abs(shift) for shift in shifts)}
+def edge_times(waves, frames, vdd):
+    """Each stage's first rising crossing of half the supply in each frame, from clka's own crossing."""
+    time = waves["time"]
+    times = []
+    for frame in frames:
+        window = (time >= frame.start) & (time <= frame.start + frame.high)
+        index = np.nonzero(window)[0]
+        if len(index) < 2:
+            raise RecordError(f"no samples in the frame at {frame.start:.4e} s")
+        row = []
+        for name in ["clka"] + STAGES:
+            level = waves[name][index]
+            up = np.nonzero((level[:-1] < vdd / 2) & (level[1:] >= vdd / 2))[0]
+            if len(up) == 0:
+                raise RecordError(f"{name} never rises in the frame at {frame.start:.4e} s")
+            k = index[up[0]]
+            row.append(time[k] + (vdd / 2 - waves[name][k]) * (time[k + 1] - time[k])
+                       / (waves[name][k + 1] - waves[name][k]))
+        times.append(np.array(row[1:]) - row[0])
+    return np.array(times) * 1e12
 
 
-def lines_figures(waves, vdd, folder):
-    """Codes of the lines alone, each read a fixed time after the stop edge has left P9.
-
-    A start stage stopped part-way is counted as the hold latch would take it,
-    high above half the supply."""
-    time, p9 = waves["time"], waves["p9"]
-    samples, bubbles = [], 0
-    for frame in stimulus.lines_frames():
-        if np.interp(frame.start, time, p9) > vdd / 2:
-            raise RecordError(f"P9 had not reset when the frame at {frame.start:.4e} s began")
-        high = np.nonzero((time > frame.start) & (time < frame.start + frame.high) & (p9 > vdd / 2))[0]
-        if len(high) == 0:
-            raise RecordError(f"the stop edge of the frame at {frame.start:.4e} s never left P9")
-        n = high[0]
-        passed = time[n - 1] + (vdd / 2 - p9[n - 1]) * (time[n] - time[n - 1]) / (p9[n] - p9[n - 1])
-        read = passed + stimulus.LINES_READ
-        if read > time[-1]:
-            raise RecordError(f"the run ends at {time[-1]:.4e} s, before the read at {read:.4e} s")
-        bits = [int(np.interp(read, time, waves[f"s{k}"]) > vdd / 2) for k in range(1, 9)]
-        ones = sum(bits)
-        bubbles += bits != [1] * ones + [0] * (8 - ones)
-        samples.append((frame.dt_ps, ones))
-    record = folder / "record.csv"
-    record.write_text("dt_ps,code\n" + "".join(f"{dt:g},{code}\n" for dt, code in samples))
-    print("staircase, dt_ps:code  " + " ".join(f"{dt:g}:{code}" for dt, code in samples))
-    result = measure.linearity(measure.transitions(measure.read_record(record)))
-    print("dnl of codes 1 to 7, LSB  " + " ".join(f"{value:.3f}" for value in result.dnl))
-    return {"dnl_lsb": result.worst_dnl, "lsb_ps": result.lsb_ps, "offset_ps": result.offset_ps,
-            "inl_lsb": result.worst_inl, "bubbles": bubbles}
+def step_figures(folder, vdd):
+    """Largest move of an edge, and of a start stage against its stop stage, from the 1 ns pass."""
+    frames = stimulus.step_frames()
+    required = ["clka"] + STAGES
+    edges = {step: edge_times(read_waves(folder / f"waves_{step}.txt", required), frames, vdd)
+             for step in stimulus.STEP_MAX_STEPS}
+    reference = edges[stimulus.STEP_MAX_STEPS[0]]
+    figures = {}
+    for step in stimulus.STEP_MAX_STEPS[1:]:
+        shift = edges[step] - reference
+        pair = shift[:, :8] - shift[:, 8:16]
+        figures[f"edge_shift_{step}_ps"] = float(np.abs(shift).max())
+        figures[f"pair_shift_{step}_ps"] = float(np.abs(pair).max())
+    return figures
 
 
 def print_figures(figures):
@@ -238,7 +248,7 @@ def print_figures(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m eistak.frames")
-    parser.add_argument("bench", choices=["function", "convert", "calibrate", "check", "lines"])
+    parser.add_argument("bench", choices=["function", "calibrate", "codes", "main", "step"])
     parser.add_argument("--folder", type=Path, default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     arguments = parser.parse_args(argv)
@@ -246,16 +256,16 @@ def main(argv=None):
         parser.error("needs --folder and --vdd, or SIGNOFF_DIR and SIGNOFF_VDD")
 
     try:
-        if arguments.bench == "check":
-            figures = check_figures(arguments.folder, arguments.vdd)
-        elif arguments.bench == "lines":
-            figures = lines_figures(read_waves(arguments.folder / "waves.txt", LINES), arguments.vdd, arguments.folder)
-        elif arguments.bench == "function":
+        if arguments.bench == "function":
             figures = function_figures(read_waves(arguments.folder / "waves.txt"), arguments.vdd)
-        elif arguments.bench == "calibrate":
-            figures = calibrate_figures(read_waves(arguments.folder / "waves.txt"), arguments.vdd)
+        elif arguments.bench == "codes":
+            figures = codes_figures(read_waves(arguments.folder / "waves.txt", THERM), arguments.vdd)
+        elif arguments.bench == "main":
+            figures = main_figures(read_waves(arguments.folder / "waves.txt"), arguments.vdd)
+        elif arguments.bench == "step":
+            figures = step_figures(arguments.folder, arguments.vdd)
         else:
-            figures = convert_figures(read_waves(arguments.folder / "waves.txt"), arguments.vdd, arguments.folder)
+            figures = calibrate_figures(read_waves(arguments.folder / "waves.txt"), arguments.vdd)
     except (RecordError, measure.MeasurementError) as error:
         print(f"eistak.frames: {arguments.bench}: {error}", file=sys.stderr)
         return 1

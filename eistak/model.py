@@ -12,11 +12,7 @@ KEEP_ONES = 6
 RESET_CODE = 0b1000
 TARGET_LSB_PS = 25.0
 
-# The trim DAC in units of 1 uA / 18 (55.6 nA): nine for the start line, a
-# base of ten and one a code for the stop line (tdc_dac).
-UNIT_UA = 1.0 / 18
-START_UNITS = 9
-STOP_BASE_UNITS = 10
+TRIM_CODES = 16
 
 # Sweep of the model's transfer curve
 CURVE_FIRST_PS = -10.0
@@ -28,14 +24,37 @@ class ModelError(ValueError):
     pass
 
 
-def start_current_ua():
-    return START_UNITS * UNIT_UA
+# DAC CURRENTS
+@dataclass(frozen=True)
+class DacCurrents:
+    """I1 and I2 in uA, as the DAC deck measured them at one corner."""
+    start_ua: float
+    stop_ua: tuple              # I2 at codes 0..15
+
+    def stop(self, code):
+        if not 0 <= code < TRIM_CODES:
+            raise ModelError(f"trim code {code} is outside 0..{TRIM_CODES - 1}")
+        return self.stop_ua[code]
 
 
-def stop_current_ua(code):
-    if not 0 <= code <= 15:
-        raise ModelError(f"trim code {code} is outside 0..15")
-    return (STOP_BASE_UNITS + code) * UNIT_UA
+def dac_currents(table):
+    """DacCurrents from a dict code: (I1, I2) in uA that must hold every code 0..15."""
+    missing = [code for code in range(TRIM_CODES) if code not in table]
+    if missing:
+        raise ModelError(f"the DAC current table has no row for code {', '.join(map(str, missing))}")
+    extra = sorted(set(table) - set(range(TRIM_CODES)))
+    if extra:
+        raise ModelError(f"the DAC current table has rows for codes {extra} outside 0..{TRIM_CODES - 1}")
+    for code in range(TRIM_CODES):
+        try:
+            start, stop = (float(value) for value in table[code])
+        except (TypeError, ValueError):
+            raise ModelError(f"the DAC current row of code {code} is not two numbers: {table[code]!r}") from None
+        if not (math.isfinite(start) and math.isfinite(stop)) or start <= 0 or stop <= 0:
+            raise ModelError(f"the DAC current at code {code} is not a positive finite number "
+                             f"(I1 {start}, I2 {stop} uA)")
+    starts = [float(table[code][0]) for code in range(TRIM_CODES)]
+    return DacCurrents(float(np.mean(starts)), tuple(float(table[code][1]) for code in range(TRIM_CODES)))
 
 
 # STAGE DELAY
@@ -43,12 +62,14 @@ def stop_current_ua(code):
 class StageFit:
     """t0 + K / I, fitted over both lines, with the measured points that the model reads.
 
+    I is the DAC current of the line at the code, as the DAC deck measured it.
     Where the points are given, tau1 is the measured one and tau2 follows
     t0 + K / I through the two measured codes on either side, because one t0
     and K for all sixteen codes missed tau2 by up to 1.8 ps (ff)."""
     t0_ps: float
     k_ps_ua: float              # K, in ps uA
     residual_ps: float          # worst |measured - fitted| over the points of the fit
+    currents: DacCurrents
     tau1_ps: float | None = None
     stop_points: tuple = ()     # (code, tau2_ps), codes rising
 
@@ -56,39 +77,42 @@ class StageFit:
         return self.t0_ps + self.k_ps_ua / current_ua
 
     def start_delay(self):
-        return self.tau1_ps if self.tau1_ps is not None else self.delay(start_current_ua())
+        return self.tau1_ps if self.tau1_ps is not None else self.delay(self.currents.start_ua)
 
     def stop_delay(self, code):
+        current = self.currents.stop
         if len(self.stop_points) < 2:
-            return self.delay(stop_current_ua(code))
+            return self.delay(current(code))
         codes = [point[0] for point in self.stop_points]
         upper = min(max(np.searchsorted(codes, code), 1), len(codes) - 1)
         (low, low_tau), (high, high_tau) = self.stop_points[upper - 1], self.stop_points[upper]
-        inverse_low, inverse_high = 1 / stop_current_ua(low), 1 / stop_current_ua(high)
+        inverse_low, inverse_high = 1 / current(low), 1 / current(high)
+        if inverse_low == inverse_high:
+            raise ModelError(f"the DAC gives the same I2 at codes {low} and {high}")
         k = (low_tau - high_tau) / (inverse_low - inverse_high)
-        return high_tau + k * (1 / stop_current_ua(code) - inverse_high)
+        return high_tau + k * (1 / current(code) - inverse_high)
 
     def lsb(self, code):
         return self.start_delay() - self.stop_delay(code)
 
 
-def fit_stage(tau1_ps, tau2_ps):
+def fit_stage(tau1_ps, tau2_ps, currents):
     """t0 and K from tau1 (a dict code: ps, at the fixed start current) and tau2 (code: ps).
 
     Both lines are fitted together, so t0 is one number for the cell."""
     if not tau2_ps or len(tau2_ps) < 2:
         raise ModelError("the stage fit needs tau2 at two trim codes or more")
-    currents, delays = [], []
+    amps, delays = [], []
     for code, value in sorted(tau1_ps.items()):
-        currents.append(start_current_ua())
+        amps.append(currents.start_ua)
         delays.append(value)
     for code, value in sorted(tau2_ps.items()):
-        currents.append(stop_current_ua(code))
+        amps.append(currents.stop(code))
         delays.append(value)
     delays = np.asarray(delays, dtype=float)
     if not np.all(np.isfinite(delays)) or np.any(delays <= 0):
         raise ModelError("a stage delay is missing, negative or not a number")
-    inverse = 1 / np.asarray(currents)
+    inverse = 1 / np.asarray(amps)
     matrix = np.column_stack([np.ones_like(inverse), inverse])
     (t0, k), *_ = np.linalg.lstsq(matrix, delays, rcond=None)
     if k <= 0:
@@ -97,7 +121,7 @@ def fit_stage(tau1_ps, tau2_ps):
     points = tuple(sorted((int(code), float(value)) for code, value in tau2_ps.items()))
     if any(high[1] >= low[1] for low, high in zip(points, points[1:])):
         raise ModelError("tau2 does not fall from code to code")
-    return StageFit(float(t0), float(k), residual, float(np.mean(list(tau1_ps.values()))), points)
+    return StageFit(float(t0), float(k), residual, currents, float(np.mean(list(tau1_ps.values()))), points)
 
 
 # SOFT CLOSE
@@ -219,46 +243,116 @@ def search(converter, dt_ps=CALIBRATION_DT_PS):
 
 
 # JITTER ESTIMATE
+# This is an ESTIMATE. ngspice has no periodic noise analysis and its devices
+# are silent in a transient, so every part below comes from .noise at a fixed
+# operating point that stands for one moment of the edge.
+@dataclass(frozen=True)
+class Spectrum:
+    """One-sided noise density in V^2/Hz or A^2/Hz against frequency."""
+    frequency_hz: np.ndarray
+    density: np.ndarray
+
+    def averaged(self, window_s):
+        """rms of the noise averaged over window_s, which passes sinc^2(f T) of the density."""
+        if not window_s > 0:
+            raise ModelError(f"a noise window of {window_s} s")
+        f = np.asarray(self.frequency_hz, dtype=float)
+        return math.sqrt(np.trapezoid(np.asarray(self.density, dtype=float) * np.sinc(f * window_s) ** 2, f))
+
+
 @dataclass(frozen=True)
 class StageNoise:
-    """Noise of the current that discharges qb, from .noise with qb held at half the supply.
+    """Random timing noise of one stage on a noiseless bias, in three parts.
 
-    During an edge that current discharges qb from the supply to half of it
-    in edge_s = (vdd / 2) / slew. The noise charge over that window, divided
-    by qb's capacitance, is the output noise at the switching point, and
-    divided by the slew it is the timing noise. The capacitance cancels, so
-    sigma = noise charge / current."""
-    frequency_hz: np.ndarray
-    density_a2_hz: np.ndarray   # one-sided current noise density
+    discharge: current into qb (A^2/Hz) with qb held at the trip point of
+    the q inverter and the input and enable high, which is the noise of the
+    stack and the keeper. Its charge over the time qb takes from the supply
+    to the trip point, divided by the current, is a time.
+    output: voltage at q (V^2/Hz) with qb held at that trip point, which is
+    the noise of MP2 and MN4, divided by the slew of q.
+    input: referred to the input (V^2/Hz) with the input where the stack
+    passes half its current, which is mostly MN1 slicing the edge of the
+    stage before, divided by the slew of q."""
+    discharge: Spectrum
+    output: Spectrum
+    input: Spectrum
     current_a: float
-    slew_v_per_ps: float
+    trip_v: float
+    qb_slew_v_per_ps: float
+    q_slew_v_per_ps: float
     vdd: float
 
-    @property
-    def edge_s(self):
-        if self.slew_v_per_ps <= 0 or self.current_a <= 0:
-            raise ModelError("the edge slew and the stage current must be positive")
-        return self.vdd / 2 / self.slew_v_per_ps * 1e-12
+    def __post_init__(self):
+        if min(self.current_a, self.qb_slew_v_per_ps, self.q_slew_v_per_ps) <= 0:
+            raise ModelError("the stage current and the edge slews must be positive")
+        if not 0 < self.trip_v < self.vdd:
+            raise ModelError(f"the trip point of qb ({self.trip_v} V) is not between the rails")
 
     @property
-    def charge_c(self):
-        # A window of length T passes |sin(pi f T) / (pi f)|^2 of the density.
-        f = np.asarray(self.frequency_hz, dtype=float)
-        window = (np.sin(np.pi * f * self.edge_s) / (np.pi * f)) ** 2
-        return math.sqrt(np.trapezoid(np.asarray(self.density_a2_hz) * window, f))
+    def discharge_ps(self):
+        window = (self.vdd - self.trip_v) / self.qb_slew_v_per_ps * 1e-12
+        return window * self.discharge.averaged(window) / self.current_a * 1e12
+
+    @property
+    def q_window_s(self):
+        return self.vdd / 2 / self.q_slew_v_per_ps * 1e-12
+
+    @property
+    def output_ps(self):
+        return self.output.averaged(self.q_window_s) / self.q_slew_v_per_ps
+
+    @property
+    def input_ps(self):
+        return self.input.averaged(self.q_window_s) / self.q_slew_v_per_ps
 
     @property
     def sigma_ps(self):
-        return self.charge_c / self.current_a * 1e12
+        return math.sqrt(self.discharge_ps ** 2 + self.output_ps ** 2 + self.input_ps ** 2)
 
 
-def jitter_ps(start_noise, stop_noise, stages=STAGES + 1):
-    """rms timing noise of a conversion, summed in power over every stage that the two edges pass.
+@dataclass(frozen=True)
+class BiasNoise:
+    """Voltage noise of one line's bias (V^2/Hz) and a stage's delay sensitivity to it.
 
-    This is an estimate: ngspice has no periodic noise analysis and its
-    devices are silent in a transient, so each stage's noise is taken from a
-    .noise run at a fixed operating point."""
-    return math.sqrt(stages * start_noise.sigma_ps ** 2 + stages * stop_noise.sigma_ps ** 2)
+    Every stage of the line sees the same vbn, so an edge through n stages
+    takes the noise averaged over its passage n times over in amplitude."""
+    spectrum: Spectrum
+    sensitivity_ps_v: float     # d(delay)/d(vbn) of one stage
+    stage_ps: float
+
+    def sigma_ps(self, stages):
+        window = stages * self.stage_ps * 1e-12
+        return stages * abs(self.sensitivity_ps_v) * self.spectrum.averaged(window)
+
+
+def bias_sensitivity(k_ps_ua, current_ua, gm_over_i):
+    """d(delay)/d(vbn) in ps/V: -K/I of the fit times the stage current's gm/I to vbn."""
+    return -k_ps_ua / current_ua * gm_over_i
+
+
+@dataclass(frozen=True)
+class Jitter:
+    random_ps: float
+    bias_ps: float
+
+    @property
+    def total_ps(self):
+        return math.hypot(self.random_ps, self.bias_ps)
+
+
+def jitter(start_noise, stop_noise, start_bias, stop_bias, stages=STAGES + 1):
+    """rms timing noise of a conversion in which each edge passes the given number of stages.
+
+    The random parts of the stages add in power. The stop stage that closes
+    the deciding start stage adds its qn inverter once, taken equal to its q
+    inverter's term because the two inverters have the same sizes. Each
+    line's bias part adds coherently over its stages, and the two lines add in
+    power, which ignores the part of the noise that vbn1 and vbn2 share
+    through the DAC's reference and would cancel in the interval."""
+    random_ps = math.sqrt(stages * (start_noise.sigma_ps ** 2 + stop_noise.sigma_ps ** 2)
+                          + stop_noise.output_ps ** 2)
+    bias_ps = math.hypot(start_bias.sigma_ps(stages), stop_bias.sigma_ps(stages))
+    return Jitter(random_ps, bias_ps)
 
 
 # PARAMETER FILE
@@ -296,7 +390,15 @@ def read_parameters(path):
     soft_close = SoftClose(tuple(m for m, _ in curve), tuple(e for _, e in curve), values["threshold_ps"])
     points = tuple(sorted((int(name[len("tau2_code_"):-3]), value) for name, value in values.items()
                           if name.startswith("tau2_code_")))
-    fit = StageFit(values["t0_ps"], values["k_ps_ua"], values.get("residual_ps", 0.0), values.get("tau1_ps"), points)
+    stop = {int(name[len("i2_code_"):-3]): value for name, value in values.items() if name.startswith("i2_code_")}
+    if "i1_ua" not in values:
+        raise ModelError(f"{path}: no value for i1_ua")
+    try:
+        currents = dac_currents({code: (values["i1_ua"], value) for code, value in stop.items()})
+    except ModelError as error:
+        raise ModelError(f"{path}: {error}") from None
+    fit = StageFit(values["t0_ps"], values["k_ps_ua"], values.get("residual_ps", 0.0), currents,
+                   values.get("tau1_ps"), points)
     return Converter(fit, soft_close, values["start_lag_ps"], values["stop_lag_ps"], values["close_ps"],
                      values.get("front_ps"))
 
@@ -307,6 +409,8 @@ def write_parameters(path, converter):
              f"residual_ps = {converter.fit.residual_ps:.4f}",
              *([f"tau1_ps = {converter.fit.tau1_ps:.4f}"] if converter.fit.tau1_ps is not None else []),
              *[f"tau2_code_{code}_ps = {value:.4f}" for code, value in converter.fit.stop_points],
+             f"i1_ua = {converter.fit.currents.start_ua:.6f}",
+             *[f"i2_code_{code}_ua = {value:.6f}" for code, value in enumerate(converter.fit.currents.stop_ua)],
              f"start_lag_ps = {converter.start_lag_ps:.4f}",
              f"stop_lag_ps = {converter.stop_lag_ps:.4f}",
              f"close_ps = {converter.close_ps:.4f}",

@@ -1,4 +1,3 @@
-import argparse
 import math
 import os
 import resource
@@ -8,8 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from eistak import measure, model, stimulus
-from eistak.frames import THERM, RecordError, read_codes, read_waves
+from eistak import convert_bench, measure, model, placement, stimulus
+from eistak.frames import RecordError
+from eistak.spice import SpiceError, bench_arguments, cpu_seconds
 
 ROOT = Path(__file__).resolve().parent.parent
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -34,14 +34,12 @@ SOFT_STOP = 7e-9
 NOISE_FROM = 1e6
 NOISE_TO = 1e11
 NOISE_POINTS = 20
+SWEEP_STEP = 0.002             # V, for the trip and slicing levels
 
-# CONVERTER DECK
-# The staircase starts well below the model's transition 1, because the
-# model's offset came out 7 ps to 8 ps high at tt and ss.
-CONVERTER_FRAMES = 24
-CONVERTER_START = 20e-9
-CONVERTER_BELOW_LSB = 1.2
-CONVERTER_MARGIN_LSB = 0.6
+# TRANSISTOR PLACEMENT
+PLACEMENT_ORDER = (6, 7, 5, 4, 3, 2, 1)
+PLACEMENT_SPREAD_PS = 2.0      # the model's transitions after the shift of its offset
+PLACEMENT_LOW_PS = -40.0       # a model that lands low can put transition 1 near zero
 
 MISMATCH_SIGMA_PS = 5.2        # one pair's LSB sigma, pair bench at tt over 20 samples
 MISMATCH_SEEDS = 20
@@ -97,12 +95,14 @@ def inner_node(environment, stage):
 def stage_deck(environment, vdd):
     half = vdd / 2
     start_qb, stop_qb = inner_node(environment, f"xs{SLEW_STAGE}"), inner_node(environment, f"xp{SLEW_STAGE}")
+    start_q, stop_q = f"xtop.s{SLEW_STAGE}", f"xtop.xlines.p{SLEW_STAGE}"
     lines = [deck_head("stage delays", environment)]
     lines += converter_lines(STAGE_CODES[0])
     lines += [f"Vclka clka_source 0 pwl(0 0 {CLKA_AT:.4e} 0 {CLKA_AT + stimulus.EDGE:.4e} {{vdd}})",
               f"Vclkb clkb_source 0 pwl(0 0 {STAGE_CLKB_AT:.4e} 0 {STAGE_CLKB_AT + stimulus.EDGE:.4e} {{vdd}})",
               ".control", "set num_threads=1",
-              f"save v(xtop.s1) v(xtop.s7) v(xtop.xlines.p1) v(xtop.xlines.p7) v({start_qb}) v({stop_qb})",
+              f"save v(xtop.s1) v(xtop.s7) v(xtop.xlines.p1) v(xtop.xlines.p7) v({start_qb}) v({stop_qb})"
+              f" v({start_q}) v({stop_q})",
               f"let half = {half}"]
     for code in STAGE_CODES:
         lines += alter_trim(code, vdd)
@@ -111,11 +111,12 @@ def stage_deck(environment, vdd):
             lines += [f"let {name} = {FAILED}",
                       f"meas tran {name} trig v({first}) val=$&half rise=1 targ v({last}) val=$&half rise=1"]
         # ngspice's meas has no deriv, so the slew is taken between 40% and 60% of the supply
-        for name, node in (("slew1", start_qb), ("slew2", stop_qb)):
+        for name, node, edge, first, last in (("slew1", start_qb, "fall", 0.6, 0.4), ("slew2", stop_qb, "fall", 0.6, 0.4),
+                                              ("qslew1", start_q, "rise", 0.4, 0.6), ("qslew2", stop_q, "rise", 0.4, 0.6)):
             lines += [f"let {name} = {FAILED}",
-                      f"meas tran {name} trig v({node}) val={0.6 * vdd} fall=1 targ v({node}) val={0.4 * vdd} fall=1",
+                      f"meas tran {name} trig v({node}) val={first * vdd} {edge}=1 targ v({node}) val={last * vdd} {edge}=1",
                       f"let {name} = {0.2 * vdd} / {name}"]
-        lines += [f"echo \"stage {code} $&tau1 $&tau2 $&slew1 $&slew2\""]
+        lines += [f"echo \"stage {code} $&tau1 $&tau2 $&slew1 $&slew2 $&qslew1 $&qslew2\""]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -146,29 +147,109 @@ def soft_close_deck(environment, vdd, code, intervals_ps):
     return "\n".join(lines) + "\n", nodes
 
 
-def noise_deck(environment, vdd, code):
-    """One start stage and one stop stage in evaluation, on the bias of the converter at code.
+def dac_deck(environment, vdd):
+    """tdc_dac into the diodes of the idle lines, one operating point a trim code."""
+    lines = [deck_head("DAC currents", environment), "vdd vdd 0 {vdd}", "Iref iref 0 1u"]
+    lines += trim_sources(0)
+    lines += ["xdac iref trim0 trim1 trim2 trim3 i1 i2 vdd 0 tdc_dac",
+              "Vi1 i1 vbn1 0", "Vi2 i2 vbn2 0",
+              "xlines 0 0 0 vbn1 vbn2 s1 s2 s3 s4 s5 s6 s7 s8 p9 vdd 0 tdc_lines",
+              ".control", "set num_threads=1"]
+    for code in range(model.TRIM_CODES):
+        lines += alter_trim(code, vdd)
+        lines += ["op", "let current1 = i(vi1) * 1e6", "let current2 = i(vi2) * 1e6",
+                  f"echo \"dac {code} $&current1 $&current2\""]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
-    Each stage's qb is held at half the supply by a probe source, so the noise
-    of the current that discharges qb during an edge is read through it."""
-    lines = [deck_head("stage noise", environment), "vdd vdd 0 {vdd}", "Iref iref 0 1u"]
+
+def dac_results(output):
+    """The DAC currents in uA; a code that is missing, repeated or not finite fails."""
+    table = {}
+    for line in output.splitlines():
+        words = line.split()
+        if not words or words[0] != "dac":
+            continue
+        try:
+            code = int(words[1])
+            values = [float(word) for word in words[2:]]
+        except (IndexError, ValueError):
+            raise BenchError(f"unparsed DAC line {line!r}") from None
+        if len(values) != 2 or code in table:
+            raise BenchError(f"unparsed or repeated DAC line {line!r}")
+        table[code] = values
+    return model.dac_currents(table)
+
+
+def bias_noise_deck(environment, vdd, code):
+    """vbn1 and vbn2 from the DAC and the diodes of the idle lines at code, their values and noise."""
+    band = f"dec {NOISE_POINTS} {NOISE_FROM:.0e} {NOISE_TO:.0e}"
+    lines = [deck_head("bias noise", environment), "vdd vdd 0 {vdd}", "Iref iref 0 1u ac 1"]
     lines += trim_sources(code)
     lines += ["xdac iref trim0 trim1 trim2 trim3 vbn1 vbn2 vdd 0 tdc_dac",
-              "xlines 0 0 0 vbn1 vbn2 s1 s2 s3 s4 s5 s6 s7 s8 p9 vdd 0 tdc_lines"]
-    for line, bias in ((1, "vbn1"), (2, "vbn2")):
-        lines += [f"xdut{line} vdd vdd {bias} q{line} qn{line} vdd 0 tdc_latch_n",
-                  f"xnext{line} q{line} vdd {bias} next{line} nextn{line} vdd 0 tdc_latch_n",
+              "xlines 0 0 0 vbn1 vbn2 s1 s2 s3 s4 s5 s6 s7 s8 p9 vdd 0 tdc_lines",
+              ".control", "set num_threads=1", "op",
+              "let bias1 = v(vbn1)", "let bias2 = v(vbn2)", "echo \"bias $&bias1 $&bias2\""]
+    for line in (1, 2):
+        lines += [f"noise v(vbn{line}) iref {band}",
+                  "setplot previous", f"wrdata bias{line}.txt onoise_spectrum", "setplot const"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def stage_noise_deck(environment, vdd, biases):
+    """One start and one stop stage on noiseless bias sources at the converter's vbn1 and vbn2.
+
+    Each stage is taken at two operating points: qb held at the trip point
+    of its q inverter with the input high (the stack and keeper current into
+    qb, and the q inverter's noise at q), and qb held at half the supply with
+    the input where the stack passes half its current (noise referred to the
+    input)."""
+    half = vdd / 2
+    band = f"dec {NOISE_POINTS} {NOISE_FROM:.0e} {NOISE_TO:.0e}"
+    lines = [deck_head("stage noise", environment), "vdd vdd 0 {vdd}"]
+    for line in (1, 2):
+        lines += [f"Vbias{line} bias{line} 0 dc {biases[line - 1]:.6f}",
+                  f"Vin{line} in{line} 0 dc {{vdd}} ac 1",
+                  f"xdut{line} in{line} vdd bias{line} q{line} qn{line} vdd 0 tdc_latch_n",
+                  f"xnext{line} q{line} vdd bias{line} next{line} nextn{line} vdd 0 tdc_latch_n",
                   f"Vprobe{line} xdut{line}.qb 0 dc {{vdd / 2}} ac 1",
                   f"Hsense{line} sense{line} 0 Vprobe{line} 1",
                   f"Rsense{line} sense{line} 0 1e12"]
-    lines += [".control", "set num_threads=1", "op",
-              "let current1 = -i(vprobe1)", "let current2 = -i(vprobe2)",
-              "echo \"current $&current1 $&current2\""]
+    # Values that must outlive the plot they came from are kept in variables.
+    lines += [".control", "set num_threads=1"]
     for line in (1, 2):
-        lines += [f"noise v(sense{line}) vprobe{line} dec {NOISE_POINTS} {NOISE_FROM:.0e} {NOISE_TO:.0e}",
-                  "setplot previous",
-                  f"wrdata noise{line}.txt onoise_spectrum",
-                  "setplot const"]
+        raised = biases[line - 1] + 1e-3
+        lines += [
+            f"dc vprobe{line} 0 {vdd} {SWEEP_STEP}",
+            f"let trip = {FAILED}",
+            f"meas dc trip when v(q{line})={half} fall=1",
+            f"set trip{line} = $&trip",
+            f"alter vprobe{line} dc = $trip{line}",
+            "op",
+            f"let current = -i(vprobe{line})",
+            f"set current{line} = $&current",
+            f"alter vbias{line} dc = {raised:.6f}",
+            "op",
+            f"let gm = (-i(vprobe{line}) - $current{line}) / 1m / $current{line}",
+            f"set gm{line} = $&gm",
+            f"alter vbias{line} dc = {biases[line - 1]:.6f}",
+            f"noise v(sense{line}) vprobe{line} {band}",
+            "setplot previous", f"wrdata discharge{line}.txt onoise_spectrum", "setplot const",
+            f"noise v(q{line}) vprobe{line} {band}",
+            "setplot previous", f"wrdata output{line}.txt onoise_spectrum", "setplot const",
+            f"alter vprobe{line} dc = {half}",
+            f"dc vin{line} 0 {vdd} {SWEEP_STEP}",
+            f"let stack = -i(vprobe{line})",
+            "let middle = stack[length(stack) - 1] / 2",
+            f"let slice = {FAILED}",
+            "meas dc slice when stack=$&middle rise=1",
+            f"set slice{line} = $&slice",
+            f"alter vin{line} dc = $slice{line}",
+            f"noise v(sense{line}) vin{line} {band}",
+            "setplot previous", f"wrdata input{line}.txt inoise_spectrum", "setplot const",
+            f"alter vin{line} dc = {vdd}",
+            f"echo \"noise {line} $trip{line} $current{line} $gm{line} $slice{line}\""]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -180,58 +261,35 @@ def noise_spectrum(path):
         raise BenchError(f"cannot read the noise spectrum {path}: {error}") from None
     if table.shape[1] < 2 or len(table) < 10 or not np.all(np.isfinite(table)) or np.any(table[:, 1] <= 0):
         raise BenchError(f"{path}: no usable noise spectrum")
-    return table[:, 0], table[:, 1] ** 2
+    return model.Spectrum(table[:, 0], table[:, 1] ** 2)
 
 
-def converter_frames(first_ps, last_ps):
-    step = (last_ps - first_ps) / (CONVERTER_FRAMES - 1)
-    return [stimulus.Frame(CONVERTER_START + n * stimulus.TEST_PERIOD, stimulus.TEST_HIGH,
-                           round(first_ps + n * step, 3), "rising") for n in range(CONVERTER_FRAMES)]
+def bias_values(output):
+    table = rows(output, "bias", 2)
+    if len(table) != 1 or min(table[0]) <= 0:
+        raise BenchError("the bias noise deck gave no vbn1 and vbn2")
+    return table[0]
 
 
-def converter_deck(environment, code, frames):
-    stop = frames[-1].read + 1e-9
-    lines = [deck_head("converter at a fixed trim code", environment)]
-    lines += converter_lines(code)
-    lines += [f"Vclka clka_source 0 {stimulus.pwl(stimulus.clka_points(frames))}",
-              f"Vclkb clkb_source 0 {stimulus.pwl(stimulus.clkb_points(frames))}",
-              f".tran 1n {stop:.6e} 0 1n",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save " + " ".join(f"v({name})" for name in THERM),
-              "run",
-              "linearize " + " ".join(f"v({name})" for name in THERM),
-              "wrdata converter_waves.txt " + " ".join(f"v({name})" for name in THERM),
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def noise_points(output):
+    """trip, current, gm/I and slicing level of each line, from the stage noise deck's echo."""
+    table = rows(output, "noise", 5)
+    if [int(row[0]) for row in table] != [1, 2]:
+        raise BenchError("the stage noise deck gave no operating point of both lines")
+    for line, trip, current, gm, slice_ in table:
+        if min(trip, current, gm, slice_) <= 0:
+            raise BenchError(f"an operating point of the stage noise deck failed on line {int(line)}")
+    return {int(row[0]): row[1:] for row in table}
 
 
-# RUNS
-class Runner:
-    def __init__(self, folder):
-        self.folder = folder
-        self.cpu = {}
-        (folder / ".spiceinit").write_text(SPICEINIT)
-
-    def run(self, name, text, measures_may_fail=False):
-        deck = self.folder / f"{name}.sp"
-        deck.write_text(text)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(self.folder / f"{name}.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=log,
-                                    stderr=subprocess.STDOUT, env=dict(os.environ, ROOT=str(ROOT)))
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-        output = (self.folder / f"{name}.log").read_text(errors="replace")
-        if result.returncode != 0:
-            raise BenchError(f"ngspice stopped with {result.returncode} on {name}.sp (see {name}.log)")
-        for line in output.splitlines():
-            lower = line.lower()
-            # A stage that the stop edge cut never crosses, so its measure fails and keeps the -1 set before it.
-            if measures_may_fail and lower.startswith("error: measure"):
-                continue
-            if lower.startswith("error") or "fatal" in lower or "timestep too small" in lower:
-                raise BenchError(f"{name}.sp: {line.strip()}")
-        return output
+def resistors(environment):
+    """Resistor lines of the netlist under test, whose noise the noise deck would have to be trusted with."""
+    try:
+        netlist = Path(environment["SIGNOFF_NETLIST"]).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist: {error}") from None
+    return [line for line in netlist.splitlines()
+            if line[:1].lower() == "r" or "sky130_fd_pr__res" in line.lower()]
 
 
 def rows(output, tag, fields):
@@ -255,19 +313,18 @@ def rows(output, tag, fields):
 
 # STAGE DELAYS
 def stage_results(output):
-    table = rows(output, "stage", 5)
+    """tau1 and tau2 in ps, and the slews of qb and q at SLEW_STAGE in V/ps, each a dict by code."""
+    table = rows(output, "stage", 7)
     codes = [int(row[0]) for row in table]
     if codes != list(STAGE_CODES):
         raise BenchError(f"stage deck gave codes {codes}, expected {list(STAGE_CODES)}")
-    tau1, tau2, slew1, slew2 = {}, {}, {}, {}
-    for code, t1, t2, s1, s2 in table:
-        if min(t1, t2, s1, s2) <= 0:
+    results = tuple({} for _ in range(6))
+    for code, *values in table:
+        if min(values) <= 0:
             raise BenchError(f"a stage measure failed at code {int(code)}")
-        tau1[int(code)] = t1 / 6 * 1e12
-        tau2[int(code)] = t2 / 6 * 1e12
-        slew1[int(code)] = s1 * 1e-12
-        slew2[int(code)] = s2 * 1e-12
-    return tau1, tau2, slew1, slew2
+        for result, value, scale in zip(results, values, (1e12 / 6, 1e12 / 6, 1e-12, 1e-12, 1e-12, 1e-12)):
+            result[int(code)] = value * scale
+    return results
 
 
 def interpolate(values, code):
@@ -315,16 +372,49 @@ def soft_close_results(output, nodes, vdd):
 
 
 # TRANSISTOR STAIRCASE
-def converter_results(folder, frames, vdd):
-    waves = read_waves(folder / "converter_waves.txt", THERM)
-    codes, bubbles = read_codes(waves, frames, vdd)
-    samples = [(frame.dt_ps, code) for frame, code in zip(frames, codes)]
-    (folder / "converter_record.csv").write_text(
-        "dt_ps,code\n" + "".join(f"{dt:g},{code}\n" for dt, code in samples))
-    print("transistor staircase, dt_ps:code  " + " ".join(f"{dt:g}:{code}" for dt, code in samples))
-    levels = measure.transitions(samples, codes=range(1, 8))
-    lsb, offset = measure.line_fit(levels)
-    return lsb, offset, levels, sum(bubbles)
+def slope_of(levels):
+    """LSB and offset of the line through transitions 1 to 7, or through those above zero.
+
+    A model that lands far too low can leave transition 1, or more, below a
+    zero interval, where no conversion can place it, and the line then runs
+    through the transitions that remain."""
+    known = [(k, level) for k, level in enumerate(levels, start=1) if level is not None]
+    if len(known) == len(levels):
+        return measure.line_fit(levels)
+    if len(known) < 4:
+        raise BenchError(f"only transitions {[k for k, _ in known]} lie above a zero interval")
+    print(f"transistor LSB from transitions {known[0][0]} to {known[-1][0]}: the rest lie below a zero interval")
+    slope, offset = np.polyfit([k for k, _ in known], [level for _, level in known], 1)
+    return float(slope), float(offset)
+
+
+# RUNS
+class Runner:
+    def __init__(self, folder):
+        self.folder = folder
+        self.cpu = {}
+        (folder / ".spiceinit").write_text(SPICEINIT)
+
+    def run(self, name, text, measures_may_fail=False):
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(text)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(self.folder / f"{name}.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=log,
+                                    stderr=subprocess.STDOUT, env=dict(os.environ, ROOT=str(ROOT)))
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        output = (self.folder / f"{name}.log").read_text(errors="replace")
+        if result.returncode != 0:
+            raise BenchError(f"ngspice stopped with {result.returncode} on {name}.sp (see {name}.log)")
+        for line in output.splitlines():
+            lower = line.lower()
+            # A stage that the stop edge cut never crosses, so its measure fails and keeps the -1 set before it.
+            if measures_may_fail and lower.startswith("error: measure"):
+                continue
+            if lower.startswith("error") or "fatal" in lower or "timestep too small" in lower:
+                raise BenchError(f"{name}.sp: {line.strip()}")
+        return output
 
 
 def figure(name, value):
@@ -332,17 +422,11 @@ def figure(name, value):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m eistak.model_bench")
-    parser.add_argument("--folder", type=Path, default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    arguments = parser.parse_args(argv)
-    environment = dict(os.environ)
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not environment.get(name)]
-    if arguments.folder is None or arguments.vdd is None or missing:
-        parser.error("needs SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_HEADER and SIGNOFF_NETLIST")
+    folder, vdd, environment = bench_arguments("python3 -m eistak.model_bench", argv)
     try:
-        run(Runner(arguments.folder), environment, arguments.vdd)
-    except (BenchError, RecordError, model.ModelError, measure.MeasurementError) as error:
+        run(Runner(folder), environment, vdd)
+    except (BenchError, RecordError, SpiceError, placement.PlacementError, convert_bench.BenchError,
+            model.ModelError, measure.MeasurementError) as error:
         print(f"eistak.model_bench: {error}", file=sys.stderr)
         return 1
     return 0
@@ -351,12 +435,17 @@ def main(argv=None):
 def run(runner, environment, vdd):
     folder = runner.folder
 
+    # DAC currents at this corner
+    currents = dac_results(runner.run("dac", dac_deck(environment, vdd)))
+    print(f"DAC deck, uA: I1 {currents.start_ua:.4f}, I2 by code  "
+          + " ".join(f"{value:.4f}" for value in currents.stop_ua))
+
     # stage delays and the fit of t0 + K/I
-    tau1, tau2, slew1, slew2 = stage_results(runner.run("stage", stage_deck(environment, vdd)))
-    fit = model.fit_stage(tau1, tau2)
+    tau1, tau2, slew1, slew2, qslew1, qslew2 = stage_results(runner.run("stage", stage_deck(environment, vdd)))
+    fit = model.fit_stage(tau1, tau2, currents)
     for code in STAGE_CODES:
         print(f"stage bench, code {code}: tau1 {tau1[code]:.2f} ps, tau2 {tau2[code]:.2f} ps, "
-              f"t0 + K/I {fit.delay(model.start_current_ua()):.2f} ps and {fit.delay(model.stop_current_ua(code)):.2f} ps")
+              f"t0 + K/I {fit.delay(currents.start_ua):.2f} ps and {fit.delay(currents.stop(code)):.2f} ps")
 
     # soft close at the code whose LSB is nearest 25 ps
     soft_code = min(range(16), key=lambda code: abs(fit.lsb(code) - model.TARGET_LSB_PS))
@@ -382,39 +471,69 @@ def run(runner, environment, vdd):
     levels = measure.transitions(converter.record(landing))
 
     # jitter estimate at the landing code
-    output = runner.run("noise", noise_deck(environment, vdd, landing))
-    if "KLU" in output:
-        raise BenchError("the noise deck ran with KLU, which breaks .noise")
-    currents = rows(output, "current", 2)
-    if len(currents) != 1 or min(currents[0]) <= 0:
-        raise BenchError("the noise deck gave no stage current")
-    start_noise = model.StageNoise(*noise_spectrum(folder / "noise1.txt"), currents[0][0],
-                                   interpolate(slew1, landing), vdd)
-    stop_noise = model.StageNoise(*noise_spectrum(folder / "noise2.txt"), currents[0][1],
-                                  interpolate(slew2, landing), vdd)
-    jitter = model.jitter_ps(start_noise, stop_noise)
+    found = resistors(environment)
+    if found:
+        raise BenchError(f"the netlist holds a resistor ({found[0].strip()!r}), and the noise deck has no "
+                         "check that its model makes noise")
+    output = runner.run("bias_noise", bias_noise_deck(environment, vdd, landing))
+    stage_output = runner.run("stage_noise", stage_noise_deck(environment, vdd, bias_values(output)))
+    if "KLU" in output or "KLU" in stage_output:
+        raise BenchError("a noise deck ran with KLU, which breaks .noise")
+    points = noise_points(stage_output)
+    stages = model.STAGES + 1
+    line_currents = {1: currents.start_ua, 2: currents.stop(landing)}
+    line_delays = {1: fit.start_delay(), 2: fit.stop_delay(landing)}
+    qb_slews = {1: interpolate(slew1, landing), 2: interpolate(slew2, landing)}
+    q_slews = {1: interpolate(qslew1, landing), 2: interpolate(qslew2, landing)}
+    stage_noise, bias_noise = {}, {}
+    for line in (1, 2):
+        trip, current, gm_over_i, _ = points[line]
+        stage_noise[line] = model.StageNoise(
+            noise_spectrum(folder / f"discharge{line}.txt"), noise_spectrum(folder / f"output{line}.txt"),
+            noise_spectrum(folder / f"input{line}.txt"), current, trip, qb_slews[line], q_slews[line], vdd)
+        sensitivity = model.bias_sensitivity(fit.k_ps_ua, line_currents[line], gm_over_i)
+        bias_noise[line] = model.BiasNoise(noise_spectrum(folder / f"bias{line}.txt"), sensitivity, line_delays[line])
+    jitter = model.jitter(stage_noise[1], stage_noise[2], bias_noise[1], bias_noise[2], stages)
 
     # transistors at the landing code
+    # Transitions 1 to 7 are placed to 0.5 ps, each predicted from the
+    # model's own, moved by the mean error of those placed before it.
     lsb = predicted.lsb_ps
-    frames = converter_frames(levels[0] - CONVERTER_BELOW_LSB * lsb, levels[6] + CONVERTER_MARGIN_LSB * lsb)
-    runner.run("converter", converter_deck(environment, landing, frames))
-    transistor_lsb, transistor_offset, transistor_levels, bubbles = converter_results(folder, frames, vdd)
+    guess = placement.Guess(predicted.offset_ps, lsb, PLACEMENT_SPREAD_PS, tuple(levels))
+    start = cpu_seconds()
+    placed, bubbles = convert_bench.place_at(folder / "placement", environment, vdd, landing, guess,
+                                             order=PLACEMENT_ORDER, low_ps=PLACEMENT_LOW_PS, below_low=True)
+    runner.cpu["converter"] = cpu_seconds() - start
+    (folder / "converter_record.csv").write_text(
+        "dt_ps,code\n" + "".join(f"{dt:.3f},{code}\n" for dt, code in placed.samples))
+    print("transistor conversions, dt_ps:code  " + " ".join(f"{dt:.3f}:{code}" for dt, code in placed.samples))
+    transistor_levels = placed.levels[:7]
+    transistor_lsb, transistor_offset = slope_of(transistor_levels)
 
     # model under mismatch draws
     worst_inl = [converter.with_mismatch(MISMATCH_SIGMA_PS, seed).linearity(landing).worst_inl
                  for seed in range(1, MISMATCH_SEEDS + 1)]
 
     print("model transitions 1 to 8, ps  " + " ".join(f"{level:.2f}" for level in levels))
-    print("transistor transitions 1 to 7, ps  " + " ".join(f"{level:.2f}" for level in transistor_levels))
-    print(f"jitter is an ESTIMATE from .noise of one stage over its edge slew: start stage "
-          f"{start_noise.sigma_ps:.3f} ps, stop stage {stop_noise.sigma_ps:.3f} ps, "
-          f"{model.STAGES + 1} stages of each line")
+    print("transistor transitions 1 to 7, ps  " + " ".join("below zero" if level is None else f"{level:.2f}"
+                                                       for level in transistor_levels))
+    print(f"jitter is an ESTIMATE from .noise at fixed operating points (ngspice has no periodic noise "
+          f"analysis and its devices are silent in a transient), {stages} stages of each line")
+    for line, name in ((1, "start"), (2, "stop")):
+        noise, bias = stage_noise[line], bias_noise[line]
+        print(f"  {name} stage, random: discharge of qb {noise.discharge_ps:.3f} ps, q inverter "
+              f"{noise.output_ps:.3f} ps, input slicing {noise.input_ps:.3f} ps, together {noise.sigma_ps:.3f} ps; "
+              f"bias coherent over {stages} stages {bias.sigma_ps(stages):.3f} ps "
+              f"({bias.sensitivity_ps_v:.1f} ps/V, vbn{line} {bias.spectrum.averaged(stages * bias.stage_ps * 1e-12) * 1e6:.1f} uV)")
+    print(f"  random {jitter.random_ps:.3f} ps, bias {jitter.bias_ps:.3f} ps, total {jitter.total_ps:.3f} ps")
     cpu = " ".join(f"{name} {seconds:.0f} s" for name, seconds in runner.cpu.items())
     print(f"CPU time of the decks: {cpu}")
 
     figure("lsb_error_pct", abs(lsb - transistor_lsb) / abs(transistor_lsb) * 100)
-    figure("jitter_lsb", jitter / lsb)
-    figure("jitter_ps", jitter)
+    figure("jitter_lsb", jitter.total_ps / lsb)
+    figure("jitter_ps", jitter.total_ps)
+    figure("jitter_random_ps", jitter.random_ps)
+    figure("jitter_bias_ps", jitter.bias_ps)
     figure("landing_code", landing)
     figure("model_lsb_ps", lsb)
     figure("transistor_lsb_ps", transistor_lsb)

@@ -22,7 +22,7 @@ CAL_FRAMES = 10
 CAL_END = CAL_START + CAL_FRAMES * CAL_PERIOD
 CLK_START = RESET_RELEASE - 5 * CLK_PERIOD
 CLK_STOP = CAL_END
-WAKE_AT = 2e-9              # one clock pulse in reset, for d_cosim (clk_source)
+WAKE_AT = 2e-9              # one clock pulse in reset, for d_cosim (clock_points)
 
 # TEST FRAMES
 # clka stays high 6 ns, which leaves 2 ns of margin over a conversion of 4 ns
@@ -41,51 +41,48 @@ POWER_FRAMES = 10
 POWER_SEED = 7
 SHORT_PULSE = 2e-9
 LATE_STOP = 200e-12        # clkb ahead of the clka fall in the late-stop frame
-# The function staircase runs both ways on one 10 ps grid. Every code of at
-# least 20 ps holds a frame each way, and the fine placing of transitions is
-# the convert bench's.
+# The function staircase rises on a 10 ps grid, so every code of at least
+# 10 ps holds a frame, and falls every 20 ps on the same grid. Each falling
+# frame is compared with the rising frames one step either side of it. The
+# fine placing of transitions is the convert bench's.
 FUNCTION_STEP_PS = 10
-# 5 ps rather than 1 ps keeps the 23 runs of the convert bench inside CI's time,
-# because every frame costs 8 to 11 s. Each transition is placed within 2.5 ps
-# (0.1 LSB). Calibration puts transition 6 at 150 ps, so transition 8 lies
-# below 230 ps for any LSB up to 40 ps.
-CONVERT_STEP_PS = 5
-CONVERT_LAST_PS = 230
-LINES_START = 10e-9
-LINES_PERIOD = 100e-9      # the bias recovers from each frame's kick, as in the converter benches
-LINES_HIGH = 4.5e-9
+FALLING_STEP_PS = 20
 LINES_ENABLE_AHEAD = 1e-9   # en_stop rises ahead of start
 LINES_READ = 0.3e-9        # after the stop edge has left P9
-LINES_STEP_PS = 4          # 0.16 LSB of the drawn lines' 25 ps at the code-8 currents
-LINES_LAST_PS = 280
 
-# OPTION CHECK AT A FIXED TRIM CODE
-# Fine windows (centre, half width, step, in ps) around transitions 1 to 8 of
-# the converter at trim code 6 and tt. A transition moves by up to 0.5 ps with
-# the codes of the frames before it, so the windows are 1 ps wide on each side
-# of the places found so far. A transition that leaves its window fails the
-# check, and the windows must then be placed again.
-CHECK_TRIM = 6
-CHECK_START = 50e-9
-CHECK_WINDOWS_PS = (
-    (20.5, 1.0, 0.1),
-    (48.6, 1.0, 0.1),
-    (72.2, 1.0, 0.1),
-    (96.6, 1.0, 0.1),
-    (123.0, 1.0, 0.1),
-    (149.0, 1.0, 0.1),
-    (175.1, 1.0, 0.1),
-    (202.1, 1.0, 0.1),
-)
+# FIXED-TRIM BENCHES
+# The trim comes from DC sources at the code on which the FSM lands at each
+# corner in the clean-clone run at commit 103aba1, so the bias is settled from
+# the operating point on. Corners are told apart by the supply.
+FIXED_START = 50e-9
+LANDING_TRIM = {"tt": 8, "ss": 8, "ff": 6}
+CORNER_VDD = {"tt": 1.8, "ss": 1.7, "ff": 1.9}
+# Middle of codes 0 to 8 at the landing trim: halfway between the first and
+# the last frame that read the code on a 10 ps staircase from -10 ps (tt from
+# the function bench, ss and ff from fixed-trim staircases), so every frame
+# lies at least 5 ps inside its code. Transition 1 lies within a few ps above
+# zero at ss, so code 0 is taken at -5 ps there.
+CODE_MIDDLE_PS = {
+    "tt": (0.0, 30.0, 55.0, 75.0, 100.0, 125.0, 150.0, 175.0, 210.0),
+    "ss": (-5.0, 25.0, 55.0, 75.0, 100.0, 125.0, 150.0, 180.0, 220.0),
+    "ff": (0.0, 30.0, 55.0, 75.0, 100.0, 125.0, 145.0, 170.0, 210.0),
+}
+BELOW_ZERO_PS = -10.0
+# Free frames for the maximum-step check: clkb lags by more than eight LSB, so
+# both edges run the whole line. Three frames have the calibration's shape and
+# four the test frames' shape, so both kinds of idle time are crossed.
+STEP_DT_PS = 300.0
+STEP_MAX_STEPS = ("1n", "5n", "10n")
 
 
 @dataclass(frozen=True)
 class Frame:
     start: float
     high: float
-    dt_ps: float | None        # None: no clkb edge in this frame
+    dt_ps: float | dict | None      # None: no clkb edge; a dict gives it by corner
     kind: str
     clkb_width: float | None = None   # None: clkb stays high until clka falls
+    code: int | None = None           # the code that the frame must read
 
     @property
     def read(self):
@@ -101,37 +98,45 @@ def staircase(first_ps, last_ps, step_ps):
     return [first_ps + n * step_ps for n in range(count)]
 
 
-def test_frames(intervals):
-    frames = []
-    for dt_ps, kind, width in intervals:
-        frames.append(Frame(TEST_START + len(frames) * TEST_PERIOD, TEST_HIGH, dt_ps, kind, width))
-    return frames
+def test_frames(intervals, start=TEST_START):
+    return [Frame(start + n * TEST_PERIOD, TEST_HIGH, *interval) for n, interval in enumerate(intervals)]
 
 
 def function_frames():
-    rising = [(dt, "rising", None) for dt in staircase(-10, 250, FUNCTION_STEP_PS)]
-    falling = [(dt, "falling", None) for dt in staircase(250, -10, -FUNCTION_STEP_PS)]
+    # Each special frame reads a code other than the frame before it, so a
+    # code held over from that frame cannot pass.
+    rising = [(dt, "rising") for dt in staircase(-10, 250, FUNCTION_STEP_PS)]
+    falling = [(dt, "falling") for dt in staircase(250, -10, -FALLING_STEP_PS)]
     special = [
+        (None, "no_stop"),
         (100.0, "short_pulse", SHORT_PULSE),
-        (-10.0, "clear", None),
-        (None, "no_stop", None),
-        (-10.0, "clear", None),
-        (TEST_HIGH * 1e12 - LATE_STOP * 1e12, "late_stop", None),
+        (TEST_HIGH * 1e12 - LATE_STOP * 1e12, "late_stop"),
     ]
     return calibration_frames() + test_frames(rising + falling + special)
 
 
-def convert_frames():
-    return calibration_frames() + test_frames([(dt, "rising", None) for dt in staircase(-10, CONVERT_LAST_PS, CONVERT_STEP_PS)])
+def code_intervals():
+    """A frame without a stop edge, one below zero, then one in the middle of every code from 8 down.
+
+    Every frame reads a code other than the frame before it, and code 0 comes
+    after code 1, as on a staircase, rather than after a full-line kick."""
+    middles = [{corner: CODE_MIDDLE_PS[corner][code] for corner in CORNER_VDD} for code in range(9)]
+    return ([(None, "no_stop", None, 8), (BELOW_ZERO_PS, "below_zero", None, 0)]
+            + [(middles[code], "code", None, code) for code in reversed(range(9))])
 
 
-def check_frames():
-    frames = []
-    for centre, half_width, step in CHECK_WINDOWS_PS:
-        for dt in staircase(centre - half_width, centre + half_width, step):
-            start = CHECK_START + len(frames) * TEST_PERIOD
-            frames.append(Frame(start, TEST_HIGH, round(dt, 3), "check"))
-    return frames
+def codes_frames():
+    return test_frames(code_intervals(), start=FIXED_START)
+
+
+def main_frames():
+    return calibration_frames() + test_frames(code_intervals())
+
+
+def step_frames():
+    calibration = [Frame(FIXED_START + n * CAL_PERIOD, CAL_HIGH, STEP_DT_PS, "calibration") for n in range(3)]
+    test = test_frames([(STEP_DT_PS, "free")] * 4, start=FIXED_START + 3 * CAL_PERIOD)
+    return calibration + test
 
 
 def power_frames():
@@ -143,18 +148,15 @@ def power_frames():
     return calibration_frames() + frames
 
 
-def lines_frames():
-    intervals = staircase(-10, LINES_LAST_PS, LINES_STEP_PS)
-    return [Frame(LINES_START + n * LINES_PERIOD, LINES_HIGH, dt, "rising") for n, dt in enumerate(intervals)]
-
-
 BENCHES = {
     "function": function_frames,
-    "convert": convert_frames,
     "calibrate": calibration_frames,
     "power": power_frames,
-    "check": check_frames,
+    "codes": codes_frames,
+    "main": main_frames,
+    "step": step_frames,
 }
+FIXED_TRIM_BENCHES = ("codes", "step")
 
 
 def frames_of(bench):
@@ -179,8 +181,19 @@ def power_window(frames):
 
 # PIECEWISE-LINEAR SOURCES
 def pwl(points):
-    text = " ".join(f"{time:.10e} {level}" for time, level in points)
+    text = " ".join(f"{time if isinstance(time, str) else format(time, '.10e')} {level}" for time, level in points)
     return "pwl(" + text + ")"
+
+
+def by_corner(values):
+    """A brace expression that picks a corner's value by the supply of the run."""
+    return f"(vdd < 1.75 ? {values['ss']:g} : vdd > 1.85 ? {values['ff']:g} : {values['tt']:g})"
+
+
+def shifted(time, dt_ps):
+    if isinstance(dt_ps, dict):
+        return f"{{{time:.10e} + {by_corner(dt_ps)} * 1e-12}}"
+    return time + dt_ps * 1e-12
 
 
 def clka_points(frames):
@@ -196,24 +209,41 @@ def clkb_points(frames):
     for frame in frames:
         if frame.dt_ps is None:
             continue
-        rise = frame.start + frame.dt_ps * 1e-12
-        fall = rise + frame.clkb_width if frame.clkb_width else frame.start + frame.high
-        points += [(rise, "0"), (rise + EDGE, "{vdd}"), (fall, "{vdd}"), (fall + EDGE, "0")]
+        rise = shifted(frame.start, frame.dt_ps)
+        after_rise = shifted(frame.start + EDGE, frame.dt_ps)
+        if frame.clkb_width:
+            fall = shifted(frame.start + frame.clkb_width, frame.dt_ps)
+            after_fall = shifted(frame.start + frame.clkb_width + EDGE, frame.dt_ps)
+        else:
+            fall, after_fall = frame.start + frame.high, frame.start + frame.high + EDGE
+        points += [(rise, "0"), (after_rise, "{vdd}"), (fall, "{vdd}"), (after_fall, "0")]
     return points
 
 
-def clk_source(bench, frames):
+def clock_points():
     # The calibration clock runs only around the search, as in the system. The
     # FSM needs no clock edge while rst_n holds it, but d_cosim evaluates the
     # FSM only on an input event, so its outputs would read 0 until the first
     # one. A single clock pulse shortly after power-up, while rst_n is low,
     # makes it evaluate the asynchronous reset, and trim reads 1000 from then
-    # on as the RTL gives on silicon. The two sources add and never overlap.
+    # on as the RTL gives on silicon.
     cycles = int((CLK_STOP - CLK_START) / CLK_PERIOD)
-    return (f"Vclk clk clk_wake pulse(0 {{vdd}} {CLK_START:.4e} 100p 100p {CLK_PERIOD / 2 - 100e-12:.4e} "
-            f"{CLK_PERIOD:.4e} {cycles})\n"
-            f"Vclk_wake clk_wake 0 pulse(0 {{vdd}} {WAKE_AT:.4e} 100p 100p {CLK_PERIOD / 2 - 100e-12:.4e} "
-            f"{CLK_PERIOD:.4e} 1)")
+    rises = [WAKE_AT] + [CLK_START + n * CLK_PERIOD for n in range(cycles)]
+    points = [(0.0, "0s")]
+    for rise in rises:
+        points += [(rise, "1s"), (rise + CLK_PERIOD / 2, "0s")]
+    return points
+
+
+def clock_text():
+    return "".join(f"{time:.6e} {state}\n" for time, state in clock_points())
+
+
+def clk_source():
+    # A digital source drives the FSM's clock input directly, so its edges are
+    # events of the FSM alone and no breakpoints of the analog solver.
+    return ("aclk [cal_clk] tdc_cal_clock\n"
+            '.model tdc_cal_clock d_source(input_file="$ROOT/build/stim/clock.txt")')
 
 
 def include_text(bench):
@@ -224,37 +254,16 @@ def include_text(bench):
         f"Vclka clka_source 0 {pwl(clka_points(frames))}",
         f"Vclkb clkb_source 0 {pwl(clkb_points(frames))}",
     ]
-    if bench == "check":
+    if bench in FIXED_TRIM_BENCHES:
+        lines.append(f".param trim_code={{{by_corner(LANDING_TRIM)}}}")
         for bit in range(4):
-            level = "{vdd}" if CHECK_TRIM >> bit & 1 else "0"
-            lines.append(f"Vtrim{bit} trim{bit} 0 {level}")
+            lines.append(f"Vtrim{bit} trim{bit} 0 {{vdd * (floor(trim_code / {2 ** bit}) - 2 * floor(trim_code / {2 ** (bit + 1)}))}}")
     else:
         lines.append(f"Vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 1e-9:.4e} {{vdd}})")
-        lines.append(clk_source(bench, frames))
+        lines.append(clk_source())
     if bench == "power":
         start, stop = power_window(frames)
         lines.append(f".param power_from={start:.7e} power_to={stop:.7e}")
-    return "\n".join(lines) + "\n"
-
-
-def enable_points(frames):
-    points = [(0.0, "0")]
-    for frame in frames:
-        rise = frame.start - LINES_ENABLE_AHEAD
-        fall = frame.start + frame.high
-        points += [(rise, "0"), (rise + EDGE, "{vdd}"), (fall, "{vdd}"), (fall + EDGE, "0")]
-    return points
-
-
-def lines_include_text():
-    frames = lines_frames()
-    lines = [
-        "* Written by eistak.stimulus for the lines bench; do not edit.",
-        f".param tstop={frames[-1].start + LINES_PERIOD:.10e}",
-        f"Vstart start_source 0 {pwl(clka_points(frames))}",
-        f"Vstop stop_source 0 {pwl(clkb_points(frames))}",
-        f"Venable enable_source 0 {pwl(enable_points(frames))}",
-    ]
     return "\n".join(lines) + "\n"
 
 
@@ -265,7 +274,7 @@ def main(argv=None):
     arguments.folder.mkdir(parents=True, exist_ok=True)
     for bench in BENCHES:
         (arguments.folder / f"{bench}.inc").write_text(include_text(bench))
-    (arguments.folder / "lines.inc").write_text(lines_include_text())
+    (arguments.folder / "clock.txt").write_text(clock_text())
     return 0
 
 

@@ -1,12 +1,15 @@
-Eistak convert bench
-.include $ROOT/build/stim/convert.inc
+Eistak main bench
+* Calibration by the FSM, then one frame in the middle of every code, one
+* below zero and one without a stop edge.
+.include $ROOT/build/stim/main.inc
 .include $ROOT/benches/converter.inc
 .include $ROOT/benches/tdc_cal_cosim.inc
 .include $ROOT/benches/therm_load.inc
 
 vdd vdd 0 {vdd}
 
-.tran 1n {tstop} 0 1n
+* The step bench finds every edge within 0.25 ps of a 1 ns maximum step.
+.tran 1n {tstop} 0 10n
 
 .control
 set num_threads=1

@@ -27,58 +27,62 @@ every row at every corner. The converter figures come from the extraction of
 the drawn line array (capacitance only) with the edge detector, the hold
 latches and the DAC from their schematics (transistor netlists with junction
 areas and estimated wire loads). The array is also signed off on its own
-(below). The tables below are written by
-doc/results.py from the values and logs of the clean-clone run of `.ci/run`
-that they name, and the convert samples are those of the inl row.
+(below). The convert bench calibrates with the FSM and then places every
+transition 1 to 8 within 0.5 ps (0.02 LSB), each conversion a transient run of
+its own from the operating point at the landing trim (bench cost note,
+Convert bench: placement). The tables below are written by doc/results.py
+from the values and logs of the clean-clone run of `.ci/run` that they name,
+and the convert samples are those of the inl row.
 
 <!-- results: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit 103aba1 (2026-12-24, 89 min on 8 cores).
+From the clean-clone run of `.ci/run` at commit b3d8eca (2026-12-24, 54 min on 8 cores; its faults check failed on the model fault at ss, mended at commit b6271a6).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
 | function_typical | 0 |  |  | at most 0 | codes | extracted tdc_lines, other cells schematic |
 | function | 0 | 0 | 0 | at most 0 | codes | extracted tdc_lines, other cells schematic |
-| lsb | 24.46 | 25.54 | 23.39 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
-| dnl | 0.2263 | 0.5664 | 0.145 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
-| inl | 1.231 (worst of 20 samples) |  |  | at most 0.8 | LSB | extracted tdc_lines, other cells schematic |
-| calibration_time | 2.763 | 2.76 | 2.767 | at most 5 | us | extracted tdc_lines, other cells schematic |
-| power | 7.973 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
+| lsb | 24.22 | 25.68 | 23.01 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
+| dnl | 0.2768 | 0.5026 | 0.148 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
+| inl | 1.223 (worst of 20 samples) |  |  | at most 0.8 | LSB | extracted tdc_lines, other cells schematic |
+| calibration_time | 2.764 | 2.761 | 2.768 | at most 5 | us | extracted tdc_lines, other cells schematic |
+| power | 7.972 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
 | dac_full_scale | 1.389 | 1.387 | 1.389 | at most 4 | uA | extracted tdc_lines, other cells schematic |
-| jitter |  | 0.04365 |  | at most 0.3 | LSB rms | model (estimate) on block runs (extracted tdc_lines, other cells schematic) |
-| model_agreement | 5.186 | 2.309 | 8.059 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
+| jitter |  | 0.1295 |  | at most 0.3 | LSB rms | model (estimate) on block runs (extracted tdc_lines, other cells schematic) |
+| model_agreement | 3.814 | 1.255 | 5.407 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
 | logic_bench | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | logic_reset | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | flow_setup | 5.366 |  |  | at least 0 | ns | routed design |
 | flow_hold | 0.1092 |  |  | at least 0 | ns | routed design |
 | flow_violations | 0 |  |  | at most 0 |  | routed design |
-| power_stretch | 7.973 |  |  | at most 10 (stretch) | uW | extracted tdc_lines, other cells schematic |
-| dnl_stretch | 0.2263 | 0.5664 | 0.145 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
+| power_stretch | 7.972 |  |  | at most 10 (stretch) | uW | extracted tdc_lines, other cells schematic |
+| dnl_stretch | 0.2768 | 0.5026 | 0.148 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
+| codes | 0 |  |  |  | codes | extracted tdc_lines, other cells schematic |
 
 | sample | LSB (ps) | offset (ps) | trim | INL (LSB) | DNL (LSB) |
 |---|---|---|---|---|---|
-| 1 | 22.50 | 3.2 | 7 | 0.31 | 0.33 |
-| 2 | 26.07 | -17.5 | 8 | 0.47 | 0.34 |
-| 3 | 23.57 | -4.6 | 6 | 0.38 | 0.36 |
-| 4 | 21.61 | 7.5 | 10 | 0.13 | 0.16 |
-| 5 | 24.11 | -1.1 | 6 | 0.44 | 0.45 |
-| 6 | 22.14 | 10.4 | 10 | 1.23 | 1.26 |
-| 7 | 26.25 | -13.9 | 12 | 0.68 | 0.33 |
-| 8 | 22.86 | -1.1 | 6 | 0.39 | 0.31 |
-| 9 | 23.21 | -4.6 | 7 | 0.27 | 0.35 |
-| 10 | 24.11 | -5.4 | 8 | 0.20 | 0.24 |
-| 11 | 27.86 | -26.8 | 8 | 0.31 | 0.28 |
-| 12 | 26.07 | -16.8 | 8 | 0.45 | 0.53 |
-| 13 | 23.39 | -6.8 | 8 | 0.71 | 0.50 |
-| 14 | 19.64 | 13.9 | 15 | 1.09 | 1.29 |
-| 15 | 24.82 | -8.9 | 12 | 0.33 | 0.21 |
-| 16 | 25.54 | -3.9 | 8 | 0.62 | 0.57 |
-| 17 | 25.89 | -9.6 | 7 | 0.62 | 0.74 |
-| 18 | 23.57 | -0.4 | 7 | 0.90 | 0.58 |
-| 19 | 23.75 | -4.6 | 7 | 0.48 | 0.47 |
-| 20 | 23.75 | -1.8 | 11 | 0.60 | 0.68 |
+| 1 | 22.07 | 5.3 | 7 | 0.30 | 0.33 |
+| 2 | 26.14 | -17.2 | 8 | 0.39 | 0.31 |
+| 3 | 23.29 | -3.7 | 6 | 0.33 | 0.36 |
+| 4 | 21.64 | 7.3 | 10 | 0.30 | 0.32 |
+| 5 | 24.00 | -1.3 | 6 | 0.45 | 0.46 |
+| 6 | 22.07 | 10.9 | 10 | 1.22 | 1.19 |
+| 7 | 26.34 | -14.5 | 12 | 0.58 | 0.35 |
+| 8 | 23.26 | -2.2 | 6 | 0.26 | 0.21 |
+| 9 | 23.34 | -4.9 | 7 | 0.24 | 0.23 |
+| 10 | 24.31 | -6.8 | 8 | 0.29 | 0.35 |
+| 11 | 27.71 | -26.4 | 8 | 0.23 | 0.29 |
+| 12 | 26.18 | -18.0 | 8 | 0.40 | 0.46 |
+| 13 | 23.19 | -6.2 | 8 | 0.62 | 0.37 |
+| 14 | 19.85 | 13.1 | 15 | 0.92 | 1.13 |
+| 15 | 25.13 | -10.1 | 12 | 0.18 | 0.23 |
+| 16 | 25.09 | -2.8 | 8 | 0.68 | 0.55 |
+| 17 | 25.69 | -8.2 | 7 | 0.46 | 0.58 |
+| 18 | 22.99 | 1.5 | 7 | 0.82 | 0.42 |
+| 19 | 23.82 | -5.9 | 7 | 0.53 | 0.52 |
+| 20 | 23.36 | 0.4 | 11 | 0.42 | 0.49 |
 
-Over 20 samples: INL worst 1.23 LSB and median 0.46 LSB, offset sigma 9.7 ps, LSB 19.64 ps to 27.86 ps.
+Over 20 samples: INL worst 1.22 LSB and median 0.41 LSB, offset sigma 9.9 ps, LSB 19.85 ps to 27.71 ps.
 
 <!-- end of results -->
 
@@ -105,17 +109,21 @@ that the plan asks for, and the pair-LSB sigma is 4.6 ps to
 
 The lines alone, from the capacitance-only extraction of the drawn array, fed
 with the nominal currents of trim code 8 (0.50 uA and 1.00 uA) by the lines
-bench of `signoff/eistak_lines.toml`, frames every 100 ns. The figures come
-from the clean-clone run of `.ci/run` at commit 103aba1, where `signoff run
-signoff/eistak_lines.toml` gave SIGNOFF PASS. A lines run took 408 s to 439 s
-of CPU there, and the planted layout fault (stop stage P4 at the far end of a
-spare row) was caught at every corner with a worst DNL of 5.1 to 6.5 LSB.
+bench of `signoff/eistak_lines.toml`. The bench places every transition 1 to 8
+within 0.5 ps, each conversion a transient run of its own from the operating
+point (bench cost note, Lines bench). The DNL, LSB and offset below come from
+`signoff sim signoff/eistak_lines.toml lines --corner tt` (then ss and ff) with
+the bench of commit ff1be4a on the extracted array. A run took 38 to 40 conversions and 67 s
+to 89 s of CPU. The planted layout fault (stop stage P4 at the far end of a
+spare row) gave a worst DNL of 6.1 LSB at tt in a run of the same bench on a
+patched copy, with codes 3, 4 and 6 missing. The DRC, LVS and area rows come
+from the clean-clone run of `.ci/run` at commit 103aba1.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| worst DNL, codes 1 to 7, 4 ps staircase | 0.31 LSB | 0.23 LSB | 0.09 LSB | 0.6 LSB |
-| LSB, fit of transitions 1 to 7 | 24.4 ps | 26.0 ps | 26.4 ps | |
-| offset | -12.6 ps | -25.7 ps | -1.1 ps | |
+| worst DNL, codes 1 to 7 | 0.18 LSB | 0.35 LSB | 0.05 LSB | 0.6 LSB |
+| LSB, fit of transitions 1 to 7 | 24.2 ps | 25.4 ps | 25.9 ps | |
+| offset | -11.7 ps | -24.7 ps | 0.1 ps | |
 | DRC (Magic full rules and the kit's KLayout deck) | 0 errors | | | 0 |
 | LVS (netgen) | 370 devices and 16 ports match | | | |
 | area, wiring capacitance | 3820 um2, 547 fF | | | |
@@ -178,45 +186,52 @@ nearly all of it CPU time and more than half of it in the routers' pin access.
 
 ## Bench cost
 
-CPU time of one run, as ngspice reports it in the run's log ("Total analysis
-time"), with reltol=1e-4 trtol=1, in the clean-clone run of `.ci/run` named
-below, where every core was busy, so an idle core is somewhat faster. The
-changes that were made and the options that were tried and rejected are in the
-bench cost note (doc/).
+CPU time of one run in the clean-clone run of `.ci/run` named below, where
+every core was busy, so an idle core is faster. A deck reports ngspice's
+"Total analysis time" in its log and a command bench its own cpu_s. The whole
+of `make test` in that run took 20155 s of CPU (20060 s user and 95 s system,
+5.6 CPU-hours, from the line that `.ci/run` prints) and 54 min on 8 cores,
+against 11.7 CPU-hours and 89 min at commit 103aba1 and the 4 CPU-hours of the
+plan (pending, bench_cost). The changes that were made and the options that
+were tried and rejected are in the bench cost note (doc/).
 
 <!-- cost: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit 103aba1 (2026-12-24, 89 min on 8 cores, every core busy).
+From the clean-clone run of `.ci/run` at commit b3d8eca (2026-12-24, 54 min on 8 cores; its faults check failed on the model fault at ss, mended at commit b6271a6), every core busy.
 
 | configuration | bench | runs | CPU time of one run (s) | median (s) |
 |---|---|---|---|---|
-| eistak | calibrate | 3 | 270 to 299 | 295 |
-| eistak | convert | 23 | 856 to 1259 | 1013 |
+| eistak | calibrate | 3 | 201 to 232 | 219 |
+| eistak | codes | 1 | 120 | 120 |
+| eistak | codes (planted faults) | 2 | 131 to 131 | 131 |
+| eistak | convert | 23 | 476 to 783 | 549 |
 | eistak | dac | 3 | not in the logs |  |
 | eistak | flow | 1 | not in the logs |  |
-| eistak | function | 3 | 1348 to 1408 | 1354 |
-| eistak | function (planted faults) | 2 | 1232 to 1237 | 1235 |
+| eistak | function | 3 | 865 to 969 | 918 |
 | eistak | logic | 1 | not in the logs |  |
 | eistak | logic (planted faults) | 1 | not in the logs |  |
-| eistak | model | 3 | 468 to 514 | 489 |
-| eistak | model (planted faults) | 3 | 573 to 583 (1 logs without a time) | 578 |
-| eistak | power | 1 | 420 | 420 |
-| eistak_lines | lines | 3 | 408 to 439 | 431 |
-| eistak_lines | lines (planted faults) | 3 | 419 to 508 | 435 |
+| eistak | model | 3 | 383 to 477 | 394 |
+| eistak | model (planted faults) | 3 | 512 to 534 (1 logs without a time) | 523 |
+| eistak | power | 1 | 277 | 277 |
+| eistak_lines | lines | 3 | 96 to 130 | 106 |
+| eistak_lines | lines (planted faults) | 3 | 53 to 85 | 55 |
 
 <!-- end of cost -->
 
-The function, convert and power benches load therm with sky130_fd_sc_hd__buf_2,
-whose input capacitance in the kit's Liberty is within 3% of the D pin of
-sky130_fd_sc_hd__dfxtp_1. The calibrate bench keeps the real flip-flops at
-every corner. A conversion frame costs 8 to 11 s at these tolerances, so the
-function bench (59 test frames) and the convert bench (49) stay above the
-6 min of the plan, and both are on the pending list.
+The function, convert, power, main and codes benches load therm with
+sky130_fd_sc_hd__buf_2, whose input capacitance in the kit's Liberty is within
+3% of the D pin of sky130_fd_sc_hd__dfxtp_1. The calibrate bench keeps the
+real flip-flops at every corner. Every simulation runs with device bypass. The
+FSM clock is a digital source, so its edges are no breakpoints of the analog
+solver, and the benches that calibrate take steps of up to 10 ns in idle time.
+The two circuit faults run the codes bench, eleven frames at a fixed trim,
+in place of the function bench.
 
-The model bench (`signoff sim signoff/eistak.toml model --corner tt`) took
-468 s to 514 s of CPU a run in that CI run, most of it in its 24 converter
-frames. CI took 89 minutes, against 73 minutes at commit 769f0c8 with the
-schematic lines and the 45 minutes of the plan (pending, bench_cost). Its figures are in the Model section of the design notes.
+The convert bench is two thirds of the sum. Each of its 23 runs calibrates
+(119 s to 199 s) and then converts 38 to 58 times, and a conversion from the
+operating point costs about as much as a frame of the old staircase, 7 s to
+11 s with every core busy. The model bench places transitions 1 to 7 the same
+way at the model's landing code (36 conversions at tt).
 
 Rows that are not met yet, and parts that are not built yet, are listed in
 `signoff/pending` with their reasons.
@@ -226,9 +241,10 @@ Rows that are not met yet, and parts that are not built yet, are listed in
 | command | what it does |
 |---|---|
 | `make layout` | draws the line array into build/gds/tdc_lines.gds |
-| `make sim` | the main job: builds the FSM and the stimuli, then runs the function bench at tt and prints its codes, faults and trim |
+| `make sim` | the main job: builds the FSM and the stimuli, then runs the main bench at tt (calibration by the FSM, then one conversion in the middle of every code, one below zero and one without a stop edge) and prints the trim, each code, the code faults and ngspice's CPU time. On a clean clone of commit 66d94e4 with no other simulation on the machine it took 258 s from start to end (255 s of user CPU, 238 s of ngspice analysis) |
 | `make test` | the tests: the Python unit tests, then `signoff run` whole on each configuration in `signoff/`, side by side |
 | `make flow` | places and routes the logic with the stock OpenROAD flow in build/flow, and prints its worst slack and violation count |
+| `signoff sim signoff/eistak_lines.toml lines --corner tt` | the lines bench of the drawn array at one corner: places transitions 1 to 8 within 0.5 ps and prints the DNL, LSB, offset, conversions and CPU time |
 | `make crossings` | outside CI: the stage and calibrate benches at every crossing of process with 1.7 V, 1.9 V, -20 C and 85 C, and with the passives against the transistors; writes doc/crossings.md |
 | `python3 doc/results.py --label RUN` | writes the results tables of the README and the datasheet (and, with `--cost --marker cost`, the CPU times) from the run in build/signoff/eistak |
 | `python3 doc/plots.py` | draws the datasheet's curves from the run in build/signoff/eistak and a stage run at tt, ss and ff in build/signoff/eistak.sim.stage |
@@ -252,9 +268,9 @@ that is not built yet, with its reason.
 | `layout/` | tdc_lines.py, the klayout.db script that draws the line array, and the LVS netlist writer |
 | `rtl/` | tdc_cal.sv (the SAR FSM), its d_cosim wrapper, and tdc_encode.sv (the thermometer to binary encoder) |
 | `flow/` | the top, configuration, constraints and scripts of the logic's OpenROAD flow |
-| `benches/` | ngspice decks of the sign-off benches, the FSM bridges, the therm loads, the logic testbenches, the option check deck, the stage, capture, pair and edge benches, and the block sweep of the delay cell (sweep/) |
+| `benches/` | ngspice decks of the sign-off benches, the main bench of `make sim`, the fixed-trim codes bench, the FSM bridges, the therm loads, the logic testbenches, the option check and maximum-step decks, the stage, capture, pair and edge benches, and the block sweep of the delay cell (sweep/) |
 | `crossings/` | the configuration, script and table writer of `make crossings` |
-| `eistak/` | Python: measurement of LSB, DNL, INL and offset, stimulus generator, frame reader, capture and soft-close reader, the converter model and its model bench |
+| `eistak/` | Python: measurement of LSB, DNL, INL and offset, stimulus generator, frame reader, capture and soft-close reader, the converter model and its model bench, the transition placement, the ngspice session and the lines bench |
 | `signoff/` | the two configurations (converter and drawn lines), the locked limits and the pending list |
 | `tests/` | unit tests, their cases, and planted faults |
 | `doc/` | datasheet, design review, design notes, failure notes, the datasheet's plots with their script (plots.py), the table writer of the results (results.py), and the picture of the layout (with its script) |

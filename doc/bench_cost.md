@@ -81,8 +81,8 @@ in that form yet.
 ## Open
 
 - Every converter run is still above 6 min. At reltol=1e-4 trtol=1 a frame
-  costs about 8 s on an idle core, so the function bench (59 test frames and
-  10 calibration frames) cannot come below about 9 min, and the convert bench
+  costs about 8 s on an idle core, so the function bench (44 test frames and
+  10 calibration frames) cannot come below about 7 min, and the convert bench
   (49 and 10) about 8 min, without faster frames.
 - The option check bench's windows no longer hold the transitions (below), so
   no looser option can be judged until they are placed again.
@@ -146,13 +146,38 @@ benches use the cores that the converter's last mismatch samples leave idle.
 
 ## FSM clock as a digital source
 
-The calibration clock reaches the FSM through an analog pulse source and an
-ADC bridge, so each of its edges is a breakpoint of the analog solver. With the
-clock written as a digital source (XSPICE d_source) straight into the FSM, the
-calibrate deck at tt took 147 s against 166 s and gave the same trim (5),
-done time (2.141 us) and bias settling (1.842 us), both decks run side by side
-by ngspice on copies of the deck that `signoff sim` wrote. That is 19 s of a
-converter run of several hundred, so the analog clock was kept.
+The calibration clock reached the FSM through an analog pulse source and an
+ADC bridge, so each of its edges was a breakpoint of the analog solver. It is
+now an XSPICE d_source that reads its edges from build/stim/clock.txt and
+drives the FSM's clock input directly, with the same 20 ns period, the same
+wake-up pulse at 2 ns and the same start and stop. The bridge no longer
+carries clk.
+
+We ran the calibrate deck that `signoff sim signoff/eistak.toml calibrate
+--corner tt` wrote (extracted lines, real flip-flops on therm) by ngspice on
+copies that differ only in the clock, with `rusage` counting the timepoints.
+
+| clock, maximum step | CPU time | timepoints | Newton iterations |
+|---|---|---|---|
+| analog pulse and ADC bridge, 1 ns | 217.1 s | 16300 | 53321 |
+| d_source, 1 ns | 147.7 s | 14011 | 47093 |
+| d_source, 10 ns (section Maximum step in idle time) | 130.3 s | 10855 | 39875 |
+
+The first two ran side by side with four other simulations on the machine,
+the third earlier beside five. The digital clock saves 14% of the timepoints,
+12% of the Newton iterations and 32% of the time. Why the time falls more
+than the counts was not looked into.
+
+Both give trim 8, done 2.141 us after release and bias settling at 2.763 us.
+vbn2 differs by at most 0.82 mV after release (at 2.641 us, inside a
+conversion) and by nothing at the end, against the 1 mV quarter step. The
+digital clock is used in every bench that calibrates, through the stimulus
+include that these benches share (the convert bench included).
+
+An earlier pair of runs on the deck of that time gave 147 s against 166 s with
+the same figures, and the analog clock was kept then, because 19 s looked
+small against a converter run. The calibration is now a larger share of the
+function bench and of the main job, so it is worth taking.
 
 ## Clean-clone run at commit 769f0c8
 
@@ -191,3 +216,321 @@ it did at commit 769f0c8 (1329 s to 1369 s), a convert run about 27% more
 (median 797 s there), and a model run about 40% more (336 s to 410 s there).
 The runs of `signoff sim` with six to nine simulations beside them were about
 30% cheaper (940 s for a function run at tt).
+
+## Lines bench
+
+The lines bench of the drawn array is a command bench (`python3 -m
+eistak.lines_bench`). It loads its deck once into an ngspice session and runs
+each conversion as a transient of its own, 5.7 ns long, after altering the
+stop source. The deck holds the extracted lines alone with the drivers, the
+bias currents of trim code 8 and the next-stage loads of the old staircase
+deck. en_stop rises at 0.2 ns, start at 1.2 ns and stop dt later, and the code
+is read 0.3 ns after the stop edge has left P9. The placement converts -40 ps
+and 280 ps first, which must read 0 and 8. It then places transitions 2 and 7
+from a guess of -13 ps + 25 ps per code, predicts the others from the line
+through those placed, and halves each bracket until it is at most 1 ps wide.
+
+Every conversion starts from the operating point: both lines reset (start,
+stop and en_stop low) and vbn1 and vbn2 at rest. This stands for a conversion
+at the datasheet's shortest period of 100 ns. Each stage that fires kicks its
+line's bias, and by 100 ns the bias has all but recovered from the kick of the
+frame before. In the short converter deck of the failure note Bias kick
+carried from frame to frame (trim 5, tt), vbn1 was 1.3 mV lower after a code 8 than after a code 0 at a 100 ns
+period, and the start line 3 ps slower over stages 1 to 7, against 7.7 mV and
+14 ps at 12 ns. The operating point is the limit that a longer period
+approaches, so it leaves out that residual of about 0.4 ps a stage. The old
+staircase ran its frames every 100 ns for the same reason, and paid for the
+100 ns gaps as well.
+
+| corner | worst DNL | LSB | offset | conversions | widest bracket | CPU time |
+|---|---|---|---|---|---|---|
+| tt | 0.18 LSB | 24.18 ps | -11.66 ps | 38 | 0.82 ps | 67 s, 79 s |
+| ss | 0.35 LSB | 25.41 ps | -24.69 ps | 40 | 0.97 ps | 89 s |
+| ff | 0.05 LSB | 25.90 ps | 0.06 ps | 40 | 0.78 ps | 75 s |
+
+The figures come from `signoff sim signoff/eistak_lines.toml lines --corner
+tt` (then ss, then ff) with the bench of commit ff1be4a on the extracted
+array, and the CPU time is the bench's own placement_cpu_s. The machine was
+shared with other simulations (load average 5 to 6 on 8 cores). The tt run was
+made twice with the same codes. The 4 ps staircase of 73 frames took 408 s to
+439 s a run in the clean-clone run at commit 103aba1, so the bench costs about
+a fifth of what it did.
+
+Against the 4 ps staircase (0.31, 0.23 and 0.09 LSB), the worst DNL moves by
+up to 0.13 LSB, which is within the 0.16 LSB that a 4 ps step leaves on one
+code width. At ss the wide code is code 1 (transitions at -4.7 ps and 29.6 ps),
+so transition 1 lay only 5 ps above the low end of -10 ps of those runs. The
+low end has since moved to -40 ps. The runs above were made before that
+change, and the clean-clone run gives the figures with it.
+
+The planted layout fault (stop stage P4 at the far end of a spare row) was run
+once at tt on a patched copy (`patch -p1`, `make build`, then `signoff sim`).
+The placement ran through in 32 conversions and 58 s of CPU, with transitions
+3 to 8 all between 42.4 ps and 44.1 ps, codes 3, 4 and 6 missing and a worst
+DNL of 6.1 LSB, so the lines_dnl row fails on its figure.
+
+## Convert bench: placement
+
+The convert bench (eistak/convert_bench.py, a command bench) loads the
+converter with the co-simulated FSM into one ngspice session. The FSM
+calibrates on the 10 frames of the calibrate bench, and its trim then reaches
+tdc_top through a bench switch (an E source from the FSM's trim nets, turned
+off, in series with a DC source) that holds the landing code. Each conversion
+after that is a run of its own, from the operating point at that code to
+4.5 ns after clkb, and the code is read from therm once the capture strobe
+has risen. The placement (eistak/placement.py) converts -10 ps and 250 ps
+first, which must read 0 and 8, places transition 6 first and predicts each
+next transition from the line through those placed, and splits each bracket
+where it halves the chance of holding the transition until the bracket is at
+most 1 ps wide. Every transition is then known within 0.5 ps (0.02 LSB). The
+session holds one circuit, so every run keeps the mismatch draw of the
+calibration.
+
+Each placement run starts from the operating point: both lines reset, the
+hold latches holding the word of the operating point, and vbn1 and vbn2 at
+rest. That is the state in which a conversion starts at the specified 1 MS/s,
+where 1 us separates the frames, and the limit that the datasheet's shortest
+period of 100 ns approaches. At 100 ns the kick of the frame before has all
+but decayed (1.3 mV on vbn1 and about 0.4 ps a stage after a code 8, in the
+short deck of the failure note Bias kick carried from frame to frame). The
+function bench keeps that history, because it converts a real sequence of
+frames every 100 ns.
+
+The same mismatch samples placed both ways at tt, the staircase by the convert
+bench of commit bcf2a2a (5 ps steps, each transition within 2.5 ps) and the
+placement by the bench above, both on the extracted lines:
+
+| sample | method | transitions 1 to 8 (ps) | LSB (ps) | DNL (LSB) | INL (LSB) |
+|---|---|---|---|---|---|
+| no mismatch | staircase, 49 frames | 12.5 42.5 67.5 87.5 112.5 137.5 162.5 187.5 | 24.46 | 0.23 | 0.20 |
+| no mismatch | placement, 38 conversions | 12.62 43.54 67.24 90.04 113.21 136.84 161.16 186.82 | 24.22 | 0.28 | 0.24 |
+| sample 1 | staircase, 49 frames | 22.5 52.5 72.5 92.5 112.5 137.5 162.5 182.5 | 22.50 | 0.33 | 0.31 |
+| sample 1 | placement, 41 conversions | 24.63 54.05 71.86 90.80 115.06 138.73 159.74 183.13 | 22.07 | 0.33 | 0.30 |
+| sample 2 | staircase, 49 frames | 12.5 37.5 57.5 77.5 112.5 142.5 167.5 192.5 | 26.07 | 0.34 | 0.47 |
+| sample 2 | placement, 44 conversions | 12.89 38.70 57.12 78.64 113.00 142.28 168.99 190.92 | 26.12 | 0.32 | 0.41 |
+
+The two ways agree within 2.8 ps. Of the 24 transitions, 21 agree within the
+staircase's 2.5 ps, and three lie beyond it by 0.04 ps to 0.26 ps (transition
+4 without mismatch, transitions 5 and 7 of sample 1). That is less than the
+0.5 ps by which a staircase transition moves with the codes of the frames
+before it (Option check, above) plus the 0.1 ps of bypass, which the staircase
+ran without. The staircase came from `signoff sim signoff/eistak.toml convert
+--corner tt --samples 2` on a checkout of commit bcf2a2a, and the placement
+from the same command at commit ce5e5ff with bypass, both with about eight
+simulations on the machine. The staircase runs took 1291 s to 1325 s of CPU
+each, the placement runs 461 s to 662 s, of which 174 s to 200 s was the
+calibration.
+
+At tt without mismatch the placement took 40 conversions and gave an LSB of
+24.29 ps, a worst DNL of 0.28 LSB and a worst INL of 0.24 LSB (trim 8), in
+165 s of CPU for the calibration and 313 s for the placement, with about four
+other simulations on the machine. A conversion from the operating point costs
+about as much as a frame of the staircase (about 2100 Newton iterations over
+400 accepted timepoints, most of it BSIM4 device evaluation of about 700
+devices), so the placement saves by needing fewer conversions for a finer
+result, not by cheaper ones.
+
+## Simulator options judged on the placement
+
+The option check bench (fixed windows of a fine staircase) is gone. Its
+windows had stopped holding the transitions, and the placement below judges an
+option set on every transition without windows to keep up to date.
+
+A tolerance or solver option is taken only where the placement shows that no
+transition moves by more than its resolution. Each option set below placed
+transitions 1 to 8 at trim code 8 and tt on the extracted lines, without
+mismatch, with the convert bench's deck holding the code, one run each, with
+four to eleven simulations on the machine's 8 cores (so the CPU times compare
+with each other, not with an idle core).
+
+| options beside reltol=1e-4 trtol=1 | conversions | CPU time | transitions 1 to 8 (ps) |
+|---|---|---|---|
+| none | 40 | 400 s | 12.69 43.76 67.10 89.43 113.40 137.19 161.68 187.50 |
+| bypass=1 | 40 | 307 s | 12.76 43.73 67.48 89.63 113.40 137.19 161.68 186.83 |
+| klu | 40 | 481 s | 12.76 43.73 67.48 89.63 113.40 137.19 161.68 186.83 |
+| method=gear | 40 | 522 s | 13.15 43.27 67.05 89.29 112.64 136.45 160.98 186.82 |
+
+- Device bypass read every conversion as the reference did up to 187.136 ps,
+  which it read as code 8 against code 7, so the two searches then took
+  different intervals. Transitions 1, 3 and 8 were bisected again to 0.1 ps
+  with and without bypass. Transitions 1 (12.38 ps to 12.47 ps) and 3
+  (67.25 ps to 67.34 ps) fell in the same 0.1 ps bracket, and transition 8
+  moved by one bracket, from 187.17 ps to 187.25 ps without bypass to
+  187.09 ps to 187.17 ps with it. Bypass saves about 23% and is taken in
+  every configuration.
+- KLU gave the codes of bypass and no saving in this run. The circuit has
+  4735 equations with few non-zeroes, and most of the time goes into device
+  evaluation, not into the factorisation (131 s of load against 38 s of
+  factor and 17 s of solve in a calibration run). KLU is not used.
+- Gear integration was slower and moved transitions 6 and 7 by 0.7 ps. It is
+  not used.
+- trtol makes no difference in a deck with the co-simulated FSM. One
+  conversion of the convert deck took 403 timepoints at trtol 1, 2, 4 and 7.
+  Without the FSM, trtol=2 saved 20% of the iterations of one conversion and
+  moved the capture strobe by 2 ps, and trtol=7 saved half and moved it by
+  12.5 ps. No placement was run without the FSM at a looser trtol, so trtol
+  stays at 1 in every deck.
+## Maximum step in idle time
+
+The transient of every bench was capped at a 1 ns step, which sets the step
+count in the idle time between frames. The step bench (benches/step.sp) holds
+the trim at the landing code and sends seven frames whose clkb lags clka by
+300 ps, so that both edges run the whole line. Three frames have the shape of
+a calibration frame (250 ns, clka high 100 ns) and four that of a test frame
+(100 ns, clka high 6 ns). It runs once with each maximum step, and its post
+script takes the rising edge of S1 to S8 and P1 to P9 in every frame, from
+clka's own edge, and prints the largest move against the 1 ns pass, of an edge
+alone and of a start stage against its stop stage (which is what moves a
+transition). A maximum step is adopted only where both stay within 0.5 ps and
+the calibrate bench keeps its trim, done time and a bias within a quarter
+trim step (1 mV) of the 1 ns run.
+
+| maximum step | edge moved | start against stop stage | CPU of the pass |
+|---|---|---|---|
+| 1 ns | (reference) | (reference) | 89.6 s |
+| 5 ns | 0.135 ps | 0.247 ps | 83.2 s |
+| 10 ns | 0.192 ps | 0.245 ps | 91.5 s |
+
+(`signoff sim signoff/eistak.toml step --corner tt`, extracted lines, trim 8,
+beside three to five other simulations.) The step bench itself shows no gain,
+because its idle time is short against its frames. On the calibrate deck with
+the digital clock, a 10 ns step gave the same trim (8), done time (2.141 us)
+and bias settling (2.763 us), with vbn2 within 0.84 mV of the analog-clock run
+after release (table above). A 10 ns maximum step is therefore used in the
+function, calibrate, power, main and codes benches. With the digital clock
+and the 10 ns step, the power bench at tt gave 7.972 uW (7.973 uW in the
+clean-clone run at commit 103aba1) in 374.9 s of CPU beside seven to ten other
+simulations. The convert bench keeps its 1 ns step until its replacement is
+judged on its own.
+
+## Function frames
+
+The function bench now sends 44 test frames instead of 59:
+
+- The rising staircase is unchanged, 27 frames on a 10 ps grid from -10 ps to
+  250 ps, and carries the missing-code and order checks, so every code of at
+  least 10 ps still holds a frame.
+- The falling staircase steps by 20 ps on the same grid, from 250 ps to
+  -10 ps (14 frames instead of 27). It keeps the order check and the check
+  below zero.
+- The history rule now compares every falling frame with the rising frames one
+  step (10 ps) either side of it, the rule that the short pulse already had. A
+  falling frame must read a code between those two. A shift of the down
+  transitions of at most one step is never counted, and a shift of three
+  steps (30 ps) is counted at every transition (unit tests). Before, the two
+  transitions were placed from the staircases and compared within one step.
+- The two clear frames at -10 ps are gone. The special frames now follow the
+  falling staircase as no stop edge, short pulse, late stop, so each reads a
+  code other than the frame before it, and a held code cannot pass.
+
+| run | test frames | CPU time, first pair | CPU time, second pair | figures |
+|---|---|---|---|---|
+| before (analog clock, 1 ns step) | 59 | 898.8 s | 1416.2 s | code faults 0, trim 8, staircase LSB 24.29 ps |
+| after (digital clock, 10 ns step) | 44 | 844.9 s | 936.9 s | code faults 0, trim 8, staircase LSB 24.29 ps, same rising staircase |
+
+All are ngspice's analysis time of `signoff sim signoff/eistak.toml function
+--corner tt` (extracted lines). The first pair ran at different times, the
+run before with three other simulations beside it and the run after with six
+to seven, so those two times are not comparable. The second pair was started
+together and ran side by side with eight to ten other simulations on the
+machine, and there the bench after the change took 34% less. Every run read
+the same codes on the rising staircase.
+
+## Codes bench
+
+The codes bench (benches/codes.sp) holds the trim from DC sources at the code
+on which the FSM lands at each corner (8 at tt and ss, 6 at ff, clean-clone
+run at commit 103aba1) and has no FSM. It sends a frame without a stop edge, a
+frame at -10 ps, then one frame in the middle of every code from 8 down to 0.
+Its post script prints each code and code_faults, the sum of bubbles, missing
+codes, codes read twice, codes out of order, a wrong code below zero and a
+wrong code without a stop edge. The codes row asks for 0 at every corner.
+
+The middle of each code is halfway between the first and the last frame that
+read it on a 10 ps staircase at the landing trim: at tt the function bench
+above, at ss and ff the codes bench run with a 27-frame staircase in place of
+its frames (1 ns maximum step, 449.8 s and 443.8 s of CPU, seven simulations
+on the machine).
+Every frame is then at least 5 ps inside its code.
+
+| corner | tt | ss | ff |
+|---|---|---|---|
+| transitions 1 to 8 within (ps) | 10-20, 40-50, 60-70, 80-90, 110-120, 130-140, 160-170, 180-190 | 0-10, 40-50, 60-70, 80-90, 110-120, 130-140, 160-170, 190-200 | 10-20, 40-50, 60-70, 80-90, 110-120, 130-140, 150-160, 180-190 |
+| frames of codes 0 to 8 (ps) | 0, 30, 55, 75, 100, 125, 150, 175, 210 | -5, 25, 55, 75, 100, 125, 150, 180, 220 | 0, 30, 55, 75, 100, 125, 145, 170, 210 |
+
+Transition 1 lies just above zero at ss. A first codes run with code 0 at 0 ps
+and the frames in rising order read 1 there, after the frame without a stop
+edge, so code 0 is taken at -5 ps at ss and the codes run from 8 down, which
+puts code 0 after code 1 as on the staircase. The frames must be placed again
+whenever a change of the circuit moves a transition by more than 5 ps.
+
+| corner | tt | ss | ff |
+|---|---|---|---|
+| code faults | 0 | 0 | 0 |
+| CPU time | 143.0 s | 180.3 s | 161.9 s |
+
+(`signoff sim signoff/eistak.toml codes --corner CORNER`, extracted lines,
+four to seven simulations on the machine, analysis time of ngspice.) Every
+frame read its own code at every corner.
+
+The two circuit faults that reran the function bench now run the codes bench
+at its three corners. On patched copies at tt:
+
+- Swapped hold inputs: code faults 1, the code-5 frame reads 11110100, a
+  bubble (154.7 s of CPU).
+- Stop stage P5 on the start bias: code faults 6, the code-7 frame reads 8,
+  the code-4 frame 3 and the code-3 frame 2 (181.2 s of CPU). With the fault
+  the FSM lands on trim 9 in the function bench and reads every code, but at
+  the landing trim of the healthy converter transitions 3, 4 and 8 move past
+  the frames beside them, so this fault is now caught and has left the
+  pending list.
+
+## Main job
+
+`make sim` runs the main bench (benches/main.sp) at tt: reset, calibration by
+the FSM as in the function bench, then the eleven frames of the codes bench.
+It prints the trim, each code, code_faults and ngspice's analysis time, and
+has no row.
+
+| run | machine | CPU time | figures |
+|---|---|---|---|
+| `signoff sim signoff/eistak.toml main --corner tt` | five to six other simulations | 328.6 s | trim 8, every code read, code faults 0 |
+| `make sim` on a clean clone of the branch | seven to ten other simulations | 358.5 s of analysis, 375.9 s from start to end (`/usr/bin/time`) | trim 8, every code read, code faults 0 |
+
+| `make sim` on a clean clone of commit 66d94e4, empty HOME | no other simulation | 238.1 s of analysis, 257.6 s from start to end, 255.4 s user and 3.0 s system CPU | trim 8, every code read, code faults 0 |
+
+All are extracted lines. The build takes about 15 s of the last run. On the
+otherwise idle machine the main job took 4.3 min, inside the 5 min that it
+must meet, against about 6 min beside seven to ten other simulations.
+
+## Predicting transitions from the race margins
+
+A conversion far above transition 8 shows, for every stage k, the time from
+the start edge leaving S(k-1) to pn(k) closing S(k). If the critical margin of
+a stage were the same in every stage, those margins would predict every
+transition once one is placed, and the placement could start each bracket
+within about 1 ps. We tried it on the placement at trim code 8 and tt (no
+mismatch, bypass). The margins at 250 ps ran from 388 ps at stage 1 to 214 ps
+at stage 8, so the predicted code widths fell from 28 ps to 21 ps along the
+line, while the placed widths stay near 24 ps (the bias kick of a full
+conversion speeds the start line along the line, which a conversion that stops
+at stage k does not see). The placement took 39 conversions against 40, so
+the prediction was dropped.
+
+## Clean-clone run at commit b3d8eca
+
+With the placement in the convert, lines and model benches, device bypass,
+the digital calibration clock, the 10 ns step, 44 function frames and the
+circuit faults on the codes bench, `.ci/run` on a clean clone took 54 min on
+8 cores, and `make test` 20155 s of CPU (20060 s user and 95 s system, 5.6
+CPU-hours), against 89 min and about 11.7 CPU-hours at commit 103aba1. The
+README gives every bench. The 23 convert runs took 13300 s of it (476 s to
+783 s each, of which 119 s to 199 s was the calibration), the three function
+runs 2750 s, the model runs 1250 s and the model fault 1050 s. The sum is
+above the 4 CPU-hours of the plan, which stays pending (bench_cost).
+
+That run failed its faults check on one item: with the planted model fault at
+ss the model landed so low that transition 1 lay below a zero interval, where
+no conversion can place it (a clkb already high when clka rises counts as a
+zero interval), and the model bench stopped. The bench now takes the
+transistor LSB from the transitions above zero in that case (commit b6271a6).

@@ -48,52 +48,53 @@ calibrated LSB by -o/6.
 
 <!-- results: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit 103aba1 (2026-12-24, 89 min on 8 cores).
+From the clean-clone run of `.ci/run` at commit b3d8eca (2026-12-24, 54 min on 8 cores; its faults check failed on the model fault at ss, mended at commit b6271a6).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
 | function_typical | 0 |  |  | at most 0 | codes | extracted tdc_lines, other cells schematic |
 | function | 0 | 0 | 0 | at most 0 | codes | extracted tdc_lines, other cells schematic |
-| lsb | 24.46 | 25.54 | 23.39 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
-| dnl | 0.2263 | 0.5664 | 0.145 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
-| inl | 1.231 (worst of 20 samples) |  |  | at most 0.8 | LSB | extracted tdc_lines, other cells schematic |
-| calibration_time | 2.763 | 2.76 | 2.767 | at most 5 | us | extracted tdc_lines, other cells schematic |
-| power | 7.973 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
+| lsb | 24.22 | 25.68 | 23.01 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
+| dnl | 0.2768 | 0.5026 | 0.148 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
+| inl | 1.223 (worst of 20 samples) |  |  | at most 0.8 | LSB | extracted tdc_lines, other cells schematic |
+| calibration_time | 2.764 | 2.761 | 2.768 | at most 5 | us | extracted tdc_lines, other cells schematic |
+| power | 7.972 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
 | dac_full_scale | 1.389 | 1.387 | 1.389 | at most 4 | uA | extracted tdc_lines, other cells schematic |
-| jitter |  | 0.04365 |  | at most 0.3 | LSB rms | model (estimate) on block runs (extracted tdc_lines, other cells schematic) |
-| model_agreement | 5.186 | 2.309 | 8.059 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
+| jitter |  | 0.1295 |  | at most 0.3 | LSB rms | model (estimate) on block runs (extracted tdc_lines, other cells schematic) |
+| model_agreement | 3.814 | 1.255 | 5.407 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
 | logic_bench | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | logic_reset | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | flow_setup | 5.366 |  |  | at least 0 | ns | routed design |
 | flow_hold | 0.1092 |  |  | at least 0 | ns | routed design |
 | flow_violations | 0 |  |  | at most 0 |  | routed design |
-| power_stretch | 7.973 |  |  | at most 10 (stretch) | uW | extracted tdc_lines, other cells schematic |
-| dnl_stretch | 0.2263 | 0.5664 | 0.145 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
+| power_stretch | 7.972 |  |  | at most 10 (stretch) | uW | extracted tdc_lines, other cells schematic |
+| dnl_stretch | 0.2768 | 0.5026 | 0.148 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
+| codes | 0 |  |  |  | codes | extracted tdc_lines, other cells schematic |
 
 | sample | LSB (ps) | offset (ps) | trim | INL (LSB) | DNL (LSB) |
 |---|---|---|---|---|---|
-| 1 | 22.50 | 3.2 | 7 | 0.31 | 0.33 |
-| 2 | 26.07 | -17.5 | 8 | 0.47 | 0.34 |
-| 3 | 23.57 | -4.6 | 6 | 0.38 | 0.36 |
-| 4 | 21.61 | 7.5 | 10 | 0.13 | 0.16 |
-| 5 | 24.11 | -1.1 | 6 | 0.44 | 0.45 |
-| 6 | 22.14 | 10.4 | 10 | 1.23 | 1.26 |
-| 7 | 26.25 | -13.9 | 12 | 0.68 | 0.33 |
-| 8 | 22.86 | -1.1 | 6 | 0.39 | 0.31 |
-| 9 | 23.21 | -4.6 | 7 | 0.27 | 0.35 |
-| 10 | 24.11 | -5.4 | 8 | 0.20 | 0.24 |
-| 11 | 27.86 | -26.8 | 8 | 0.31 | 0.28 |
-| 12 | 26.07 | -16.8 | 8 | 0.45 | 0.53 |
-| 13 | 23.39 | -6.8 | 8 | 0.71 | 0.50 |
-| 14 | 19.64 | 13.9 | 15 | 1.09 | 1.29 |
-| 15 | 24.82 | -8.9 | 12 | 0.33 | 0.21 |
-| 16 | 25.54 | -3.9 | 8 | 0.62 | 0.57 |
-| 17 | 25.89 | -9.6 | 7 | 0.62 | 0.74 |
-| 18 | 23.57 | -0.4 | 7 | 0.90 | 0.58 |
-| 19 | 23.75 | -4.6 | 7 | 0.48 | 0.47 |
-| 20 | 23.75 | -1.8 | 11 | 0.60 | 0.68 |
+| 1 | 22.07 | 5.3 | 7 | 0.30 | 0.33 |
+| 2 | 26.14 | -17.2 | 8 | 0.39 | 0.31 |
+| 3 | 23.29 | -3.7 | 6 | 0.33 | 0.36 |
+| 4 | 21.64 | 7.3 | 10 | 0.30 | 0.32 |
+| 5 | 24.00 | -1.3 | 6 | 0.45 | 0.46 |
+| 6 | 22.07 | 10.9 | 10 | 1.22 | 1.19 |
+| 7 | 26.34 | -14.5 | 12 | 0.58 | 0.35 |
+| 8 | 23.26 | -2.2 | 6 | 0.26 | 0.21 |
+| 9 | 23.34 | -4.9 | 7 | 0.24 | 0.23 |
+| 10 | 24.31 | -6.8 | 8 | 0.29 | 0.35 |
+| 11 | 27.71 | -26.4 | 8 | 0.23 | 0.29 |
+| 12 | 26.18 | -18.0 | 8 | 0.40 | 0.46 |
+| 13 | 23.19 | -6.2 | 8 | 0.62 | 0.37 |
+| 14 | 19.85 | 13.1 | 15 | 0.92 | 1.13 |
+| 15 | 25.13 | -10.1 | 12 | 0.18 | 0.23 |
+| 16 | 25.09 | -2.8 | 8 | 0.68 | 0.55 |
+| 17 | 25.69 | -8.2 | 7 | 0.46 | 0.58 |
+| 18 | 22.99 | 1.5 | 7 | 0.82 | 0.42 |
+| 19 | 23.82 | -5.9 | 7 | 0.53 | 0.52 |
+| 20 | 23.36 | 0.4 | 11 | 0.42 | 0.49 |
 
-Over 20 samples: INL worst 1.23 LSB and median 0.46 LSB, offset sigma 9.7 ps, LSB 19.64 ps to 27.86 ps.
+Over 20 samples: INL worst 1.22 LSB and median 0.41 LSB, offset sigma 9.9 ps, LSB 19.85 ps to 27.71 ps.
 
 <!-- end of results -->
 
@@ -101,11 +102,11 @@ The drawn line array alone, extracted:
 
 <!-- lines: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit 103aba1 (2026-12-24, 89 min on 8 cores).
+From the clean-clone run of `.ci/run` at commit b3d8eca (2026-12-24, 54 min on 8 cores; its faults check failed on the model fault at ss, mended at commit b6271a6).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
-| lines_dnl | 0.3099 | 0.2308 | 0.09189 | at most 0.6 | LSB | extracted |
+| lines_dnl | 0.1784 | 0.3071 | 0.04364 | at most 0.6 | LSB | extracted |
 
 
 <!-- end of lines -->
@@ -149,9 +150,12 @@ The model (eistak/model.py) races the start and stop edges stage by stage with
 stage delays fitted at the same corner by its own bench, the soft-close curve,
 the FSM's search and a seeded mismatch draw. Its LSB is compared with the
 transistors' at the model's landing code at every corner (model_agreement).
-The jitter is an estimate: .noise of one start and one stop stage, integrated
-over the window of an edge and divided by the edge's slew, summed in power
-over the 18 stages that the two edges pass. ngspice has no periodic noise
+The transistors' LSB comes from transitions 1 to 7 placed within 0.5 ps at
+that code. The jitter is an estimate: .noise of one start and one stop stage
+(the current that discharges qb, the q inverter and the input slicing),
+integrated over the window of an edge and divided by the edge's slew, summed
+in power over the 18 stages that the two edges pass, with the noise of the
+shared bias of each line added coherently over its stages. ngspice has no periodic noise
 analysis and its devices are silent in a transient, so no transient run shows
 jitter. The figures of both rows are in the table under Results, and the
 design notes give the model's parameters.
@@ -164,8 +168,10 @@ build/signoff/eistak.sim.stage`).
 
 ![Transfer curve and linearity at tt](transfer_tt.png)
 
-Transfer curve of the convert bench at tt after calibration by the FSM, and
-its DNL (codes 1 to 7) and endpoint INL (transitions 1 to 8). Extracted lines with the other cells from their schematics, the clean-clone run of `.ci/run` at commit 103aba1.
+Transfer curve of the convert bench at tt after calibration by the FSM, each
+transition placed within 0.5 ps, and its DNL (codes 1 to 7) and endpoint INL
+(transitions 1 to 8). Extracted lines with the other cells from their
+schematics, the clean-clone run of `.ci/run` at commit b3d8eca.
 
 ![LSB against trim code](lsb_trim.png)
 
@@ -176,7 +182,7 @@ corners, from the stage bench. Extracted lines, `signoff sim signoff/eistak.toml
 
 Trim code and stop-line bias vbn2 from power-up through the search, calibrate
 bench at the three corners with kit flip-flops on therm. Extracted lines,
-the clean-clone run of `.ci/run` at commit 103aba1. The co-simulated FSM is
+the clean-clone run of `.ci/run` at commit b3d8eca. The co-simulated FSM is
 evaluated only on input events, so the benches give its clock one pulse 2 ns
 after power-up, while rst_n is low, and trim reads 1000 from then on, as the
 asynchronous reset gives it on silicon.
@@ -184,7 +190,9 @@ asynchronous reset gives it on silicon.
 ![INL over the mismatch samples](inl_samples.png)
 
 Worst endpoint INL of each of the 20 mismatch samples at tt, convert bench.
-The dashed line is the 0.8 LSB limit. Extracted lines with the other cells from their schematics, the clean-clone run of `.ci/run` at commit 103aba1.
+The dashed line is the 0.8 LSB limit. Extracted lines with the other cells
+from their schematics, every transition placed within 0.5 ps, the clean-clone
+run of `.ci/run` at commit b3d8eca.
 
 ## Layout
 

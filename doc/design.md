@@ -106,9 +106,12 @@ devices, the charge that qb shares with the stack when the input rises, and
 the keeper all set part of each edge, and their share moves with process,
 supply and temperature. At fixed currents the LSB therefore spreads about 2 to
 3 times over the crossings, and the starved part of a stage is 0.2 (ss, 1.7 V,
-85 C) to 0.5 (ff, 1.9 V, -20 C) of its delay, against the half that the plan
-asks for. doc/failures/starved-cell-tradeoff.md keeps the sweep of cell sizes
-that was run to change this, and why none was taken.
+85 C) to 0.5 (ff, 1.9 V, -20 C) of its delay. The architecture (Budgets) no
+longer gives the starved share a budget of its own. It asked for half, so that
+the LSB would track over PVT, and the trim-range budget (landing codes 2 to 13
+at every crossing and in every mismatch sample) now carries that purpose.
+doc/failures/starved-cell-tradeoff.md keeps the sweep of cell sizes that was
+run to raise the share, and why none was taken.
 
 The pair bench (benches/pairs.sp) holds the trim near the landing code and
 lets both edges pass every stage, so each pair's tau1 - tau2 is its own LSB.
@@ -264,9 +267,10 @@ by stage. A stage's delay is
 
     tau = t0 + K / I
 
-with I1 = 9 x 55.6 nA on the start line and I2 = (10 + code) x 55.6 nA on the stop
-line, as the trim DAC is designed. One t0 and one K fitted over both lines
-miss the measured tau2 by up to 1.0 ps at tt and 1.8 ps at ff, because tau2
+where I1 and I2 are the currents that the model bench's own DAC deck measures
+at the same corner, I1 once and I2 at every trim code. A slip in the DAC's
+weights therefore moves the model and the transistors alike. One t0 and one K
+fitted over both lines miss the measured tau2 by up to 1.0 ps at tt and 1.8 ps at ff, because tau2
 does not follow 1/I exactly over the sixteen codes. The model therefore takes
 tau1 as measured, and tau2 from t0 + K / I2 through the two measured codes on
 either side of the code it needs.
@@ -295,6 +299,7 @@ netlist, and fits every parameter at that corner.
 
 | parameter | deck | how it is taken |
 |---|---|---|
+| I1, I2 at codes 0 to 15 | DAC | tdc_dac into the diodes of the idle lines (as in the DAC bench), one operating point a code. A code that is missing, repeated or not a positive finite number fails the bench |
 | tau1, tau2 | stage | over stages 1 to 7 with both edges free, at codes 0, 3, 8 and 15 (the landing codes are 8 and 9 on the extracted lines). t0 and K of the whole fit are printed, with its worst residual |
 | threshold, excess | soft close | eight frames at the code whose LSB is nearest 25 ps, Δt from 130 ps in steps of an eighth of that LSB, so that about five stages pass in each frame. A passed stage gives (margin, delay), and the threshold lies between the widest cut margin and the narrowest passed one |
 | clka to S0 input, clkb to P0 output, P q to qn | soft close | mean over the frames, with the fitted tau2 taken off the P0 output |
@@ -314,60 +319,113 @@ transitions 1 to 7 is the transistor LSB, and lsb_error_pct is
 ### Jitter estimate
 
 The jitter is an ESTIMATE, and the bench prints it as one. ngspice has no
-periodic noise analysis and its devices are silent in a transient, so the
-noise deck holds one start stage and one stop stage in evaluation (input and
-enable high) on the converter's own bias at the landing code, with qb held at
-half the supply by a probe source. .noise gives the density of the current
-that discharges qb during an edge. That current is integrated as a charge over
-the window of the edge, T = (vdd / 2) / slew, with the slew of qb taken from
-the stage deck, from 1 MHz (the conversion rate) to 100 GHz. The charge over
-qb's capacitance is the output noise at the switching point, and divided by
-the slew it is the stage's timing noise, sigma = charge / current. The
-capacitance cancels. The stages are summed in power over the front pair and
-stages 1 to 8 of each line, 18 stages.
+periodic noise analysis and its devices are silent in a transient, so every
+part is taken from .noise at a fixed operating point that stands for one
+moment of the edge, over 1 MHz (the conversion rate) to 100 GHz. Each part
+is a noise at the node that slices or sets part of the edge, averaged over
+the time that edge takes there, divided by the slew of that node.
+
+The noise deck holds one start stage and one stop stage (tdc_latch_n driving
+a second one) on ideal copies of vbn1 and vbn2, so their own parts carry no
+bias noise. Each copy takes the value that the DAC and the diodes of the idle
+lines give at the landing code. For each stage:
+
+| part | operating point | noise | divided by |
+|---|---|---|---|
+| discharge of qb | input and enable high, qb held by a probe source at the trip point of the q inverter | current into qb (stack MN1 to MN3 and the keeper), as a charge over the time qb takes from the supply to the trip point | the stage current, so the capacitance of qb cancels |
+| q inverter | the same | voltage at q (MP2, MN4), averaged over the time q takes for half the supply | the slew of q |
+| input slicing | qb held at half the supply, the input where the stack passes half its full current | referred to the input (mostly MN1, which slices the edge of the stage before), averaged over the same time | the slew of q |
+
+The three parts of a stage add in power, and so do the stages, nine of each
+line (the front pair and stages 1 to 8). The stop stage that closes the
+deciding start stage adds its qn inverter once, taken equal to its q inverter
+because the two have the same sizes.
+
+vbn1 and vbn2 are shared by every stage of a line, so their noise adds in
+amplitude. .noise on the DAC and the diodes gives the noise of each bias,
+averaged over the nine stage delays that an edge takes to cross the line. A
+stage's sensitivity to its bias is -(K / I) times the gm/I of the stage
+current to vbn, with K from the fit and gm/I from two operating points of the
+stage 1 mV apart on its bias. The line's part is nine times the stage's. The
+two lines add in power, which ignores the part of the noise that vbn1 and
+vbn2 share through the DAC's reference and that would cancel in the interval.
 
 Note these limits of the estimate:
-- the noise of the output inverters is not counted
-- vbn1 and vbn2 are shared by all stages of a line, so their noise adds
-  coherently, but it is summed here in power with the rest
-- the operating point is static, whereas the edge sweeps qb from the supply
-  to half of it
+- every operating point is static, whereas the edge sweeps each node
+- the q inverter is held at its trip point, where its gain is highest, so
+  its part is high where the pole at q is slower than the edge
+- MN1 is counted both as a switch in the stack and as the slicer of the input
 
-The noise deck's two stages are tdc_latch_n from its schematic (with its
-estimated wire loads) on the bias of the DAC and the extracted lines, because
-qb is held by the probe source and its wiring does not enter the noise
-current. The slew comes from the extracted lines in the stage deck.
+The slews of qb and q come from stage 4 of each line in the stage deck, on the
+extracted lines, interpolated to the landing code. The noise deck's two
+stages are tdc_latch_n from its schematic (with its estimated wire loads),
+because qb is held by the probe source and the slews are taken from the
+extracted lines.
 
 The noise deck uses the SPARSE solver (the bench fails if KLU appears). The
-stage contains no resistor, and neither does any other cell, so there is no
-poly resistor whose noise needs checking.
+bench also fails if the netlist holds a resistor, because it does not check
+that a resistor's model makes noise. No cell holds one today.
 
 ### Figures
 
 Extracted lines, with the edge detector, the hold latches and the DAC from
-their schematics, from `signoff sim signoff/eistak.toml model --corner tt`
-and `--corner ss,ff` (with `--out`), model bench, 2026-12-24.
+their schematics, model bench, from `signoff sim signoff/eistak.toml model
+--corner tt` (and ss, ff, each with its own `--out`), 2026-12-24. The tt and
+ss runs are of commit 8c05751 and the ff run of commit 8a1ae4a, which differ
+only in how the noise decks are split.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| lsb_error_pct | 5.19% | 2.31% | 8.06% | 10% |
-| jitter_lsb (estimate) | 0.060 LSB | 0.044 LSB | 0.090 LSB | 0.3 LSB at ss |
-| jitter (estimate) | 1.48 ps | 1.11 ps | 2.24 ps | |
+| lsb_error_pct | 5.16% | 2.31% | 8.06% | 10% |
+| jitter_lsb (estimate) | 0.127 LSB | 0.124 LSB | 0.119 LSB | 0.3 LSB at ss |
+| jitter (estimate) | 3.16 ps | 3.14 ps | 2.95 ps | |
+| random part of the jitter | 3.15 ps | 3.13 ps | 2.94 ps | |
+| bias part of the jitter, coherent | 0.28 ps | 0.29 ps | 0.28 ps | |
+| start stage: discharge, q inverter, input slicing | 0.52, 0.58, 0.23 ps | 0.34, 0.67, 0.19 ps | 0.64, 0.43, 0.26 ps | |
+| stop stage: discharge, q inverter, input slicing | 0.26, 0.55, 0.18 ps | 0.18, 0.62, 0.16 ps | 0.29, 0.40, 0.20 ps | |
+| one stage's bias sensitivity, start and stop | -170, -34 ps/V | -192, -36 ps/V | -159, -46 ps/V | |
 | landing code | 9 | 8 | 8 | |
-| model LSB | 24.80 ps | 25.34 ps | 24.82 ps | |
+| I1, I2 at the landing code | 0.500, 1.056 uA | 0.500, 1.000 uA | 0.500, 1.000 uA | |
+| model LSB | 24.81 ps | 25.34 ps | 24.82 ps | |
 | transistor LSB | 26.16 ps | 25.94 ps | 27.00 ps | |
 | model offset | -6.6 ps | -10.6 ps | -2.1 ps | |
-| transistor offset | -9.7 ps | -17.1 ps | -3.8 ps | |
+| transistor offset | -9.8 ps | -17.1 ps | -3.8 ps | |
 | model worst DNL, INL | 0.12, 0.25 LSB | 0.11, 0.25 LSB | 0.09, 0.23 LSB | |
-| model worst INL over 20 draws | 0.92 LSB | 0.81 LSB | 0.96 LSB | |
+| model worst INL over 20 draws | 0.91 LSB | 0.81 LSB | 0.96 LSB | |
 | t0, K of the whole fit | 189.6 ps, 25.2 ps uA | 255.7 ps, 27.8 ps uA | 149.4 ps, 26.0 ps uA | |
 | worst residual of the whole fit | 2.40 ps | 3.82 ps | 1.32 ps | |
 | soft-close threshold | 145.3 ps | 194.0 ps | 124.9 ps | |
-| CPU time of a run | 443 s | 518 s | 494 s | |
+| CPU time of a run | 599 s | 1109 s | 475 s | |
+
+The DAC deck gives I1 = 0.500 uA and I2 = 0.5555 uA to 1.3886 uA over the
+sixteen codes at tt (1.3872 uA at ss, 1.3888 uA at ff), within 0.2% of the
+units the DAC is drawn with, so the landing codes and the LSB error are those
+of the constants that the model used before. The ss run spent 565 s of its
+CPU time in the single noise deck that then solved the DAC and the extracted
+lines at every point of its sweeps. Split in two, the noise decks take 7 s
+at ff.
+
+The jitter row holds, but the estimate misses the jitter budget of the
+architecture (0.5 ps a stage and 2 ps over 16 stages at ss). Each stage is
+0.67 ps to 0.77 ps at ss, most of it from the q inverter, and the conversion
+is 3.1 ps (0.12 LSB). The earlier estimate, which read only the current that
+discharges qb at half the supply and summed the bias in power, gave 1.11 ps at
+ss. The q inverter's part is taken at its highest gain (limits above), so it
+is the part to refine before the devices are sized against it.
 
 The CPU times are of one run with six to nine other simulations on the
 machine's eight cores. On the schematic lines (2026-12-23) the errors were
 1.1%, 2.1% and 0.9%, at landing codes 4, 4 and 3.
+
+The transistor LSB in the table comes from the 24-frame staircase of those
+commits, whose steps of 7 ps to 8.5 ps knew each transition to about 3.5 ps.
+The bench now places transitions 1 to 7 to 0.5 ps at the model's landing code
+(eistak/placement.py, the convert bench's deck holding the code), starting
+from the model's own transitions and moving them by the mean error of those
+placed. At tt (commit 5ac80c7, a few other simulations on the machine) it
+took 36 conversions and 328 s of CPU and read 25.77 ps against the model's
+24.79 ps, 3.8%, with a transistor offset of -7.1 ps. The clean-clone run gives
+every corner.
 
 The model reads the LSB 0.6 ps to 2.2 ps low against the transistors at
 every corner. The transistor staircase has steps of about 7 ps, which places
@@ -383,34 +441,58 @@ transition 8 and its DNL of code 7 are not checked against transistors.
 
 ### Planted fault
 
-tests/faults/trim_bit2_half_weight.patch draws the bit 2 leg of the trim DAC
-with two mirror units instead of four. The model takes the stop-line current
-of a code between two measured codes (0, 3, 8 and 15) from the DAC's binary
-weights, so at a landing code that sets bit 2 it expects more current than
-the transistors carry. On the schematic lines, where the model landed on
-codes 4 and 5 at tt and ss, the fault crossed the 10% of the model_agreement
-row (40.7% at tt, 33.7% at ss, 6.5% at ff on code 3).
+tests/faults/hold7_wire_tenfold.patch enters a wire estimate for the hold
+input of start stage S7 as 5 fF where 0.5 fF was meant, so S7 alone drives
+4.5 fF more than was meant and its output rises late. The stage deck takes
+tau1 as the mean delay from S1 to S7 and spreads the late S7 over six stages,
+and the model has no stage of its own for S7. It reads tau1 too long, lands on
+a lower code, and predicts a larger LSB there than the transistors give.
 
-On the extracted lines the model lands on codes 8 to 10, which leave bit 2
-clear, and the model bench on the patched copy gives 7.3% at tt (code 10) and
-5.8% at ss (code 9), both under the limit (`signoff sim signoff/eistak.toml
-model --corner tt,ss` on a patched copy, 2026-12-24, and the same figures in
-the clean-clone run at commit 103aba1). At ff that run landed on code 9, and
-the transistor staircase, which the bench sizes from the model's transitions,
-stopped short of the transistors' transition 7, so the bench gave no figure.
-The measured code 15 carries the fault, so the model's tau2 between codes 8
-and 15 is off there; the bench should widen its staircase when the record
-stops short instead of failing. The fault stays in as a listed miss. Two other slips of the DAC were run on patched copies the same
-way and not kept, since neither crosses the row:
+Each slip below was run on a patched copy of the tree with `signoff sim
+signoff/eistak.toml model --corner C` (extracted lines, model bench). The
+15 fF run used the bench of commit bcf2a2a, the others commit 8c05751 or
+8a1ae4a.
 
 | slip | tt | ss | ff |
 |---|---|---|---|
-| trim bits 1 and 2 swapped at the DAC's inputs | 5.2% (code 9) | 2.3% (code 8) | not run |
-| bit 0 leg drawn with four units, as bit 2's | no figure: the transistor record at the model's code never reaches code 7 | 6.1% (code 8) | 4.9% (code 8) |
+| S7 hold wire 5 fF (kept) | no figure, see below (tau1 246.8 ps against 239.4 ps, code 4) | no figure, see below (tau1 319.6 ps against 310.3 ps, code 3) | 14.5% (code 5, model 25.05 ps, transistors 21.89 ps) |
+| S7 hold wire 4 fF | 15.8% (code 6, model 24.73 ps, transistors 21.36 ps, tau1 245.3 ps) | no figure, see below (tau1 317.8 ps against 310.3 ps, code 4) | 9.3% (code 5) |
+| S7 hold wire 15 fF | no figure: tau1 259.9 ps, the model keeps no trial bit and lands on code 0, where the transistor record reads 7 and 8 only | no figure: the soft-close deck cut no stage | not run |
+| trim bit 2 at half weight | 5.2% (code 9), the model reading the faulty currents | not run | not run |
 
-The landing codes 8 and 9 are measured codes or next to one, so a slip of the
-DAC's weights moves the model and the transistors alike there. A planted
-fault that crosses the model row is still to be found (pending).
+Where the bench gave no figure, its 24-frame transistor staircase of that
+time started 1.2 LSB below the model's transition 1 and the transistors'
+transition 1 lay below that. The record still placed the transitions above
+it, whose least-squares slope gave 16.4 ps against the model's 21.5 ps at tt
+with 5 fF (transitions 2 to 7, 32%), 12.1 ps against 20.0 ps at ss with 5 fF
+(transitions 3 to 7, 65%) and 15.9 ps against 21.9 ps at ss with 4 fF
+(transitions 2 to 7, 38%), worked out from the records of those runs.
+
+The transistor side now places transitions 1 to 7 to 0.5 ps from -40 ps up
+(below), so it gives a figure wherever the transitions lie. With the 5 fF
+slip at tt it lands on code 4 and reads 21.55 ps from the model against
+17.64 ps from the transistors, 22.2% (patched copy, `signoff sim
+signoff/eistak.toml model --corner tt` at commit 5ac80c7, 635 s of CPU).
+In the clean-clone run at commit b3d8eca the fault gave 15.5% at ff (landing
+code 5, model 24.99 ps, transistors 21.63 ps), and at ss the model landed on
+code 3, where transition 1 lies below a zero interval and no conversion can
+place it. The bench now fits the transistor LSB through the transitions above
+zero in that case. A patched copy at ss with that bench placed transitions 2
+to 7 and read 13.2 ps from them, then stopped while printing the missing
+transition, so its ss figure is still to come (pending, fault_figures).
+
+Before the model took its currents from the DAC deck, the trim DAC with its
+bit 2 leg drawn with two mirror units instead of four was the planted fault.
+It crossed the row on the schematic lines (40.7% at tt), but on the extracted
+lines the model landed on codes 8 to 10, which leave bit
+2 clear, and the row held (7.3% at tt, 5.8% at ss, commit 103aba1). Two more
+DAC slips stayed under the row as well (bits 1 and 2 swapped, 5.2% at tt and
+2.3% at ss, and bit 0 drawn with four units, 6.1% at ss and 4.9% at ff). The
+model now reads every DAC current from the DAC netlist at its corner, so a
+DAC slip moves the model and the transistors alike and can no longer be
+caught by this row. The bit 2 fault was therefore dropped (its run at tt
+above shows the DAC deck reading the faulty currents 0.6667 uA to 0.8334 uA
+at codes 4 to 7).
 
 A single slow stage in the middle of a line does not cross the row, because
 the stage deck averages it into tau1 or tau2 and the transistor fit moves the

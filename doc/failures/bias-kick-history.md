@@ -34,7 +34,9 @@ ran on a lower vbn2 than the search had calibrated.
 ## Fix
 
 The test frames of the converter benches come every 100 ns instead of 12 ns,
-and the lines bench's every 100 ns instead of 14 ns. The converter runs at
+and the lines bench's every 100 ns instead of 14 ns. The lines bench has since
+moved to conversions that each start from the operating point (bench cost
+note, Lines bench). The converter runs at
 1 MS/s in the system, where the bias has recovered long before the next
 conversion. The longer gap costs little CPU, because the simulator takes
 1 ns steps while nothing switches. The datasheet gives 100 ns as the shortest

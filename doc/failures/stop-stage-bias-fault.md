@@ -29,3 +29,15 @@ a patched copy). The function bench at tt on that copy (`signoff sim
 signoff/eistak.toml function --corner tt`, extracted lines, 2026-12-24, trim
 9) read every code 0 to 8 on the 10 ps staircase, codes 4 and 5 each 20 ps
 wide, so the fault is still not caught and stays a listed miss.
+
+## On the codes bench
+
+The fault now runs the codes bench, which holds the trim at the landing code
+of the healthy converter and sends one frame in the middle of every code. On a
+patched copy at tt (`signoff sim signoff/eistak.toml codes --corner tt`,
+extracted lines) the code-7 frame at 175 ps read 8, the code-4 frame at
+100 ps read 3 and the code-3 frame at 75 ps read 2, six code faults in all.
+The FSM lands one code higher with the fault (trim 9) and so hides the moved
+transitions in the function bench, but at trim 8 transitions 3 and 4 lie
+above the frames of their codes and transition 8 below 175 ps. The fault is
+caught, and it is no longer a listed miss.

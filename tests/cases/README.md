@@ -29,6 +29,8 @@ The model tests read small hand-written inputs, which are not generated.
 | `model_missing.txt` | the same without `k_ps_ua` | error |
 | `model_garbled.txt` | letter O in the value of `close_ps` | error |
 | `model_no_curve.txt` | the values without the soft-close rows | error |
+| `model_no_current.txt` | `model_good.txt` without the I2 of code 11 | error |
+| `model_nan_current.txt` | `model_good.txt` with nan for the I2 of code 11 | error |
 | `stage_good.log` | four stage rows as the stage deck of the model bench echoes them | reads |
 | `stage_garbled.log` | letter O in the tau1 of code 8 | error |
 | `stage_failed.log` | a failed tau2 measure (-1) at code 3 | error |
