@@ -40,19 +40,20 @@ logic:
 flow:
 	bash flow/run.sh
 
-# The configurations run side by side, so the array's runs fill the cores
-# that the converter's last mismatch samples leave idle.
+# The configurations run one after the other, each with at most SIM_JOBS
+# simulations at once. One conversion took 3.5 s of CPU alone on this machine,
+# about 5 s with four side by side and 7.6 s with eight, so more simulations
+# at once add CPU time faster than they save wall time (bench cost note,
+# Simulations side by side).
+SIM_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+
 test: build unit
 	@rm -rf build/test && mkdir -p build/test
-	@for config in $(SIGNOFF_CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		( signoff run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status ) & \
-	done; wait
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		echo "== signoff run $$config"; \
+		echo "== signoff run $$config -j $(SIM_JOBS)"; \
+		code=0; signoff run $$config -j $(SIM_JOBS) > build/test/$$name.log 2>&1 || code=$$?; \
 		cat build/test/$$name.log; \
-		code=$$(cat build/test/$$name.status 2>/dev/null || echo 1); \
 		[ "$$code" = 0 ] || status=1; \
 	done; exit $$status
 

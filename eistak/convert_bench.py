@@ -26,6 +26,7 @@ HIGH_PS = 250.0
 # k is expected near -8 ps + 25 ps * k. Transition 6 is placed first, and
 # each next one is predicted from those placed before it.
 GUESS = placement.Guess(offset_ps=-8.0, lsb_ps=25.0)
+CAL_STOP_AHEAD = 10e-9     # before the spare calibration frame rises
 ORDER = (6, 7, 5, 8, 4, 3, 2, 1)
 
 
@@ -76,7 +77,9 @@ class Converter:
 
     def calibrate(self):
         self.session.command("save " + " ".join(f"v({name})" for name in THERM + TRIM + ["done"]))
-        end = stimulus.TEST_START
+        # The search has decided its last bit once the frame before the spare
+        # one is sampled, so the calibration stops before the spare frame.
+        end = stimulus.CAL_START + (stimulus.CAL_FRAMES - 1) * stimulus.CAL_PERIOD - CAL_STOP_AHEAD
         # the maximum step of the benches that calibrate (bench cost note, Maximum step in idle time)
         self.session.command(f"tran 1n {end:.6e} 0 10n")
         waves = self._waves(THERM + TRIM + ["done"])

@@ -17,7 +17,7 @@ class Guess:
     """Where the transitions are expected: transition k near offset_ps + k * lsb_ps."""
     offset_ps: float
     lsb_ps: float
-    spread_ps: float = 3.0     # typical error of a prediction, about one code's DNL
+    spread_ps: float = 4.0     # typical error of a prediction, about one code's DNL
     levels: tuple = ()         # transitions 1 to 8 from a model, in place of the line
 
 
@@ -78,16 +78,24 @@ def _predict(k, placed, guess):
     return guess.offset_ps + guess.lsb_ps * k
 
 
-def _split(lo, hi, centre, scale, margin):
+def _split(lo, hi, centre, scale, resolution):
     """The point that halves the chance of holding a transition expected near centre inside (lo, hi).
 
     The chance follows a Cauchy spread, whose heavy tails make the search
-    step on by growing steps when a prediction misses by far."""
+    step on by growing steps when a prediction misses by far. The point is
+    taken on a grid of resolution steps with centre in the middle of a cell,
+    so the last bracket closes at one resolution step and not just above it,
+    which would cost one more conversion."""
     def chance(x):
         return math.atan((x - centre) / scale) / math.pi
     half = (chance(lo) + chance(hi)) / 2
-    x = centre + scale * math.tan(math.pi * half)
-    return min(max(x, lo + margin), hi - margin)
+    base = centre - resolution / 2
+    first = math.floor((lo - base) / resolution) + 1
+    last = math.ceil((hi - base) / resolution) - 1
+    points = [base + j * resolution for j in range(first, last + 1) if lo < base + j * resolution < hi]
+    if not points:
+        return (lo + hi) / 2
+    return min(points, key=lambda x: abs(chance(x) - half))
 
 
 def place(convert, guess, low_ps, high_ps, resolution_ps=1.0, limit=80, order=range(1, TOP_CODE + 1),
@@ -132,7 +140,7 @@ def place(convert, guess, low_ps, high_ps, resolution_ps=1.0, limit=80, order=ra
             lo, hi = (below, above) if rising else (-above, -below)
             if hi - lo <= resolution_ps:
                 break
-            take(sign * _split(lo, hi, centre, guess.spread_ps, resolution_ps / 4))
+            take(sign * _split(lo, hi, centre, guess.spread_ps, resolution_ps))
         placed[k] = (below + above) / 2
     try:
         levels = [None] * (first - 1) + measure.transitions(samples, codes=range(first, TOP_CODE + 1))

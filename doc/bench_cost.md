@@ -534,3 +534,106 @@ ss the model landed so low that transition 1 lay below a zero interval, where
 no conversion can place it (a clkb already high when clka rises counts as a
 zero interval), and the model bench stopped. The bench now takes the
 transistor LSB from the transitions above zero in that case (commit b6271a6).
+
+## Transient tolerance with the co-simulated FSM
+
+In a circuit that holds XSPICE code models, ngspice took the same steps
+whatever trtol the options line gave, and took longer steps only when the
+shell variable xtrtol was set (`set xtrtol=7` in .spiceinit). That is why
+trtol made no difference in the decks with the FSM (Simulator options judged
+on the placement, above). The convert deck at trim 8 and tt, three
+conversions (100 ps, 37 ps, 150 ps), took 405, 356 and 426 timepoints with
+trtol=1 or trtol=7 on the options line, and 187, 170 and 203 with `set
+xtrtol=7`, about half the CPU time.
+
+The looser tolerance was judged on the placement, at trim 8 and tt without
+mismatch on the extracted lines, with each transition bisected to 0.2 ps
+(deck of `signoff sim signoff/eistak.toml convert --corner tt --samples 0`,
+run through eistak.convert_bench.open_converter with the options changed):
+
+| setting | conversions | transitions 1 to 8 (ps) | moved against trtol=1 (ps) |
+|---|---|---|---|
+| trtol=1 (as used) | 55 | 12.39 43.89 67.31 89.80 113.28 137.06 161.60 186.99 | (reference) |
+| xtrtol=2 | 55 | 12.67 43.29 67.09 89.40 112.55 136.47 160.59 185.84 | +0.28 -0.60 -0.22 -0.40 -0.73 -0.59 -1.01 -1.15 |
+| xtrtol=7 | 59 | 12.89 44.17 65.02 87.27 111.11 134.60 160.45 185.04 | +0.50 +0.28 -2.29 -2.53 -2.16 -2.45 -1.15 -1.95 |
+
+Both move transitions by more than the 0.5 ps of the placement, so trtol stays
+at 1 and xtrtol is not set. The xtrtol=2 run saved 15% of the CPU time of the
+reference run beside it.
+
+## Grid-aligned splitting
+
+The placement split each bracket where it halves the chance of holding the
+transition, at any point. A bracket then often closed at 1.1 ps to 1.9 ps and
+took one more conversion to reach 1 ps. The split is now taken on a grid of
+1 ps cells with the predicted transition in the middle of a cell, and the
+Cauchy spread of a prediction is 4 ps instead of 3 ps. The conversion counts
+were first compared on stepped records with known transitions (the records of
+the three runs in the table of Convert bench, placement, and 200 drawn records
+with an LSB of 20 ps to 28 ps, offsets of sigma 8 ps and code widths of
+sigma 5 ps; a script outside the repository that calls eistak.placement):
+
+| split | no mismatch | sample 1 | sample 2 | 200 drawn records, mean (worst) |
+|---|---|---|---|---|
+| anywhere, spread 3 ps | 39 | 41 | 44 | 46.1 (56) |
+| on the 1 ps grid, spread 4 ps | 35 | 38 | 40 | 41.6 (49) |
+
+Every record was placed within 0.5 ps both ways. On the simulator, `signoff
+sim signoff/eistak.toml convert --corner tt --samples 0` took 35 conversions
+against 38 before, with trim 8, an LSB of 24.30 ps (24.22 ps before), a worst
+DNL of 0.27 LSB and a worst INL of 0.24 LSB; `signoff sim
+signoff/eistak_lines.toml lines --corner tt` took 34 conversions and gave a
+DNL of 0.22 LSB and an LSB of 24.21 ps. The prediction of each transition
+from those placed before it is left as it was: its error, about one code's
+DNL, is what the remaining conversions pay for.
+
+## Race margins at the transitions
+
+A second try at better predictions measured, in conversions 0.5 ps above each
+placed transition (trim 8, tt, no mismatch), the time from s(k-1) rising to
+pn(k) falling for every stage that the start edge passed, less the distance
+from that conversion down to transition k. At its own transition the margin of
+every stage lay at 146.1 ps to 147.0 ps, but seen from the conversion one code
+higher it read 152 ps to 159 ps, and from 250 ps 144.5 ps to 154.2 ps, so a
+conversion predicts the transition below it no better than the line through
+the placed transitions does. It is not used.
+
+## Calibration stops before the spare frame
+
+The FSM decides its last bit on the ninth calibration frame, and the tenth is
+a spare (stimulus, CALIBRATION). The convert bench now ends its calibration
+transient 10 ns before the spare frame rises, and still fails if done has not
+risen by then. At tt the calibration took 7526 accepted timepoints, of which
+the spare frame held 697 (its rising and falling edges), so about 9% of the
+calibration is saved in each of the 23 convert runs. The landing trim and every
+figure at tt were as before (trim 8, run above). The calibrate, function,
+power and main benches keep the whole calibration, because they judge or use
+the time after done.
+
+## Simulations side by side
+
+The CPU time of one simulation grows with the number of simulations running
+beside it on this machine. Three conversions of the convert deck at trim 8 and
+tt, one process each, run at one time:
+
+| processes side by side | CPU time of one conversion |
+|---|---|
+| 1 | 2.9 s to 3.9 s |
+| 4 | 4.4 s to 6.9 s |
+| 8 | 6.2 s to 9.6 s |
+
+With eight at once the machine converts about 1.05 times a second against 0.8
+times with four, so the last four simulations buy 25% of wall time for about
+50% more CPU time. `make test` used to run both configurations side by side,
+each with one simulation a core, so up to 16 simulations shared 8 cores. The
+configurations now run one after the other with at most four simulations at
+once (SIM_JOBS in the Makefile, fewer on a machine with fewer cores).
+
+The same measurement is not steady over a session: later on the same day, with
+no other process of ours on the machine, one process alone took 13.4 s to
+15.8 s a conversion, then 10.6 s and 4.9 s in two runs a minute apart, with
+the same 405, 356 and 426 timepoints. The machine is a virtual one, and its
+host's load shows in the CPU time of every run. A CPU sum of one CI run is
+therefore a figure of that run, and the counts that do not move with the
+host (conversions of a placement, timepoints of a conversion) are given
+beside it here.
