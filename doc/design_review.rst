@@ -220,9 +220,9 @@ pending list through the ``inl``, ``offset_sigma`` and ``sample_trim`` items.
        corner, counts every device of a stage in the jitter and adds the bias
        noise coherently over the stages an edge passes.
      - ``model`` bench at tt, ss and ff (``model_agreement`` and ``jitter``
-       rows) in the clean-clone run at commit b3d8eca (3.8%, 1.3% and 5.4%;
-       jitter 0.13 LSB at ss); the planted fault hold7_wire_tenfold (22.2% at
-       tt, 15.5% at ff; ss pending, fault_figures).
+       rows) in the clean-clone run at commit 1e90c64 (3.9%, 1.0% and 5.5%;
+       jitter 0.13 LSB at ss); the planted fault hold7_wire_tenfold fails the
+       row in that run at every corner (23.2%, 52.1% and 15.0%).
    * - RV-6
      - high
      - A 5 ps staircase placed each transition within 2.5 ps, so a code width
@@ -230,23 +230,26 @@ pending list through the ``inl``, ``offset_sigma`` and ``sample_trim`` items.
        shown to be met.
      - The convert and lines benches place every transition 1 to 8 to 0.5 ps
        (0.02 LSB) by prediction and bisection, each conversion a run of its own
-       from the operating point at the landing trim, with 38 to 44
+       from the operating point at the landing trim, with 34 to 51
        conversions against the 49 frames of the staircase.
      - ``convert`` bench at tt, ss, ff and over 20 samples, ``lines`` bench at
        tt, ss and ff; ``tests/test_placement.py``; the same two samples placed
        both ways at tt (bench cost note, Convert bench: placement); clean-clone run at commit
-       b3d8eca (dnl 0.28, 0.50 and 0.15 LSB at tt, ss and ff).
+       1e90c64 (dnl 0.27, 0.46 and 0.20 LSB at tt, ss and ff).
    * - RV-7
      - high
      - CI took 89 min on 8 cores, about 11.7 CPU-hours, and a clean-clone
        ``make sim`` 33.5 min, and two circuit faults reran the function bench.
      - Fewer and cheaper runs: the placement, device bypass, a 10 ns maximum
        step in the benches that calibrate, a shorter function staircase, the
-       circuit faults on the short ``codes`` bench, and ``make sim`` on the
-       short ``main`` bench.
+       circuit faults on the short ``codes`` bench, ``make sim`` on the
+       short ``main`` bench, a placement split on a 1 ps grid, and at most
+       four simulations at once.
      - CPU time of every bench and the CPU sum of the clean-clone run in the
-       README; the clean-clone run at commit b3d8eca took 5.6 CPU-hours and 54
-       min (pending, bench_cost), and ``make sim`` 258 s on a clean clone.
+       README; the clean-clone run at commit 1e90c64 took 4.24 CPU-hours and
+       82 min with at most four simulations at once, against 5.6 CPU-hours at
+       commit b3d8eca (pending, bench_cost), and ``make sim`` 258 s on a clean
+       clone of commit 66d94e4.
    * - RV-8
      - medium
      - A starved share of half the stage delay doubled the stage sigma, while

@@ -38,7 +38,7 @@ SWEEP_STEP = 0.002             # V, for the trip and slicing levels
 
 # TRANSISTOR PLACEMENT
 PLACEMENT_ORDER = (6, 7, 5, 4, 3, 2, 1)
-PLACEMENT_SPREAD_PS = 2.0      # the model's transitions after the shift of its offset
+PLACEMENT_SPREAD_PS = 2.0      # a transition against the line through those placed before it
 PLACEMENT_LOW_PS = -40.0       # a model that lands low can put transition 1 near zero
 
 MISMATCH_SIGMA_PS = 5.2        # one pair's LSB sigma, pair bench at tt over 20 samples
@@ -496,10 +496,12 @@ def run(runner, environment, vdd):
     jitter = model.jitter(stage_noise[1], stage_noise[2], bias_noise[1], bias_noise[2], stages)
 
     # transistors at the landing code
-    # Transitions 1 to 7 are placed to 0.5 ps, each predicted from the
-    # model's own, moved by the mean error of those placed before it.
+    # Transitions 1 to 7 are placed to 0.5 ps. The first is predicted from the
+    # model's offset and LSB, each next one from the line through those placed
+    # before it, which took fewer conversions than the model's own transitions
+    # shifted by their mean error (bench cost note, Model bench placement).
     lsb = predicted.lsb_ps
-    guess = placement.Guess(predicted.offset_ps, lsb, PLACEMENT_SPREAD_PS, tuple(levels))
+    guess = placement.Guess(predicted.offset_ps, lsb, PLACEMENT_SPREAD_PS)
     start = cpu_seconds()
     placed, bubbles = convert_bench.place_at(folder / "placement", environment, vdd, landing, guess,
                                              order=PLACEMENT_ORDER, low_ps=PLACEMENT_LOW_PS, below_low=True)

@@ -36,53 +36,53 @@ and the convert samples are those of the inl row.
 
 <!-- results: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit b3d8eca (2026-12-24, 54 min on 8 cores; its faults check failed on the model fault at ss, mended at commit b6271a6).
+From the clean-clone run of `.ci/run` at commit 1e90c64 (2026-12-24, 82 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
 | function_typical | 0 |  |  | at most 0 | codes | extracted tdc_lines, other cells schematic |
 | function | 0 | 0 | 0 | at most 0 | codes | extracted tdc_lines, other cells schematic |
-| lsb | 24.22 | 25.68 | 23.01 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
-| dnl | 0.2768 | 0.5026 | 0.148 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
-| inl | 1.223 (worst of 20 samples) |  |  | at most 0.8 | LSB | extracted tdc_lines, other cells schematic |
+| lsb | 24.3 | 25.63 | 23.09 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
+| dnl | 0.2709 | 0.4629 | 0.1999 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
+| inl | 1.217 (worst of 20 samples) |  |  | at most 0.8 | LSB | extracted tdc_lines, other cells schematic |
 | calibration_time | 2.764 | 2.761 | 2.768 | at most 5 | us | extracted tdc_lines, other cells schematic |
 | power | 7.972 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
 | dac_full_scale | 1.389 | 1.387 | 1.389 | at most 4 | uA | extracted tdc_lines, other cells schematic |
 | jitter |  | 0.1295 |  | at most 0.3 | LSB rms | model (estimate) on block runs (extracted tdc_lines, other cells schematic) |
-| model_agreement | 3.814 | 1.255 | 5.407 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
+| model_agreement | 3.878 | 0.977 | 5.518 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
 | logic_bench | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | logic_reset | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | flow_setup | 5.366 |  |  | at least 0 | ns | routed design |
 | flow_hold | 0.1092 |  |  | at least 0 | ns | routed design |
 | flow_violations | 0 |  |  | at most 0 |  | routed design |
 | power_stretch | 7.972 |  |  | at most 10 (stretch) | uW | extracted tdc_lines, other cells schematic |
-| dnl_stretch | 0.2768 | 0.5026 | 0.148 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
+| dnl_stretch | 0.2709 | 0.4629 | 0.1999 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
 | codes | 0 |  |  |  | codes | extracted tdc_lines, other cells schematic |
 
 | sample | LSB (ps) | offset (ps) | trim | INL (LSB) | DNL (LSB) |
 |---|---|---|---|---|---|
-| 1 | 22.07 | 5.3 | 7 | 0.30 | 0.33 |
-| 2 | 26.14 | -17.2 | 8 | 0.39 | 0.31 |
-| 3 | 23.29 | -3.7 | 6 | 0.33 | 0.36 |
-| 4 | 21.64 | 7.3 | 10 | 0.30 | 0.32 |
-| 5 | 24.00 | -1.3 | 6 | 0.45 | 0.46 |
-| 6 | 22.07 | 10.9 | 10 | 1.22 | 1.19 |
-| 7 | 26.34 | -14.5 | 12 | 0.58 | 0.35 |
-| 8 | 23.26 | -2.2 | 6 | 0.26 | 0.21 |
-| 9 | 23.34 | -4.9 | 7 | 0.24 | 0.23 |
-| 10 | 24.31 | -6.8 | 8 | 0.29 | 0.35 |
-| 11 | 27.71 | -26.4 | 8 | 0.23 | 0.29 |
-| 12 | 26.18 | -18.0 | 8 | 0.40 | 0.46 |
-| 13 | 23.19 | -6.2 | 8 | 0.62 | 0.37 |
-| 14 | 19.85 | 13.1 | 15 | 0.92 | 1.13 |
-| 15 | 25.13 | -10.1 | 12 | 0.18 | 0.23 |
-| 16 | 25.09 | -2.8 | 8 | 0.68 | 0.55 |
-| 17 | 25.69 | -8.2 | 7 | 0.46 | 0.58 |
-| 18 | 22.99 | 1.5 | 7 | 0.82 | 0.42 |
-| 19 | 23.82 | -5.9 | 7 | 0.53 | 0.52 |
-| 20 | 23.36 | 0.4 | 11 | 0.42 | 0.49 |
+| 1 | 22.11 | 5.1 | 7 | 0.28 | 0.31 |
+| 2 | 26.10 | -16.9 | 8 | 0.37 | 0.29 |
+| 3 | 23.27 | -3.7 | 6 | 0.33 | 0.33 |
+| 4 | 21.67 | 7.2 | 10 | 0.32 | 0.34 |
+| 5 | 24.08 | -1.6 | 6 | 0.47 | 0.47 |
+| 6 | 22.07 | 10.9 | 10 | 1.22 | 1.22 |
+| 7 | 26.29 | -14.3 | 12 | 0.59 | 0.37 |
+| 8 | 23.22 | -2.2 | 6 | 0.27 | 0.21 |
+| 9 | 23.24 | -4.4 | 7 | 0.24 | 0.23 |
+| 10 | 24.28 | -6.3 | 8 | 0.28 | 0.34 |
+| 11 | 27.67 | -26.2 | 8 | 0.24 | 0.28 |
+| 12 | 26.13 | -17.9 | 8 | 0.41 | 0.49 |
+| 13 | 23.27 | -6.4 | 8 | 0.59 | 0.37 |
+| 14 | 19.67 | 13.7 | 15 | 0.94 | 1.21 |
+| 15 | 25.18 | -10.5 | 12 | 0.19 | 0.23 |
+| 16 | 25.23 | -3.2 | 8 | 0.67 | 0.53 |
+| 17 | 25.80 | -8.6 | 7 | 0.49 | 0.60 |
+| 18 | 23.01 | 1.5 | 7 | 0.81 | 0.43 |
+| 19 | 23.86 | -6.1 | 7 | 0.55 | 0.54 |
+| 20 | 23.43 | 0.0 | 11 | 0.41 | 0.46 |
 
-Over 20 samples: INL worst 1.22 LSB and median 0.41 LSB, offset sigma 9.9 ps, LSB 19.85 ps to 27.71 ps.
+Over 20 samples: INL worst 1.22 LSB and median 0.41 LSB, offset sigma 9.8 ps, LSB 19.67 ps to 27.67 ps.
 
 <!-- end of results -->
 
@@ -186,35 +186,39 @@ nearly all of it CPU time and more than half of it in the routers' pin access.
 
 ## Bench cost
 
-CPU time of one run in the clean-clone run of `.ci/run` named below, where
-every core was busy, so an idle core is faster. A deck reports ngspice's
-"Total analysis time" in its log and a command bench its own cpu_s. The whole
-of `make test` in that run took 20155 s of CPU (20060 s user and 95 s system,
-5.6 CPU-hours, from the line that `.ci/run` prints) and 54 min on 8 cores,
-against 11.7 CPU-hours and 89 min at commit 103aba1 and the 4 CPU-hours of the
-plan (pending, bench_cost). The changes that were made and the options that
-were tried and rejected are in the bench cost note (doc/).
+CPU time of one run in the clean-clone run of `.ci/run` named below, with at
+most four simulations at once, so an idle core is faster. A deck reports
+ngspice's "Total analysis time" in its log and a command bench its own cpu_s.
+The whole of `make test` in that run took 15263 s of CPU (15161 s user and
+102 s system, 4.24 CPU-hours, from the line that `.ci/run` prints; 15123 s of
+it in the runs below) and 82 min on 8 cores, against 5.6 CPU-hours and 54 min
+at commit b3d8eca, 11.7 CPU-hours and 89 min at commit 103aba1, and the 4
+CPU-hours of the plan (pending, bench_cost). The CPU time of one run moves
+with the load of the machine's host: one conversion took 2.9 s to 15.8 s of
+CPU alone on this machine at different times of the same day. The changes
+that were made and the options that were tried and rejected are in the bench
+cost note (doc/).
 
 <!-- cost: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit b3d8eca (2026-12-24, 54 min on 8 cores; its faults check failed on the model fault at ss, mended at commit b6271a6), every core busy.
+From the clean-clone run of `.ci/run` at commit 1e90c64 (2026-12-24, 82 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS), with the CPU time of each run from its own log.
 
 | configuration | bench | runs | CPU time of one run (s) | median (s) |
 |---|---|---|---|---|
-| eistak | calibrate | 3 | 201 to 232 | 219 |
-| eistak | codes | 1 | 120 | 120 |
-| eistak | codes (planted faults) | 2 | 131 to 131 | 131 |
-| eistak | convert | 23 | 476 to 783 | 549 |
+| eistak | calibrate | 3 | 148 to 185 | 173 |
+| eistak | codes | 1 | 139 | 139 |
+| eistak | codes (planted faults) | 2 | 157 to 163 | 160 |
+| eistak | convert | 23 | 269 to 459 | 395 |
 | eistak | dac | 3 | not in the logs |  |
 | eistak | flow | 1 | not in the logs |  |
-| eistak | function | 3 | 865 to 969 | 918 |
+| eistak | function | 3 | 655 to 737 | 692 |
 | eistak | logic | 1 | not in the logs |  |
 | eistak | logic (planted faults) | 1 | not in the logs |  |
-| eistak | model | 3 | 383 to 477 | 394 |
-| eistak | model (planted faults) | 3 | 512 to 534 (1 logs without a time) | 523 |
-| eistak | power | 1 | 277 | 277 |
-| eistak_lines | lines | 3 | 96 to 130 | 106 |
-| eistak_lines | lines (planted faults) | 3 | 53 to 85 | 55 |
+| eistak | model | 3 | 377 to 490 | 395 |
+| eistak | model (planted faults) | 3 | 369 to 529 | 414 |
+| eistak | power | 1 | 263 | 263 |
+| eistak_lines | lines | 3 | 51 to 66 | 57 |
+| eistak_lines | lines (planted faults) | 3 | 20 to 35 | 28 |
 
 <!-- end of cost -->
 
@@ -227,11 +231,13 @@ solver, and the benches that calibrate take steps of up to 10 ns in idle time.
 The two circuit faults run the codes bench, eleven frames at a fixed trim,
 in place of the function bench.
 
-The convert bench is two thirds of the sum. Each of its 23 runs calibrates
-(119 s to 199 s) and then converts 38 to 58 times, and a conversion from the
-operating point costs about as much as a frame of the old staircase, 7 s to
-11 s with every core busy. The model bench places transitions 1 to 7 the same
-way at the model's landing code (36 conversions at tt).
+The convert bench is three fifths of the sum. Each of its 23 runs calibrates
+(72 s to 130 s, up to the frame before the spare one) and then converts 34 to
+51 times, and a conversion from the operating point costs about as much as a
+frame of the old staircase, 5 s to 8 s in that run. The model bench places
+transitions 1 to 7 the same way at the model's landing code (31 conversions at
+tt in that run; it now predicts them from the line through those placed, which
+took 27 in a replay of the same record).
 
 Rows that are not met yet, and parts that are not built yet, are listed in
 `signoff/pending` with their reasons.
@@ -242,7 +248,7 @@ Rows that are not met yet, and parts that are not built yet, are listed in
 |---|---|
 | `make layout` | draws the line array into build/gds/tdc_lines.gds |
 | `make sim` | the main job: builds the FSM and the stimuli, then runs the main bench at tt (calibration by the FSM, then one conversion in the middle of every code, one below zero and one without a stop edge) and prints the trim, each code, the code faults and ngspice's CPU time. On a clean clone of commit 66d94e4 with no other simulation on the machine it took 258 s from start to end (255 s of user CPU, 238 s of ngspice analysis) |
-| `make test` | the tests: the Python unit tests, then `signoff run` whole on each configuration in `signoff/`, side by side |
+| `make test` | the tests: the Python unit tests, then `signoff run` whole on each configuration in `signoff/`, one after the other, each with at most four simulations at once (`SIM_JOBS`) |
 | `make flow` | places and routes the logic with the stock OpenROAD flow in build/flow, and prints its worst slack and violation count |
 | `signoff sim signoff/eistak_lines.toml lines --corner tt` | the lines bench of the drawn array at one corner: places transitions 1 to 8 within 0.5 ps and prints the DNL, LSB, offset, conversions and CPU time |
 | `make crossings` | outside CI: the stage and calibrate benches at every crossing of process with 1.7 V, 1.9 V, -20 C and 85 C, and with the passives against the transistors; writes doc/crossings.md |

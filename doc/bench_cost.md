@@ -637,3 +637,37 @@ host's load shows in the CPU time of every run. A CPU sum of one CI run is
 therefore a figure of that run, and the counts that do not move with the
 host (conversions of a placement, timepoints of a conversion) are given
 beside it here.
+
+## Model bench placement
+
+The model bench placed the transistors' transitions 1 to 7 from the model's
+own transitions, moved by the mean error of those placed (spread 2 ps). The
+model's code widths differ from the transistors' by a few ps, so each
+prediction missed by about that much. Replayed on stepped records with the
+transistors' transitions of the clean-clone run at commit 1e90c64 (transition 8
+taken one LSB above transition 7), with the model's transitions of the same
+run as the guess:
+
+| corner | model's transitions, spread 2 ps (as run) | line through those placed, spread 2 ps | line, spread 4 ps |
+|---|---|---|---|
+| tt | 31 | 27 | 30 |
+| ss | 41 | 34 | 34 |
+| ff | 34 | 27 | 31 |
+
+The bench now predicts from the line with a 2 ps spread. The replayed count
+at tt matched the run (31 conversions).
+
+## Clean-clone run at commit 1e90c64
+
+With the grid split, the calibration that ends before the spare frame and the
+configurations run one after the other with at most four simulations at once,
+`.ci/run` on a clean clone with an empty HOME exited 0 in 82 min on 8 cores
+(SIGNOFF OPEN on eistak, whose only open item is the inl row, and SIGNOFF PASS
+on eistak_lines; faults 4 of 4 caught). `make test` took 15263 s of CPU
+(15161 s user and 102 s system, 4.24 CPU-hours), against 20155 s at commit
+b3d8eca. The runs' own logs hold 15123 s of it: convert 8980 s (23 runs, 34
+to 51 conversions each), function 2084 s, model 1261 s, model fault 1312 s,
+calibrate 506 s, codes and its faults 459 s, power 263 s, lines and its fault
+257 s. The sum is still above the 4 CPU-hours of the plan (pending,
+bench_cost). The model bench's placement from the line (Model bench
+placement, above) came after this run.

@@ -48,53 +48,53 @@ calibrated LSB by -o/6.
 
 <!-- results: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit b3d8eca (2026-12-24, 54 min on 8 cores; its faults check failed on the model fault at ss, mended at commit b6271a6).
+From the clean-clone run of `.ci/run` at commit 1e90c64 (2026-12-24, 82 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
 | function_typical | 0 |  |  | at most 0 | codes | extracted tdc_lines, other cells schematic |
 | function | 0 | 0 | 0 | at most 0 | codes | extracted tdc_lines, other cells schematic |
-| lsb | 24.22 | 25.68 | 23.01 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
-| dnl | 0.2768 | 0.5026 | 0.148 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
-| inl | 1.223 (worst of 20 samples) |  |  | at most 0.8 | LSB | extracted tdc_lines, other cells schematic |
+| lsb | 24.3 | 25.63 | 23.09 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
+| dnl | 0.2709 | 0.4629 | 0.1999 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
+| inl | 1.217 (worst of 20 samples) |  |  | at most 0.8 | LSB | extracted tdc_lines, other cells schematic |
 | calibration_time | 2.764 | 2.761 | 2.768 | at most 5 | us | extracted tdc_lines, other cells schematic |
 | power | 7.972 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
 | dac_full_scale | 1.389 | 1.387 | 1.389 | at most 4 | uA | extracted tdc_lines, other cells schematic |
 | jitter |  | 0.1295 |  | at most 0.3 | LSB rms | model (estimate) on block runs (extracted tdc_lines, other cells schematic) |
-| model_agreement | 3.814 | 1.255 | 5.407 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
+| model_agreement | 3.878 | 0.977 | 5.518 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
 | logic_bench | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | logic_reset | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | flow_setup | 5.366 |  |  | at least 0 | ns | routed design |
 | flow_hold | 0.1092 |  |  | at least 0 | ns | routed design |
 | flow_violations | 0 |  |  | at most 0 |  | routed design |
 | power_stretch | 7.972 |  |  | at most 10 (stretch) | uW | extracted tdc_lines, other cells schematic |
-| dnl_stretch | 0.2768 | 0.5026 | 0.148 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
+| dnl_stretch | 0.2709 | 0.4629 | 0.1999 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
 | codes | 0 |  |  |  | codes | extracted tdc_lines, other cells schematic |
 
 | sample | LSB (ps) | offset (ps) | trim | INL (LSB) | DNL (LSB) |
 |---|---|---|---|---|---|
-| 1 | 22.07 | 5.3 | 7 | 0.30 | 0.33 |
-| 2 | 26.14 | -17.2 | 8 | 0.39 | 0.31 |
-| 3 | 23.29 | -3.7 | 6 | 0.33 | 0.36 |
-| 4 | 21.64 | 7.3 | 10 | 0.30 | 0.32 |
-| 5 | 24.00 | -1.3 | 6 | 0.45 | 0.46 |
-| 6 | 22.07 | 10.9 | 10 | 1.22 | 1.19 |
-| 7 | 26.34 | -14.5 | 12 | 0.58 | 0.35 |
-| 8 | 23.26 | -2.2 | 6 | 0.26 | 0.21 |
-| 9 | 23.34 | -4.9 | 7 | 0.24 | 0.23 |
-| 10 | 24.31 | -6.8 | 8 | 0.29 | 0.35 |
-| 11 | 27.71 | -26.4 | 8 | 0.23 | 0.29 |
-| 12 | 26.18 | -18.0 | 8 | 0.40 | 0.46 |
-| 13 | 23.19 | -6.2 | 8 | 0.62 | 0.37 |
-| 14 | 19.85 | 13.1 | 15 | 0.92 | 1.13 |
-| 15 | 25.13 | -10.1 | 12 | 0.18 | 0.23 |
-| 16 | 25.09 | -2.8 | 8 | 0.68 | 0.55 |
-| 17 | 25.69 | -8.2 | 7 | 0.46 | 0.58 |
-| 18 | 22.99 | 1.5 | 7 | 0.82 | 0.42 |
-| 19 | 23.82 | -5.9 | 7 | 0.53 | 0.52 |
-| 20 | 23.36 | 0.4 | 11 | 0.42 | 0.49 |
+| 1 | 22.11 | 5.1 | 7 | 0.28 | 0.31 |
+| 2 | 26.10 | -16.9 | 8 | 0.37 | 0.29 |
+| 3 | 23.27 | -3.7 | 6 | 0.33 | 0.33 |
+| 4 | 21.67 | 7.2 | 10 | 0.32 | 0.34 |
+| 5 | 24.08 | -1.6 | 6 | 0.47 | 0.47 |
+| 6 | 22.07 | 10.9 | 10 | 1.22 | 1.22 |
+| 7 | 26.29 | -14.3 | 12 | 0.59 | 0.37 |
+| 8 | 23.22 | -2.2 | 6 | 0.27 | 0.21 |
+| 9 | 23.24 | -4.4 | 7 | 0.24 | 0.23 |
+| 10 | 24.28 | -6.3 | 8 | 0.28 | 0.34 |
+| 11 | 27.67 | -26.2 | 8 | 0.24 | 0.28 |
+| 12 | 26.13 | -17.9 | 8 | 0.41 | 0.49 |
+| 13 | 23.27 | -6.4 | 8 | 0.59 | 0.37 |
+| 14 | 19.67 | 13.7 | 15 | 0.94 | 1.21 |
+| 15 | 25.18 | -10.5 | 12 | 0.19 | 0.23 |
+| 16 | 25.23 | -3.2 | 8 | 0.67 | 0.53 |
+| 17 | 25.80 | -8.6 | 7 | 0.49 | 0.60 |
+| 18 | 23.01 | 1.5 | 7 | 0.81 | 0.43 |
+| 19 | 23.86 | -6.1 | 7 | 0.55 | 0.54 |
+| 20 | 23.43 | 0.0 | 11 | 0.41 | 0.46 |
 
-Over 20 samples: INL worst 1.22 LSB and median 0.41 LSB, offset sigma 9.9 ps, LSB 19.85 ps to 27.71 ps.
+Over 20 samples: INL worst 1.22 LSB and median 0.41 LSB, offset sigma 9.8 ps, LSB 19.67 ps to 27.67 ps.
 
 <!-- end of results -->
 
@@ -102,11 +102,11 @@ The drawn line array alone, extracted:
 
 <!-- lines: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit b3d8eca (2026-12-24, 54 min on 8 cores; its faults check failed on the model fault at ss, mended at commit b6271a6).
+From the clean-clone run of `.ci/run` at commit 1e90c64 (2026-12-24, 82 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
-| lines_dnl | 0.1784 | 0.3071 | 0.04364 | at most 0.6 | LSB | extracted |
+| lines_dnl | 0.2227 | 0.3142 | 0.07198 | at most 0.6 | LSB | extracted |
 
 
 <!-- end of lines -->
@@ -171,7 +171,7 @@ build/signoff/eistak.sim.stage`).
 Transfer curve of the convert bench at tt after calibration by the FSM, each
 transition placed within 0.5 ps, and its DNL (codes 1 to 7) and endpoint INL
 (transitions 1 to 8). Extracted lines with the other cells from their
-schematics, the clean-clone run of `.ci/run` at commit b3d8eca.
+schematics, the clean-clone run of `.ci/run` at commit 1e90c64.
 
 ![LSB against trim code](lsb_trim.png)
 
@@ -182,7 +182,7 @@ corners, from the stage bench. Extracted lines, `signoff sim signoff/eistak.toml
 
 Trim code and stop-line bias vbn2 from power-up through the search, calibrate
 bench at the three corners with kit flip-flops on therm. Extracted lines,
-the clean-clone run of `.ci/run` at commit b3d8eca. The co-simulated FSM is
+the clean-clone run of `.ci/run` at commit 1e90c64. The co-simulated FSM is
 evaluated only on input events, so the benches give its clock one pulse 2 ns
 after power-up, while rst_n is low, and trim reads 1000 from then on, as the
 asynchronous reset gives it on silicon.
@@ -192,7 +192,7 @@ asynchronous reset gives it on silicon.
 Worst endpoint INL of each of the 20 mismatch samples at tt, convert bench.
 The dashed line is the 0.8 LSB limit. Extracted lines with the other cells
 from their schematics, every transition placed within 0.5 ps, the clean-clone
-run of `.ci/run` at commit b3d8eca.
+run of `.ci/run` at commit 1e90c64.
 
 ## Layout
 

@@ -420,9 +420,11 @@ machine's eight cores. On the schematic lines (2026-12-23) the errors were
 The transistor LSB in the table comes from the 24-frame staircase of those
 commits, whose steps of 7 ps to 8.5 ps knew each transition to about 3.5 ps.
 The bench now places transitions 1 to 7 to 0.5 ps at the model's landing code
-(eistak/placement.py, the convert bench's deck holding the code), starting
-from the model's own transitions and moving them by the mean error of those
-placed. At tt (commit 5ac80c7, a few other simulations on the machine) it
+(eistak/placement.py, the convert bench's deck holding the code). It first
+started from the model's own transitions, moved by the mean error of those
+placed; it now starts from the model's offset and LSB and predicts each next
+transition from the line through those placed, which needs fewer conversions
+(bench cost note, Model bench placement). At tt (commit 5ac80c7, a few other simulations on the machine) it
 took 36 conversions and 328 s of CPU and read 25.77 ps against the model's
 24.79 ps, 3.8%, with a transistor offset of -7.1 ps. The clean-clone run gives
 every corner.
@@ -477,9 +479,10 @@ In the clean-clone run at commit b3d8eca the fault gave 15.5% at ff (landing
 code 5, model 24.99 ps, transistors 21.63 ps), and at ss the model landed on
 code 3, where transition 1 lies below a zero interval and no conversion can
 place it. The bench now fits the transistor LSB through the transitions above
-zero in that case. A patched copy at ss with that bench placed transitions 2
-to 7 and read 13.2 ps from them, then stopped while printing the missing
-transition, so its ss figure is still to come (pending, fault_figures).
+zero in that case. In the clean-clone run at commit 1e90c64 the fault failed
+the row at every corner: 23.2% at tt (landing code 4, model 21.54 ps,
+transistors 17.49 ps), 52.1% at ss (code 3, 19.93 ps against 13.10 ps from
+transitions 2 to 7) and 15.0% at ff (code 5, 24.99 ps against 21.72 ps).
 
 Before the model took its currents from the DAC deck, the trim DAC with its
 bit 2 leg drawn with two mirror units instead of four was the planted fault.
