@@ -96,7 +96,7 @@ whose cover is not built yet is on the pending list, ``signoff/pending``.
        the start line in the frames after it (20 ps at transitions 6 to 8 at
        12 ns frames). The bias recovers in about 100 ns, so the datasheet
        gives 100 ns as the shortest conversion period and the test frames
-       come every 100 ns (doc/failures/bias-kick-history.md).
+       come every 100 ns (failure note: Bias kick carried from frame to frame).
      - ``function`` bench repeats the staircase downwards and counts a fault
        where a transition moves by more than one 10 ps step.
 
@@ -139,7 +139,7 @@ carries and the bench, row or run that covers it.
      - The stop-stage bias fault was said to lose a code, which its run
        contradicted.
      - The patch now says that code 5 narrows because of the soft close.
-       The case stays in as a listed miss (doc/failures/stop-stage-bias-fault.md).
+       The case stays in as a listed miss (failure note: A stop stage on the wrong bias does not lose its code).
      - ``capture`` bench: soft-close curve (stage delay against closing
        margin) at tt, ss and ff; fault entry of ``function_typical``;
        ``model`` bench, which measures the curve in its own deck and carries
@@ -160,18 +160,18 @@ carries and the bench, row or run that covers it.
        extracted lines (0.40 uA to 1.00 uA in 40 nA steps on the schematic
        lines). The
        starved part of a stage stays below half at the slow and hot
-       crossings (doc/failures/starved-cell-tradeoff.md, pending).
-     - ``make crossings``, recorded in doc/crossings.md; ``lsb`` row at
+       crossings (failure note: A strongly starved cell gains corner spread and loses matching, pending).
+     - ``make crossings``, recorded in Crossings of the specified ranges; ``lsb`` row at
        every corner.
    * - FL-6
      - high
      - Worst endpoint INL over the 20 samples was 1.00 LSB.
      - Not fixed (0.94 LSB in the clean-clone run at commit 769f0c8 on the
        schematic lines, 1.23 LSB at commit 103aba1 on the extracted lines,
-       doc/failures/extracted-mismatch-samples.md). The pair bench measures
+       failure note: Mismatch samples on the extracted lines). The pair bench measures
        a pair-LSB sigma of 4.6 ps to 5.8 ps on the schematic, twice the
        budget; the cell sweep found no size that lowers it
-       without losing the trim range (doc/failures/starved-cell-tradeoff.md).
+       without losing the trim range (failure note: A strongly starved cell gains corner spread and loses matching).
      - ``inl`` row over 20 samples (pending); ``pairs`` bench over 20
        samples.
    * - FL-7
@@ -256,5 +256,5 @@ pending list through the ``inl``, ``offset_sigma`` and ``sample_trim`` items.
        the widened trim already landed on codes 4 to 12 at every crossing.
      - The starved-part budget is withdrawn. The trim-range budget (codes 2 to
        13 at every crossing and in every sample) carries its purpose.
-     - ``make crossings`` (doc/crossings.md); the rerun after the stage is
+     - ``make crossings`` (Crossings of the specified ranges); the rerun after the stage is
        resized is pending with the ``inl`` item.

@@ -30,7 +30,7 @@ WAKE_AT = 2e-9              # one clock pulse in reset, for d_cosim (clock_point
 # risen and the stop-line bias has settled (calibrate bench). They come every
 # 100 ns: each stage that fires kicks its line's bias, which on the drawn lines
 # takes about 100 ns to recover, and at 12 ns a run of high codes slowed the
-# start line by 2 ps a stage for the frames after it (doc/failures/bias-kick-history.md).
+# start line by 2 ps a stage for the frames after it (failure note: Bias kick carried from frame to frame).
 TEST_START = CAL_END + 0.1e-6
 TEST_PERIOD = 100e-9
 TEST_HIGH = 6e-9

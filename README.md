@@ -91,7 +91,7 @@ On the extracted lines the model bench at tt fits tau1 = 239 ps and tau2 =
 FSM lands on code 8 at tt and ss and 6 at ff. The two worst mismatch samples
 (6 and 14) have their two top codes 15 ps to 25 ps too wide, and sample 14
 rails the trim at code 15 with an LSB of 19.6 ps. In sample 6, start stage S7
-is 18 ps slower than nominal (doc/failures/extracted-mismatch-samples.md). The stage bench on the
+is 18 ps slower than nominal (failure note: Mismatch samples on the extracted lines). The stage bench on the
 schematic lines gave a stage LSB of 6.3, 25.8, 29.0 and 36.1 ps at codes 0, 6,
 8 and 15 (commit 769f0c8); the crossings table gives it on the extracted lines
 at every crossing.
@@ -99,11 +99,11 @@ at every crossing.
 At every crossing of process with 1.7 V, 1.9 V, -20 C and 85 C, and with the
 passives against the transistors, the FSM lands on codes 4 to 12 and settles
 within 2.77 us of reset release (`make crossings`, 2026-12-24, calibrate
-bench, extracted lines, doc/crossings.md). The starved part of a stage was
+bench, extracted lines; Crossings of the specified ranges). The starved part of a stage was
 0.2 to 0.5 of its delay over the crossings on the schematic, not the half
 that the plan asks for, and the pair-LSB sigma is 4.6 ps to
 5.8 ps over 20 mismatch samples against a 2.5 ps budget
-(doc/failures/starved-cell-tradeoff.md).
+(failure note: A strongly starved cell gains corner spread and loses matching).
 
 ### Drawn line array
 

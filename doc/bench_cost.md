@@ -193,7 +193,7 @@ in the fault runs that followed with fewer runs beside them.
 
 The converter benches now simulate the extraction of the drawn array (about
 1900 capacitors more than the schematic lines) and run their test frames every
-100 ns instead of 12 ns (doc/failures/bias-kick-history.md). The gap costs
+100 ns instead of 12 ns (failure note: Bias kick carried from frame to frame). The gap costs
 little, because nothing switches in it and the simulator takes its 1 ns
 maximum step: a short deck of nine frames (eight at one interval, then one
 with both edges free) took 88 s to 130 s at a 12 ns period and 92 s to 113 s

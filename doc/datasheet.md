@@ -33,7 +33,7 @@ edge.
 | item | value | note |
 |---|---|---|
 | clka high | 5 ns to 500 ns | the test frames use 6 ns, and a conversion takes about 4 ns from clka rising to the capture strobe |
-| conversion period | at least 100 ns (1 us at 1 MS/s) | each conversion kicks the line biases, which recover in about 100 ns; at a 12 ns period a run of high codes slowed the start line in the frames after it (doc/failures/bias-kick-history.md). |
+| conversion period | at least 100 ns (1 us at 1 MS/s) | each conversion kicks the line biases, which recover in about 100 ns; at a 12 ns period a run of high codes slowed the start line in the frames after it (failure note: Bias kick carried from frame to frame). |
 | Δt range | 0 to about 200 ps | Δt of zero or below reads 0, beyond transition 8 and a missing clkb read 8 |
 | therm valid | from the capture strobe to the next one | the strobe is the stop edge leaving the load stage P9, or clka falling if no stop edge came |
 | reset | rst_n low for at least 1 us after power-up | the bias starts from trim 1000 |
@@ -117,7 +117,7 @@ From the clean-clone run of `.ci/run` at commit 1e90c64 (2026-12-24, 82 min on 8
 process corner at every combination of 1.7 V, 1.9 V, -20 C and 85 C, and with
 the resistors and capacitors of the kit against the transistors (extracted
 lines, the other cells from their schematics, one run each, 2026-12-24,
-doc/crossings.md). At all fourteen places the FSM lands on trim codes 4 to 12,
+Crossings of the specified ranges). At all fourteen places the FSM lands on trim codes 4 to 12,
 inside the 2 to 13 of the plan, and settles 2.75 us to 2.77 us after reset
 release. The settling is that of the bias after the kick of the last (spare)
 calibration frame.

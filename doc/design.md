@@ -77,7 +77,7 @@ things had to move with it:
   drawn bias nets recover in about 100 ns. At the old 12 ns frames the
   falling staircase read transitions 6 to 8 about 20 ps later than the rising
   one, so the test frames now come every 100 ns
-  (doc/failures/bias-kick-history.md).
+  (failure note: Bias kick carried from frame to frame).
 
 From the clean-clone run of `.ci/run` at commit 103aba1 (2026-12-24), which
 gave the same figures as the runs of `signoff sim` that chose the sizes,
@@ -110,7 +110,7 @@ supply and temperature. At fixed currents the LSB therefore spreads about 2 to
 longer gives the starved share a budget of its own. It asked for half, so that
 the LSB would track over PVT, and the trim-range budget (landing codes 2 to 13
 at every crossing and in every mismatch sample) now carries that purpose.
-doc/failures/starved-cell-tradeoff.md keeps the sweep of cell sizes that was
+The failure note A strongly starved cell gains corner spread and loses matching keeps the sweep of cell sizes that was
 run to raise the share, and why none was taken.
 
 The pair bench (benches/pairs.sp) holds the trim near the landing code and
@@ -126,7 +126,7 @@ inverter all at or near minimum area.
 
 `make crossings` runs the stage and calibrate benches at each process corner at
 every combination of 1.7 V, 1.9 V, -20 C and 85 C, and with the passives
-against the transistors (doc/crossings.md, one run each). On the extracted
+against the transistors (Crossings of the specified ranges, one run each). On the extracted
 lines (2026-12-24) the FSM lands on codes 4 (ff, 1.9 V, -20 C) to 12 (85 C at
 1.7 V, and ss at either supply), inside the 2 to 13 of the plan, and the
 bias settles 2.75 us to 2.77 us after reset release. The stage bench alone
