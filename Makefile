@@ -3,7 +3,7 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build stim layout sim test unit logic flow signoff crossings clean
+.PHONY: all build stim layout sim test unit logic flow signoff crossings design clean
 
 all: build
 
@@ -60,6 +60,12 @@ test: build unit
 # outside CI: stage and calibrate benches at the crossings of the ranges
 crossings: build
 	bash crossings/run.sh
+
+# outside CI: the stage pair's device table at tt, and the keeper and bias-kick decks at every corner
+design: build
+	signoff sim design/eistak_design.toml devices --corner tt
+	signoff sim design/eistak_design.toml keeper --corner tt,ss,ff
+	signoff sim design/eistak_design.toml kick --corner tt,ss,ff
 
 clean:
 	rm -rf build

@@ -17,6 +17,9 @@ vdd vdd 0 {vdd}
 .meas tran power_uw param='-supply_a*supply_v*1e6'
 .meas tran done_v find v(done) at={power_from}
 
+* Only what the measures read is kept, so the run holds a few vectors and not every node.
+.save i(vdd) v(vdd) v(done)
+
 * CPU time of the run, printed in its log
 .options acct
 

@@ -196,8 +196,16 @@ a device-by-device perturbation of one stage pair, a free conversion with the
 diode bias against a held bias and a DC deck of the keeper. Its findings on
 how the design is judged (RV-5 to RV-7) are covered here, and the starved-part
 budget is withdrawn (RV-8). The findings on the stage, the keeper, the bias
-kick and the offset (RV-1 to RV-4) are not covered yet and stay on the
-pending list through the ``inl``, ``offset_sigma`` and ``sample_trim`` items.
+kick and the offset (RV-1 to RV-4) are not covered yet. Their decks are built
+(``make design``: the device table of one stage pair, the keeper DC deck and
+the kick deck), and at commit 73a936c they reproduce the review's figures:
+a pair sigma of 7.10 ps with 93% from MN1 and MP2, a keeper at 15% to 31% of
+the pull-down, and vbn1 kicked by 48 mV to 53 mV with tau1 falling 5.0 ps to
+5.7 ps along the line (notes Device contributions to the stage-pair mismatch,
+Keeper against the pull-down, Bias kick in one conversion). The fixes are not
+made, and the findings stay on the pending list through the ``inl``,
+``offset_sigma``, ``sample_trim``, ``pair_sigma``, ``keeper_budget`` and
+``bias_kick`` items.
 
 .. list-table::
    :header-rows: 1

@@ -671,3 +671,26 @@ calibrate 506 s, codes and its faults 459 s, power 263 s, lines and its fault
 257 s. The sum is still above the 4 CPU-hours of the plan (pending,
 bench_cost). The model bench's placement from the line (Model bench
 placement, above) came after this run.
+
+## Model fault on the typical corner
+
+The planted model fault (the hold-7 wire estimate) reran the model bench at
+tt, ss and ff, because it named the model_agreement row, which holds at every
+corner. That was 1312 s of the run at commit 1e90c64 for one fault. It now
+names the project's row model_typical, the same figure and limit at tt only,
+so it costs one model run. The clean run gets the row from the model run at tt
+that model_agreement already needs, so no run is added. The fault was caught at
+every corner in the run at commit 1e90c64 (23.2%, 52.1% and 15.0% against
+10%), so nothing is lost by judging it at tt. On a patched copy, `signoff sim
+signoff/eistak.toml model --corner tt` gave 22.2% (model 21.55 ps against
+17.63 ps from the transistors at code 4) and missed both rows, in 416 s of
+user CPU with three other simulations on the machine.
+
+## Power bench vectors
+
+The power deck kept every node of the circuit in memory, about 4700 vectors
+over the whole calibration and the ten frames, because it had no save
+statement. It now keeps the supply current, the supply and done, which are
+all that its measures read. `signoff sim signoff/eistak.toml power --corner
+tt` gave the same 7.9716 uW in 196 s of user CPU with three other simulations
+on the machine, against 263 s in the run at commit 1e90c64.
