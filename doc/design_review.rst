@@ -151,7 +151,7 @@ carries and the bench, row or run that covers it.
        buffer of the flip-flop's input capacitance on therm in the function,
        convert and power benches (the calibrate bench keeps the flip-flops).
        Tolerances unchanged, because both looser sets moved codes.
-     - doc/bench_cost.md; CPU time of each bench in the README. The 6 min
+     - Bench cost note; CPU time of each bench in the README. The 6 min
        target is not met by the function and convert benches (pending).
    * - FL-5
      - high
@@ -228,9 +228,11 @@ made, and the findings stay on the pending list through the ``inl``,
        corner, counts every device of a stage in the jitter and adds the bias
        noise coherently over the stages an edge passes.
      - ``model`` bench at tt, ss and ff (``model_agreement`` and ``jitter``
-       rows) in the clean-clone run at commit 1e90c64 (3.9%, 1.0% and 5.5%;
+       rows) in the clean-clone run at commit afbc9c2 (3.8%, 1.1% and 5.9%;
        jitter 0.13 LSB at ss); the planted fault hold7_wire_tenfold fails the
-       row in that run at every corner (23.2%, 52.1% and 15.0%).
+       project's row ``model_typical`` at tt in that run (22.2% against 10%),
+       and failed the model row at every corner in the run at commit 1e90c64
+       (23.2%, 52.1% and 15.0%).
    * - RV-6
      - high
      - A 5 ps staircase placed each transition within 2.5 ps, so a code width
@@ -242,8 +244,8 @@ made, and the findings stay on the pending list through the ``inl``,
        conversions against the 49 frames of the staircase.
      - ``convert`` bench at tt, ss, ff and over 20 samples, ``lines`` bench at
        tt, ss and ff; ``tests/test_placement.py``; the same two samples placed
-       both ways at tt (bench cost note, Convert bench: placement); clean-clone run at commit
-       1e90c64 (dnl 0.27, 0.46 and 0.20 LSB at tt, ss and ff).
+       both ways at tt (bench cost note, Convert bench: placement); clean-clone runs at commits
+       1e90c64 and afbc9c2 (dnl 0.27, 0.46 and 0.20 LSB at tt, ss and ff in both).
    * - RV-7
      - high
      - CI took 89 min on 8 cores, about 11.7 CPU-hours, and a clean-clone
@@ -254,10 +256,10 @@ made, and the findings stay on the pending list through the ``inl``,
        short ``main`` bench, a placement split on a 1 ps grid, and at most
        four simulations at once.
      - CPU time of every bench and the CPU sum of the clean-clone run in the
-       README; the clean-clone run at commit 1e90c64 took 4.24 CPU-hours and
-       82 min with at most four simulations at once, against 5.6 CPU-hours at
-       commit b3d8eca (pending, bench_cost), and ``make sim`` 258 s on a clean
-       clone of commit 66d94e4.
+       README; the clean-clone run at commit afbc9c2 took 11478 s of CPU
+       (3.19 CPU-hours) and 53 min with at most four simulations at once,
+       against 4.24 CPU-hours at commit 1e90c64 and the 4 CPU-hours of the
+       plan, and ``make sim`` 216 s on a clean clone of commit afbc9c2.
    * - RV-8
      - medium
      - A starved share of half the stage delay doubled the stage sigma, while

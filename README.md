@@ -36,7 +36,7 @@ and the convert samples are those of the inl row.
 
 <!-- results: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit 1e90c64 (2026-12-24, 82 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
+From the clean-clone run of `.ci/run` at commit afbc9c2 (2026-12-25, 53 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
@@ -49,7 +49,7 @@ From the clean-clone run of `.ci/run` at commit 1e90c64 (2026-12-24, 82 min on 8
 | power | 7.972 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
 | dac_full_scale | 1.389 | 1.387 | 1.389 | at most 4 | uA | extracted tdc_lines, other cells schematic |
 | jitter |  | 0.1295 |  | at most 0.3 | LSB rms | model (estimate) on block runs (extracted tdc_lines, other cells schematic) |
-| model_agreement | 3.878 | 0.977 | 5.518 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
+| model_agreement | 3.811 | 1.092 | 5.933 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
 | logic_bench | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | logic_reset | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | flow_setup | 5.366 |  |  | at least 0 | ns | routed design |
@@ -58,6 +58,7 @@ From the clean-clone run of `.ci/run` at commit 1e90c64 (2026-12-24, 82 min on 8
 | power_stretch | 7.972 |  |  | at most 10 (stretch) | uW | extracted tdc_lines, other cells schematic |
 | dnl_stretch | 0.2709 | 0.4629 | 0.1999 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
 | codes | 0 |  |  |  | codes | extracted tdc_lines, other cells schematic |
+| model_typical | 3.811 |  |  |  | % | extracted tdc_lines, other cells schematic |
 
 | sample | LSB (ps) | offset (ps) | trim | INL (LSB) | DNL (LSB) |
 |---|---|---|---|---|---|
@@ -189,36 +190,36 @@ nearly all of it CPU time and more than half of it in the routers' pin access.
 CPU time of one run in the clean-clone run of `.ci/run` named below, with at
 most four simulations at once, so an idle core is faster. A deck reports
 ngspice's "Total analysis time" in its log and a command bench its own cpu_s.
-The whole of `make test` in that run took 15263 s of CPU (15161 s user and
-102 s system, 4.24 CPU-hours, from the line that `.ci/run` prints; 15123 s of
-it in the runs below) and 82 min on 8 cores, against 5.6 CPU-hours and 54 min
-at commit b3d8eca, 11.7 CPU-hours and 89 min at commit 103aba1, and the 4
-CPU-hours of the plan (pending, bench_cost). The CPU time of one run moves
-with the load of the machine's host: one conversion took 2.9 s to 15.8 s of
-CPU alone on this machine at different times of the same day. The changes
-that were made and the options that were tried and rejected are in the bench
+The whole of `make test` in that run took 11478 s of CPU (11405 s user and
+73 s system, 3.19 CPU-hours, from the line that `.ci/run` prints; 11263 s of
+it in the runs below) and 53 min on 8 cores, within the 4 CPU-hours of the
+plan, against 4.24 CPU-hours and 82 min at commit 1e90c64, 5.6 CPU-hours at
+commit b3d8eca and 11.7 CPU-hours at commit 103aba1. The CPU time of one run
+moves with the load of the machine's host: one conversion took 2.9 s to
+15.8 s of CPU alone on this machine at different times of the same day. The
+changes that were made and the options that were tried and rejected are in the bench
 cost note (doc/).
 
 <!-- cost: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit 1e90c64 (2026-12-24, 82 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS), with the CPU time of each run from its own log.
+From the clean-clone run of `.ci/run` at commit afbc9c2 (2026-12-25, 53 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS), with the CPU time of each run from its own log.
 
 | configuration | bench | runs | CPU time of one run (s) | median (s) |
 |---|---|---|---|---|
-| eistak | calibrate | 3 | 148 to 185 | 173 |
-| eistak | codes | 1 | 139 | 139 |
-| eistak | codes (planted faults) | 2 | 157 to 163 | 160 |
-| eistak | convert | 23 | 269 to 459 | 395 |
+| eistak | calibrate | 3 | 131 to 152 | 144 |
+| eistak | codes | 1 | 102 | 102 |
+| eistak | codes (planted faults) | 2 | 105 to 108 | 107 |
+| eistak | convert | 23 | 251 to 407 | 315 |
 | eistak | dac | 3 | not in the logs |  |
 | eistak | flow | 1 | not in the logs |  |
-| eistak | function | 3 | 655 to 737 | 692 |
+| eistak | function | 3 | 497 to 542 | 513 |
 | eistak | logic | 1 | not in the logs |  |
 | eistak | logic (planted faults) | 1 | not in the logs |  |
-| eistak | model | 3 | 377 to 490 | 395 |
-| eistak | model (planted faults) | 3 | 369 to 529 | 414 |
-| eistak | power | 1 | 263 | 263 |
-| eistak_lines | lines | 3 | 51 to 66 | 57 |
-| eistak_lines | lines (planted faults) | 3 | 20 to 35 | 28 |
+| eistak | model | 3 | 278 to 311 | 288 |
+| eistak | model (planted faults) | 1 | 386 | 386 |
+| eistak | power | 1 | 214 | 214 |
+| eistak_lines | lines | 3 | 43 to 57 | 51 |
+| eistak_lines | lines (planted faults) | 3 | 22 to 34 | 28 |
 
 <!-- end of cost -->
 
@@ -247,7 +248,7 @@ Rows that are not met yet, and parts that are not built yet, are listed in
 | command | what it does |
 |---|---|
 | `make layout` | draws the line array into build/gds/tdc_lines.gds |
-| `make sim` | the main job: builds the FSM and the stimuli, then runs the main bench at tt (calibration by the FSM, then one conversion in the middle of every code, one below zero and one without a stop edge) and prints the trim, each code, the code faults and ngspice's CPU time. On a clean clone of commit 66d94e4 with no other simulation on the machine it took 258 s from start to end (255 s of user CPU, 238 s of ngspice analysis) |
+| `make sim` | the main job: builds the FSM and the stimuli, then runs the main bench at tt (calibration by the FSM, then one conversion in the middle of every code, one below zero and one without a stop edge) and prints the trim, each code, the code faults and ngspice's CPU time. On a clean clone of commit afbc9c2, with one other simulation on the 8 cores of the machine, it took 216 s from start to end (214 s of user CPU, 204 s of ngspice analysis), against 258 s on a clean clone of commit 66d94e4 |
 | `make test` | the tests: the Python unit tests, then `signoff run` whole on each configuration in `signoff/`, one after the other, each with at most four simulations at once (`SIM_JOBS`) |
 | `make flow` | places and routes the logic with the stock OpenROAD flow in build/flow, and prints its worst slack and violation count |
 | `signoff sim signoff/eistak_lines.toml lines --corner tt` | the lines bench of the drawn array at one corner: places transitions 1 to 8 within 0.5 ps and prints the DNL, LSB, offset, conversions and CPU time |

@@ -694,3 +694,29 @@ statement. It now keeps the supply current, the supply and done, which are
 all that its measures read. `signoff sim signoff/eistak.toml power --corner
 tt` gave the same 7.9716 uW in 196 s of user CPU with three other simulations
 on the machine, against 263 s in the run at commit 1e90c64.
+
+## Clean-clone run at commit afbc9c2
+
+With the model fault on the typical corner and the power bench's save list,
+`.ci/run` on a clean clone with an empty HOME exited 0 in 53 min on 8 cores
+(SIGNOFF OPEN on eistak, whose only open item is the inl row, and SIGNOFF PASS
+on eistak_lines; faults 4 of 4 and 1 of 1 caught). One to three scratch
+simulations of the stage cell, one thread each, ran on the machine beside it
+for most of the run. `make test` took 11478 s of CPU (11405 s user and 73 s
+system, 3.19 CPU-hours), within the 4 CPU-hours of the plan. The runs' own
+logs hold 11263 s of it: convert 7256 s (23 runs, 251 s to 407 s each),
+function 1552 s, model 877 s, model fault 386 s (one run at tt, against
+1312 s at commit 1e90c64), calibrate 427 s, codes and its two faults 315 s,
+power 214 s, lines and its fault 235 s. The model fault failed model_typical
+with 22.2% against 10%.
+
+The same benches took about a quarter less CPU each than at commit 1e90c64
+(convert median 315 s against 395 s, function 513 s against 692 s), with no
+change to their decks but the two above, so most of the drop is the machine:
+the CPU time of one run moves with the load of the host (Simulations side by
+side, above). The sum of a run is a figure of that run. At the CPU speed of the run at
+commit 1e90c64, the two changes take 926 s (the model fault at tt alone) and
+about 50 s (the power bench) off its 15263 s, which estimates about 14290 s,
+within the plan's 14400 s by about 110 s: a slower host can still take the
+sum over 4 CPU-hours.
+

@@ -48,7 +48,7 @@ calibrated LSB by -o/6.
 
 <!-- results: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit 1e90c64 (2026-12-24, 82 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
+From the clean-clone run of `.ci/run` at commit afbc9c2 (2026-12-25, 53 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ From the clean-clone run of `.ci/run` at commit 1e90c64 (2026-12-24, 82 min on 8
 | power | 7.972 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
 | dac_full_scale | 1.389 | 1.387 | 1.389 | at most 4 | uA | extracted tdc_lines, other cells schematic |
 | jitter |  | 0.1295 |  | at most 0.3 | LSB rms | model (estimate) on block runs (extracted tdc_lines, other cells schematic) |
-| model_agreement | 3.878 | 0.977 | 5.518 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
+| model_agreement | 3.811 | 1.092 | 5.933 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
 | logic_bench | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | logic_reset | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | flow_setup | 5.366 |  |  | at least 0 | ns | routed design |
@@ -70,6 +70,7 @@ From the clean-clone run of `.ci/run` at commit 1e90c64 (2026-12-24, 82 min on 8
 | power_stretch | 7.972 |  |  | at most 10 (stretch) | uW | extracted tdc_lines, other cells schematic |
 | dnl_stretch | 0.2709 | 0.4629 | 0.1999 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
 | codes | 0 |  |  |  | codes | extracted tdc_lines, other cells schematic |
+| model_typical | 3.811 |  |  |  | % | extracted tdc_lines, other cells schematic |
 
 | sample | LSB (ps) | offset (ps) | trim | INL (LSB) | DNL (LSB) |
 |---|---|---|---|---|---|
@@ -102,7 +103,7 @@ The drawn line array alone, extracted:
 
 <!-- lines: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit 1e90c64 (2026-12-24, 82 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
+From the clean-clone run of `.ci/run` at commit afbc9c2 (2026-12-25, 53 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
