@@ -17,7 +17,7 @@ STAGE = 4
 TRIM = 8                   # landing code at tt
 CLKA_AT = 0.2e-9
 CLKB_AT = 3.2e-9           # both edges run free
-TRAN_STOP = 4.7e-9         # p4 rises near 4.5 ns at tt
+TRAN_STOP = 6.5e-9         # p4 rises well before it at tt
 MAX_STEP = 10e-12
 
 # KIT MISMATCH
@@ -147,17 +147,26 @@ def find_units(extracted, instance, constants):
     def net(name):
         return mapping.get(name, prefix + name)
 
-    units = []
+    # Parallel units of one device (XMN3A, XMN3B, ...) share their nets, so
+    # they are matched as one group and named by the device without its letter.
+    groups = {}
     for cell in devices:
-        drain, gate, source, bulk = net(cell.drain), net(cell.gate), net(cell.source), net(cell.bulk)
+        key = (cell.kind, net(cell.gate), net(cell.bulk), tuple(sorted((net(cell.drain), net(cell.source)))))
+        groups.setdefault(key, []).append(cell)
+    units = []
+    for (kind, gate, bulk, ends), cells in groups.items():
+        cell = cells[0]
+        name = cell.name if len(cells) == 1 else cell.name.rstrip("ABCDEFGHIJKLMNOPQRSTUVWXYZ")
+        width = sum(member.width for member in cells)
         matched = [device for device in extracted
-                   if device.kind == cell.kind and device.gate == gate and device.bulk == bulk
-                   and sorted((device.drain, device.source)) == sorted((drain, source))]
+                   if device.kind == kind and device.gate == gate and device.bulk == bulk
+                   and tuple(sorted((device.drain, device.source))) == ends]
         if not matched or any(abs(device.length - cell.length) > 1e-6 for device in matched) \
-                or abs(sum(device.width for device in matched) - cell.width) > 1e-6:
-            raise BenchError(f"{instance.upper()} {cell.name}: the extraction holds "
-                             f"{[device.name for device in matched]} on its nets, not W={cell.width:g} L={cell.length:g}")
-        units += [Unit(instance[1:].upper(), cell.name[1:], device, sigma_vth(constants, device.kind, device.width, device.length))
+                or any(abs(member.length - cell.length) > 1e-6 for member in cells) \
+                or abs(sum(device.width for device in matched) - width) > 1e-6:
+            raise BenchError(f"{instance.upper()} {name}: the extraction holds "
+                             f"{[device.name for device in matched]} on its nets, not W={width:g} L={cell.length:g}")
+        units += [Unit(instance[1:].upper(), name[1:], device, sigma_vth(constants, device.kind, device.width, device.length))
                   for device in matched]
     return units
 

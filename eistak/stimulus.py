@@ -52,20 +52,21 @@ LINES_READ = 0.3e-9        # after the stop edge has left P9
 
 # FIXED-TRIM BENCHES
 # The trim comes from DC sources at the code on which the FSM lands at each
-# corner in the clean-clone run at commit 103aba1, so the bias is settled from
-# the operating point on. Corners are told apart by the supply.
+# corner in the convert bench of the resized stage (one run at each corner,
+# extracted lines, 2026-12-25), so the bias is settled from the operating
+# point on. Corners are told apart by the supply.
 FIXED_START = 50e-9
-LANDING_TRIM = {"tt": 8, "ss": 8, "ff": 6}
+LANDING_TRIM = {"tt": 6, "ss": 4, "ff": 6}
 CORNER_VDD = {"tt": 1.8, "ss": 1.7, "ff": 1.9}
-# Middle of codes 0 to 8 at the landing trim: halfway between the first and
-# the last frame that read the code on a 10 ps staircase from -10 ps (tt from
-# the function bench, ss and ff from fixed-trim staircases), so every frame
-# lies at least 5 ps inside its code. Transition 1 lies within a few ps above
-# zero at ss, so code 0 is taken at -5 ps there.
+# Middle of codes 0 to 8 at the landing trim, from the transitions that those
+# convert runs placed within 0.5 ps at that trim: code k halfway between
+# transitions k and k + 1, code 0 half an LSB below transition 1 and code 8
+# half an LSB above transition 8, each rounded to 0.5 ps. Every frame lies at
+# least 10 ps inside its code.
 CODE_MIDDLE_PS = {
-    "tt": (0.0, 30.0, 55.0, 75.0, 100.0, 125.0, 150.0, 175.0, 210.0),
-    "ss": (-5.0, 25.0, 55.0, 75.0, 100.0, 125.0, 150.0, 180.0, 220.0),
-    "ff": (0.0, 30.0, 55.0, 75.0, 100.0, 125.0, 145.0, 170.0, 210.0),
+    "tt": (6.0, 33.5, 60.5, 85.0, 109.0, 132.5, 156.0, 180.0, 204.0),
+    "ss": (-4.0, 24.5, 54.0, 77.0, 99.0, 121.0, 143.0, 165.5, 189.0),
+    "ff": (12.5, 36.5, 60.5, 83.0, 105.0, 126.5, 147.5, 168.5, 190.0),
 }
 BELOW_ZERO_PS = -10.0
 # Free frames for the maximum-step check: clkb lags by more than eight LSB, so

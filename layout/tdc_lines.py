@@ -6,17 +6,17 @@ import klayout.db as db
 # W and L in um, as in cells/tdc_latch_n.spice and cells/tdc_lines.spice. A
 # third entry is the number of identical parallel units that make the device.
 SIZE = {
-    "XMN1": (0.84, 0.15),
+    "XMN1": (2.52, 0.15),
     "XMN2": (0.84, 0.15),
-    "XMN3": (0.5, 1.0, 4),
+    "XMN3": (0.5, 1.0, 7),
     "XMP1": (0.42, 0.15),
-    "XMP2": (0.84, 0.15),
+    "XMP2": (3.36, 0.15),
     "XMN4": (0.42, 0.15),
     "XMP3": (0.84, 0.15),
     "XMN5": (0.42, 0.15),
-    "XMPK1": (0.42, 1.0),
+    "XMPK1": (0.42, 8.0),
     "XMPK2": (0.42, 0.15),
-    "XMNK1": (0.42, 1.0),
+    "XMNK1": (0.42, 8.0),
     "XMNK2": (0.42, 0.15),
     "XD": (0.5, 1.0),          # XD1U*, XD2U*
     "XSE": (0.84, 0.15),
@@ -25,8 +25,8 @@ SIZE = {
     "XS10N": (0.84, 0.15),
     "XS10P": (0.42, 0.15),
     "XMPC1": (0.84, 0.2),
-    "XMNC1": (0.42, 0.2),
-    "XMPC2": (0.84, 0.15),
+    "XMNC1": (1.26, 0.2),
+    "XMPC2": (1.32, 0.15),
     "XMNC2": (0.42, 0.15),
     "XMPC2L": (0.84, 0.15),
     "XMNC2L": (0.84, 0.15),

@@ -4,11 +4,18 @@
 
 Both lines use one cell, tdc_latch_n. Its internal node qb is reset high by a
 pfet while the input is low. When the input rises, qb is pulled down through
-the input device, the enable device and a starving nfet (W=2 L=1) at the rail.
+the input device (W=2.52 L=0.15), the enable device and a starving nfet of
+seven W=0.5 L=1 units at the rail.
 Two inverters follow: q feeds the next stage and the hold latch, and qn closes
 the partner stage of the other line. A weak keeper on qb resolves a stage that
 the stop edge cut short, so that no node stays between the rails for the rest
-of the frame.
+of the frame. Its pfet leg is limited by a W=0.42 L=8 device, so that it passes
+at most 2.6% of the pull-down at the trip point (Keeper against the pull-down).
+The input nfet and the q pfet (W=3.36 L=0.15) are three and four times the
+area of the first cell, because they slice slow edges and set most of the
+stage-pair mismatch (Device contributions to the stage-pair mismatch). Their
+larger capacitance is paid back by a starving device of seven diode units in
+place of four, which keeps the LSB near 25 ps at trim code 8 at tt.
 
 The stage delay is close to t0 + K/I, where I is the diode current of the bias
 that starves it. Because the start line and the stop line share the cell, t0
@@ -32,7 +39,8 @@ and a 4-bit binary trim of 444, 222, 111 and 56 nA, so the sixteen codes span
 0.56 uA to 1.39 uA and a higher code gives a larger LSB. A cleared bit is
 steered to ground, so every source stays settled. The currents feed diodes of
 twenty series nfet units (W=0.5 L=1) that sit in the array beside the stages,
-and each starving device is four such units wide.
+and each starving device is seven such units wide, drawn and simulated as seven
+devices.
 
 The reference was shared by 25 units (40 nA each, 0.36 uA on the start line)
 while the lines were simulated from the schematic with estimated wire loads.
@@ -518,7 +526,7 @@ two inverters of the start delay match sit at the left end of the start row.
 
 Inside a cell the n devices sit in the lower half and the p devices in the
 upper half, with the gate contacts between them. From the left the columns are
-two units of the bias diode, the starving device drawn as four units of the
+two units of the bias diode, the starving device drawn as seven units of the
 same W and L, the enable and input devices, the keeper pair, the two output
 inverters and the keeper ties. The diode units and the starving units share one
 poly bar, which is the bias net. qb stays in li1 over the span from the input

@@ -69,3 +69,15 @@ What the scan shows:
 - The cost of L=8 is a resolve time of about 7 ns at ss in place of 0.5 ns, during which a stopped stage also draws crowbar current in its output inverter, and each limiter gate grows from 0.42 um2 to 3.4 um2, in each of the 24 cells of the array. The stage delay, the LSB and the pair sigma with the weaker keeper were not measured here.
 
 The resize must take XMPK1 to at least L=8 (W=0.42), which holds the keeper at 2.2% to 4.1% of the drawn pull-down at the three corners and resolves a stopped stage in about 7 ns at ss.
+
+## Resized cell
+
+The cell that was kept has XMPK1 and XMNK1 at W=0.42 L=8, the input nfet at W=2.52 L=0.15, the q pfet at W=3.36 L=0.15 and the starving device as seven W=0.5 L=1 units, in the schematic as in the layout (Device contributions to the stage-pair mismatch, After the resize). The same deck, `signoff sim design/eistak_design.toml keeper --corner tt` and the same at ss and ff, one run at a time on the product cell and the drawn array of this resize, gives:
+
+| corner | trim code | keeper (uA) | start pull-down (uA) | start ratio | stop pull-down (uA) | stop ratio | worst ratio, qb 0.3 to 0.7 of vdd | inverter trip (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 8 | 1.38 | 77.85 | 1.77% | 129.25 | 1.07% | 1.89% | 0.958 |
+| ss, 1.7 V, -20 C | 8 | 0.96 | 76.42 | 1.25% | 116.60 | 0.82% | 1.34% | 0.850 |
+| ff, 1.9 V, 85 C | 6 | 1.86 | 78.59 | 2.37% | 125.78 | 1.48% | 2.56% | 1.102 |
+
+The schematic cell and the drawn S4 and P4 now give the same figures at every corner, because the schematic lists the seven starving units apart. The keeper passes at most 2.6% of the pull-down, inside the 5% of the plan at tt, ss and ff. The seven units nearly double the pull-down, so the ratio is about half that of the L=8 scan above. The trim codes are those that the deck picks from the supply (8, 8 and 6); the start line, which gives the larger ratio, does not depend on the trim.

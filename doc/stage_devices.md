@@ -7,7 +7,7 @@ The LSB of a stage pair is tau1 - tau2, the delay of a start stage less that of 
 The command bench `devices` (eistak/devices_bench.py) runs tdc_top with the extracted line array at tt, 1.8 V, 27 C. The trim is held at code 8, the landing code at tt, by DC sources, so the bias starts settled from the operating point. clka rises at 0.2 ns and clkb 3 ns later, both with 50 ps edges through 500 ohm, so both edges pass every stage and no start stage is closed. The therm outputs drive the kit buffers of benches/therm_load.inc, which stand in for the D pins of the system's flip-flops.
 
 - tau1 is the delay of S4 from s3 to s4 and tau2 that of P4 from p3 to p4, both taken at half the supply and interpolated linearly between time points.
-- The devices of S4 and P4 are found in the flat extraction by their connections. Each device of the cell is mapped through the XS4 and XP4 lines of the schematic tdc_lines to the extracted nets (s3, pn4, xs4_qb and so on). The extracted W must add up to the cell's W at the same L, and the bench prints the map. The starving device MN3 (W=2 L=1) is drawn as four units of W=0.5 L=1, so each stage has 15 extracted devices.
+- The devices of S4 and P4 are found in the flat extraction by their connections. Each device of the cell is mapped through the XS4 and XP4 lines of the schematic tdc_lines to the extracted nets (s3, pn4, xs4_qb and so on). The extracted W must add up to the cell's W at the same L, and the bench prints the map. The starving device MN3 (W=2 L=1) is drawn as four units of W=0.5 L=1, so each stage of the first cell has 15 extracted devices. Units of one device that the schematic lists apart (XMN3A to XMN3G in the resized cell) share their nets, and the bench matches them as one group.
 - A copy of the extraction in the run folder gets a DC source in series with the gate of each of the 30 devices. The deck is loaded once into a libngspice session, and each source is set to +sigma and then -sigma, with one transient of 4.7 ns each (maximum step 10 ps). The project's files are not changed.
 - +sigma raises the magnitude of the device's threshold, so the gate is lowered for an nfet and raised for a pfet. A positive shift means that the stage slows when the device is weakened.
 - Each shift is (delay at +sigma - delay at -sigma) / 2, which keeps the sign and cancels the curvature. The pair term of a device is its shift of tau1 less its shift of tau2, and the pair sigma is the root-sum-square of the 30 pair terms.
@@ -78,3 +78,41 @@ signoff sim design/eistak_design.toml devices --corner tt
 ```
 
 The line array is the drawn tdc_lines, extracted by signoff (capacitance only) from build/gds. tdc_edge, tdc_hold and tdc_dac are their schematics. The run made 63 transients (the reference, 30 devices at two signs and the step check) in 520 s of CPU on one thread. The shifts of every extracted device are left in devices.csv in the run folder, build/signoff/eistak_design.sim.devices/spec/devices/tt.
+
+## After the resize
+
+The cell that was kept has the input nfet MN1 at W=2.52 L=0.15, the q pfet MP2 at W=3.36 L=0.15, the starving device as seven W=0.5 L=1 units (the unit of the bias diode) in place of four, and both keeper limiters MPK1 and MNK1 at W=0.42 L=8. Each wide device is as long as before and three to four times the area, because the kit's pfet draws its threshold from the area alone and its nfet adds a length term that favours L=0.15 little: at the same area, L=0.3 would halve the drive for 8% less sigma. The seven units pay back the larger qb, so that the LSB stays near 25 ps at trim code 8 (note Keeper against the pull-down, Resized cell; failure note The reset pull-up lost to the keeper).
+
+The same run as above, on the drawn and extracted resized array at tt, gives tau1 = 174.84 ps and tau2 = 148.72 ps, a pair LSB of 26.12 ps. The nfet limiter MNK1 was L=1 in this run (it was lengthened afterwards, for the operating point at ss); it moves no delay by more than 0.001 ps, and the table below does not depend on it.
+
+| stage | device | W (um) | L (um) | sigma Vth (mV) | tau1 (ps) | tau2 (ps) | tau1 - tau2 (ps) |
+|---|---|---|---|---|---|---|---|
+| S4 | MN1 | 2.52 | 0.15 | 9.44 | +0.784 | -0.000 | +0.785 |
+| S4 | MN2 | 0.84 | 0.15 | 24.33 | +1.028 | -0.000 | +1.029 |
+| S4 | MN3 (7 units) | 0.5 | 1 | 8.10 | +0.782 | -0.000 | +0.782 |
+| S4 | MP1 | 0.42 | 0.15 | 23.33 | -0.037 | +0.000 | -0.037 |
+| S4 | MP2 | 3.36 | 0.15 | 8.25 | +1.705 | +0.001 | +1.704 |
+| S4 | MN4 | 0.42 | 0.15 | 55.45 | -0.135 | -0.000 | -0.135 |
+| S4 | MP3 | 0.84 | 0.15 | 16.50 | -0.014 | -0.000 | -0.013 |
+| S4 | MN5 | 0.42 | 0.15 | 55.45 | -0.113 | +0.000 | -0.113 |
+| S4 | MPK1 | 0.42 | 8 | 3.19 | -0.004 | +0.000 | -0.004 |
+| S4 | MPK2 | 0.42 | 0.15 | 23.33 | -1.128 | +0.000 | -1.128 |
+| S4 | MNK1 | 0.42 | 1 | 9.59 | -0.000 | -0.000 | -0.000 |
+| S4 | MNK2 | 0.42 | 0.15 | 55.45 | -0.003 | -0.000 | -0.003 |
+| P4 | MN1 | 2.52 | 0.15 | 9.44 | +0.000 | +0.759 | -0.759 |
+| P4 | MN2 | 0.84 | 0.15 | 24.33 | -0.000 | +1.153 | -1.153 |
+| P4 | MN3 (7 units) | 0.5 | 1 | 8.10 | -0.000 | +0.207 | -0.208 |
+| P4 | MP1 | 0.42 | 0.15 | 23.33 | +0.005 | -0.024 | +0.029 |
+| P4 | MP2 | 3.36 | 0.15 | 8.25 | -0.003 | +1.228 | -1.230 |
+| P4 | MN4 | 0.42 | 0.15 | 55.45 | -0.000 | -0.031 | +0.030 |
+| P4 | MP3 | 0.84 | 0.15 | 16.50 | -0.006 | -0.011 | +0.005 |
+| P4 | MN5 | 0.42 | 0.15 | 55.45 | +0.000 | -0.080 | +0.080 |
+| P4 | MPK1 | 0.42 | 8 | 3.19 | -0.000 | -0.002 | +0.002 |
+| P4 | MPK2 | 0.42 | 0.15 | 23.33 | -0.006 | -0.666 | +0.659 |
+| P4 | MNK1 | 0.42 | 1 | 9.59 | -0.000 | -0.000 | +0.000 |
+| P4 | MNK2 | 0.42 | 0.15 | 55.45 | -0.023 | -0.014 | -0.009 |
+| all | root-sum-square | | | | 2.55 | 1.98 | 3.22 |
+
+The pair sigma falls from 7.10 ps to 3.22 ps, inside the 3.5 ps of the stage-mismatch budget. The three largest terms before were MN1 of S4 (3.62 ps), MN1 of P4 (3.56 ps) and MP2 of S4 (3.56 ps); after, they are MP2 of S4 (1.70 ps), MP2 of P4 (1.23 ps) and the enable device MN2 of P4 (1.15 ps), with MPK2 of S4 (1.13 ps) and MN2 of S4 (1.03 ps) next. MN1 fell to 0.78 ps and 0.76 ps. MN2 (W=0.84 L=0.15) grew from 0.41 ps to about 1.1 ps, because the larger pull-down current passes through it; it is the next device to widen.
+
+The run made 75 transients in 1159 s of CPU with up to eight other simulations on the machine (`signoff sim design/eistak_design.toml devices --corner tt` on a scratch copy of the resized cell). The table counts the devices of S4 and P4 as they run free; it does not count the close of a start stage by its stop partner (the qn inverter MP3, MN5 of the stop stage and the enable device of the start stage at the moment of the close), which sets where each transition lies.
