@@ -4,8 +4,8 @@
 * Two inverters ahead of the start line stand in for that path, so that
 * transition k lies near k LSB.
 XMPC1 c1 start vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.2 ad=0.244 as=0.244 pd=2.26 ps=2.26   ; long, sets the offset near zero
-XMNC1 c1 start vss vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMPC2 start_d c1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.32 L=0.15 ad=0.3828 as=0.3828 pd=3.22 ps=3.22
+XMNC1 c1 start vss vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   ; times the start edge: 12 mV sigma, sized with XMPC2 for the offset of the resized stage
+XMPC2 start_d c1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.32 L=0.15 ad=0.3828 as=0.3828 pd=3.22 ps=3.22   ; its width sets the offset of the lines alone (-14 ps at tt)
 XMNC2 start_d c1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMNC2L vss start_d vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   ; the stop set gate's feedback input, which loads stop
 XMPC2L vdd start_d vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -196,16 +196,11 @@ a device-by-device perturbation of one stage pair, a free conversion with the
 diode bias against a held bias and a DC deck of the keeper. Its findings on
 how the design is judged (RV-5 to RV-7) are covered here, and the starved-part
 budget is withdrawn (RV-8). The findings on the stage, the keeper, the bias
-kick and the offset (RV-1 to RV-4) are not covered yet. Their decks are built
-(``make design``: the device table of one stage pair, the keeper DC deck and
-the kick deck), and at commit 73a936c they reproduce the review's figures:
-a pair sigma of 7.10 ps with 93% from MN1 and MP2, a keeper at 15% to 31% of
-the pull-down, and vbn1 kicked by 48 mV to 53 mV with tau1 falling 5.0 ps to
-5.7 ps along the line (notes Device contributions to the stage-pair mismatch,
-Keeper against the pull-down, Bias kick in one conversion). The fixes are not
-made, and the findings stay on the pending list through the ``inl``,
-``offset_sigma``, ``sample_trim``, ``pair_sigma``, ``keeper_budget`` and
-``bias_kick`` items.
+kick and the offset (RV-1 to RV-4) were first reproduced by the decks of
+``make design`` at commit 73a936c (a pair sigma of 7.10 ps with 93% from MN1
+and MP2, a keeper at 15% to 31% of the pull-down, vbn1 kicked by 48 mV to
+53 mV), and the stage was then resized at commit ff0f350. RV-1 and RV-4 are
+covered; RV-2 and RV-3 stay open (rows below).
 
 .. list-table::
    :header-rows: 1
@@ -259,12 +254,56 @@ made, and the findings stay on the pending list through the ``inl``,
        README; the clean-clone run at commit afbc9c2 took 11478 s of CPU
        (3.19 CPU-hours) and 53 min with at most four simulations at once,
        against 4.24 CPU-hours at commit 1e90c64 and the 4 CPU-hours of the
-       plan, and ``make sim`` 216 s on a clean clone of commit afbc9c2.
+       plan, and ``make sim`` 216 s on a clean clone of commit afbc9c2 (276 s at commit ff0f350, the resized stage, beside a CI).
    * - RV-8
      - medium
      - A starved share of half the stage delay doubled the stage sigma, while
        the widened trim already landed on codes 4 to 12 at every crossing.
      - The starved-part budget is withdrawn. The trim-range budget (codes 2 to
        13 at every crossing and in every sample) carries its purpose.
-     - ``make crossings`` (Crossings of the specified ranges); the rerun after the stage is
-       resized is pending with the ``inl`` item.
+     - ``make crossings`` (Crossings of the specified ranges) on the first
+       stage cell; not rerun on the resized stage, whose convert bench lands
+       on codes 5, 4 and 6 at tt, ss and ff and on 3 to 7 in 19 samples
+       (clean-clone run at commit ff0f350; pending, crossings_resize).
+   * - RV-1
+     - high
+     - One sigma on the input nfet MN1 and on the q pfet MP2 moved a stage by
+       about 3.6 ps each, 93% of a 7.2 ps pair sigma, because both slice slow
+       edges.
+     - MN1 at W=2.52 L=0.15 and MP2 at W=3.36 L=0.15 (three and four times
+       the area at the same length, since the kit's threshold sigma barely
+       favours a longer device), with seven starving units in place of four
+       so that the LSB stays near 25 ps at code 8.
+     - ``devices`` bench of ``make design`` at tt on the extracted lines: pair
+       sigma 3.22 ps (MP2 1.70 ps and 1.23 ps, MN2 of P4 1.15 ps) against
+       7.10 ps before (Device contributions to the stage-pair mismatch, After
+       the resize). The ``inl`` row over the samples went from 1.22 LSB to
+       0.92 LSB in the clean-clone run at commit ff0f350 and stays open.
+   * - RV-2
+     - high
+     - The bias kicked 49 mV within one conversion, so tau1 fell 6.6 ps along
+       the line.
+     - Not fixed. The resize raised the kick to 51 mV to 67 mV and tau1 now
+       falls 6.4 ps to 6.9 ps from S1 to S7.
+     - ``kick`` deck of ``make design`` at tt, ss and ff on the resized cell
+       (Bias kick in one conversion, Resized stage); pending, bias_kick.
+   * - RV-3
+     - medium
+     - An offset sigma of 9.7 ps, mostly from the pairs, and one sample that
+       rails the trim.
+     - The start delay match is re-centred on the resized stage (XMNC1 W=1.26
+       L=0.2, XMPC2 W=1.32), which also lowers its own threshold sigma from
+       39 mV to 12 mV; tdc_edge is unchanged.
+     - ``convert`` bench over the samples in the clean-clone run at commit
+       ff0f350: offset sigma 5.9 ps and trim codes 3 to 7 over 19 samples,
+       but sample 1 sits at an offset of -39 ps, below the bench's low end
+       (pending, offset_sigma and sample_trim).
+   * - RV-4
+     - medium
+     - The keeper passed 15% to 31% of the pull-down at the trip point.
+     - Both keeper limiters at W=0.42 L=8; the nfet one also keeps the reset
+       state the only operating point at ss (failure note: The reset pull-up
+       lost to the keeper).
+     - ``keeper`` deck of ``make design`` at tt, ss and ff on the resized
+       cell: 1.25% to 2.37% on the start line, 2.56% at the worst point of
+       the sweep (Keeper against the pull-down, Resized cell).

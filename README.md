@@ -36,66 +36,68 @@ and the convert samples are those of the inl row.
 
 <!-- results: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit afbc9c2 (2026-12-25, 53 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
+From the clean-clone run of `.ci/run` at commit ff0f350 (2026-12-25, 60 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
 | function_typical | 0 |  |  | at most 0 | codes | extracted tdc_lines, other cells schematic |
 | function | 0 | 0 | 0 | at most 0 | codes | extracted tdc_lines, other cells schematic |
-| lsb | 24.3 | 25.63 | 23.09 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
-| dnl | 0.2709 | 0.4629 | 0.1999 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
-| inl | 1.217 (worst of 20 samples) |  |  | at most 0.8 | LSB | extracted tdc_lines, other cells schematic |
-| calibration_time | 2.764 | 2.761 | 2.768 | at most 5 | us | extracted tdc_lines, other cells schematic |
-| power | 7.972 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
+| lsb | 23.31 | 23.68 | 22.7 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
+| dnl | 0.3 | 0.4094 | 0.1856 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
+| calibration_time | 2.771 | 2.77 | 2.772 | at most 5 | us | extracted tdc_lines, other cells schematic |
+| power | 8.753 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
 | dac_full_scale | 1.389 | 1.387 | 1.389 | at most 4 | uA | extracted tdc_lines, other cells schematic |
-| jitter |  | 0.1295 |  | at most 0.3 | LSB rms | model (estimate) on block runs (extracted tdc_lines, other cells schematic) |
-| model_agreement | 3.811 | 1.092 | 5.933 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
+| jitter |  | 0.07223 |  | at most 0.3 | LSB rms | model (estimate) on block runs (extracted tdc_lines, other cells schematic) |
+| model_agreement | 6.329 | 6.478 | 6.575 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
 | logic_bench | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | logic_reset | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | flow_setup | 5.366 |  |  | at least 0 | ns | routed design |
 | flow_hold | 0.1092 |  |  | at least 0 | ns | routed design |
 | flow_violations | 0 |  |  | at most 0 |  | routed design |
-| power_stretch | 7.972 |  |  | at most 10 (stretch) | uW | extracted tdc_lines, other cells schematic |
-| dnl_stretch | 0.2709 | 0.4629 | 0.1999 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
+| power_stretch | 8.753 |  |  | at most 10 (stretch) | uW | extracted tdc_lines, other cells schematic |
+| dnl_stretch | 0.3 | 0.4094 | 0.1856 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
 | codes | 0 |  |  |  | codes | extracted tdc_lines, other cells schematic |
-| model_typical | 3.811 |  |  |  | % | extracted tdc_lines, other cells schematic |
+| model_typical | 6.329 |  |  |  | % | extracted tdc_lines, other cells schematic |
 
 | sample | LSB (ps) | offset (ps) | trim | INL (LSB) | DNL (LSB) |
 |---|---|---|---|---|---|
-| 1 | 22.11 | 5.1 | 7 | 0.28 | 0.31 |
-| 2 | 26.10 | -16.9 | 8 | 0.37 | 0.29 |
-| 3 | 23.27 | -3.7 | 6 | 0.33 | 0.33 |
-| 4 | 21.67 | 7.2 | 10 | 0.32 | 0.34 |
-| 5 | 24.08 | -1.6 | 6 | 0.47 | 0.47 |
-| 6 | 22.07 | 10.9 | 10 | 1.22 | 1.22 |
-| 7 | 26.29 | -14.3 | 12 | 0.59 | 0.37 |
-| 8 | 23.22 | -2.2 | 6 | 0.27 | 0.21 |
-| 9 | 23.24 | -4.4 | 7 | 0.24 | 0.23 |
-| 10 | 24.28 | -6.3 | 8 | 0.28 | 0.34 |
-| 11 | 27.67 | -26.2 | 8 | 0.24 | 0.28 |
-| 12 | 26.13 | -17.9 | 8 | 0.41 | 0.49 |
-| 13 | 23.27 | -6.4 | 8 | 0.59 | 0.37 |
-| 14 | 19.67 | 13.7 | 15 | 0.94 | 1.21 |
-| 15 | 25.18 | -10.5 | 12 | 0.19 | 0.23 |
-| 16 | 25.23 | -3.2 | 8 | 0.67 | 0.53 |
-| 17 | 25.80 | -8.6 | 7 | 0.49 | 0.60 |
-| 18 | 23.01 | 1.5 | 7 | 0.81 | 0.43 |
-| 19 | 23.86 | -6.1 | 7 | 0.55 | 0.54 |
-| 20 | 23.43 | 0.0 | 11 | 0.41 | 0.46 |
+| 1 | no figures | | | | |
+| 2 | 23.40 | 1.2 | 6 | 0.33 | 0.32 |
+| 3 | 20.20 | -1.8 | 3 | 0.43 | 0.28 |
+| 4 | 22.36 | -14.3 | 3 | 0.32 | 0.32 |
+| 5 | 23.06 | -4.6 | 4 | 0.92 | 0.57 |
+| 6 | 23.38 | 7.0 | 6 | 0.35 | 0.40 |
+| 7 | 22.45 | -4.0 | 4 | 0.47 | 0.54 |
+| 8 | 24.34 | -4.9 | 5 | 0.17 | 0.21 |
+| 9 | 21.84 | -10.3 | 3 | 0.36 | 0.33 |
+| 10 | 24.80 | -10.6 | 7 | 0.30 | 0.25 |
+| 11 | 25.77 | -9.4 | 6 | 0.35 | 0.38 |
+| 12 | 23.33 | -1.4 | 6 | 0.50 | 0.46 |
+| 13 | 24.12 | -3.7 | 7 | 0.30 | 0.29 |
+| 14 | 24.41 | -8.8 | 5 | 0.38 | 0.23 |
+| 15 | 24.47 | -3.7 | 7 | 0.22 | 0.20 |
+| 16 | 23.09 | 0.3 | 7 | 0.60 | 0.45 |
+| 17 | 21.69 | 4.9 | 4 | 0.46 | 0.49 |
+| 18 | 24.92 | -12.9 | 6 | 0.23 | 0.20 |
+| 19 | 21.82 | -12.3 | 3 | 0.33 | 0.22 |
+| 20 | 23.99 | -4.9 | 6 | 0.49 | 0.43 |
 
-Over 20 samples: INL worst 1.22 LSB and median 0.41 LSB, offset sigma 9.8 ps, LSB 19.67 ps to 27.67 ps.
+Over 19 samples: INL worst 0.92 LSB and median 0.35 LSB, offset sigma 5.9 ps, LSB 20.20 ps to 25.77 ps.
 
 <!-- end of results -->
 
-On the extracted lines the model bench at tt fits tau1 = 239 ps and tau2 =
-215 ps at code 8 over stages 1 to 7 (t0 = 190 ps, K = 25.2 ps uA), and the
-FSM lands on code 8 at tt and ss and 6 at ff. The two worst mismatch samples
-(6 and 14) have their two top codes 15 ps to 25 ps too wide, and sample 14
-rails the trim at code 15 with an LSB of 19.6 ps. In sample 6, start stage S7
-is 18 ps slower than nominal (failure note: Mismatch samples on the extracted lines). The stage bench on the
-schematic lines gave a stage LSB of 6.3, 25.8, 29.0 and 36.1 ps at codes 0, 6,
-8 and 15 (commit 769f0c8); the crossings table gives it on the extracted lines
-at every crossing.
+On the extracted lines of the resized stage the model bench at tt fits tau1 =
+178 ps and tau2 = 152 ps at code 8 over stages 1 to 7 (t0 = 126 ps, K = 26.1
+ps uA), and the FSM lands on code 5 at tt, 4 at ss and 6 at ff (convert
+bench). The worst mismatch sample (5) reads 0.92 LSB of INL. Sample 1 gave no
+figures: its transition 1 lies at -17 ps, below the bench's low end of -10 ps
+(a scratch run of it with the low end at -60 ps read an offset of -39 ps, an
+LSB of 30.7 ps and 0.77 LSB of INL), so the inl row is open on 19 samples and
+one error (pending). The first stage cell gave 1.22 LSB (sample 6, clean-clone
+runs at commits 1e90c64 and afbc9c2).
+
+The crossings below were run on the first stage cell and were not run again
+on the resized stage (pending, crossings_resize).
 
 At every crossing of process with 1.7 V, 1.9 V, -20 C and 85 C, and with the
 passives against the transistors, the FSM lands on codes 4 to 12 and settles
@@ -112,24 +114,29 @@ The lines alone, from the capacitance-only extraction of the drawn array, fed
 with the nominal currents of trim code 8 (0.50 uA and 1.00 uA) by the lines
 bench of `signoff/eistak_lines.toml`. The bench places every transition 1 to 8
 within 0.5 ps, each conversion a transient run of its own from the operating
-point (bench cost note, Lines bench). The DNL, LSB and offset below come from
-`signoff sim signoff/eistak_lines.toml lines --corner tt` (then ss and ff) with
-the bench of commit ff1be4a on the extracted array. A run took 38 to 40 conversions and 67 s
-to 89 s of CPU. The planted layout fault (stop stage P4 at the far end of a
-spare row) gave a worst DNL of 6.1 LSB at tt in a run of the same bench on a
-patched copy, with codes 3, 4 and 6 missing. The DRC, LVS and area rows come
-from the clean-clone run of `.ci/run` at commit 103aba1.
+point (bench cost note, Lines bench). The figures below come from the
+clean-clone run of `.ci/run` at commit ff0f350, on the resized stage (input
+nfet W=2.52, q pfet W=3.36, seven starving units, keeper limiters L=8). A run
+took 36 to 39 conversions and 53 s to 64 s of CPU. The planted layout fault
+(stop stage P4 at the far end of a spare row) gave a worst DNL of 1.61 LSB to
+1.95 LSB at tt, ss and ff in that run, against 0.6 LSB.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| worst DNL, codes 1 to 7 | 0.18 LSB | 0.35 LSB | 0.05 LSB | 0.6 LSB |
-| LSB, fit of transitions 1 to 7 | 24.2 ps | 25.4 ps | 25.9 ps | |
-| offset | -11.7 ps | -24.7 ps | 0.1 ps | |
+| worst DNL, codes 1 to 7 | 0.12 LSB | 0.13 LSB | 0.10 LSB | 0.6 LSB |
+| LSB, fit of transitions 1 to 7 | 28.3 ps | 32.8 ps | 25.2 ps | |
+| offset | -14.5 ps | -31.0 ps | 0.1 ps | |
 | DRC (Magic full rules and the kit's KLayout deck) | 0 errors | | | 0 |
-| LVS (netgen) | 370 devices and 16 ports match | | | |
-| area, wiring capacitance | 3820 um2, 547 fF | | | |
+| LVS (netgen) | 514 devices and 16 ports match | | | |
+| area | 11929 um2 | | | |
 
-The drawn array is slower than the schematic. With start and stop 3 ns apart,
+Before the resize (first stage cell, lines bench of commit ff1be4a) the same
+figures were 0.18, 0.35 and 0.05 LSB of DNL, an LSB of 24.2, 25.4 and 25.9 ps
+and an area of 3820 um2. The resized array is 3.1 times as large: its rows are
+as tall as the widest devices (2.52 um and 3.36 um), and each cell holds two
+limiters of L=8 and three more starving units.
+
+For the first stage cell, the drawn array was slower than the schematic. With start and stop 3 ns apart,
 so that both edges run free, the schematic without wire loads gave tau1 = 159
 ps and tau2 = 137 ps at tt at the old code-8 currents (0.36 uA and 0.68 uA),
 and the extraction about 265 ps and 228 ps. qb carries 1.2 fF of wiring in
@@ -190,11 +197,12 @@ nearly all of it CPU time and more than half of it in the routers' pin access.
 CPU time of one run in the clean-clone run of `.ci/run` named below, with at
 most four simulations at once, so an idle core is faster. A deck reports
 ngspice's "Total analysis time" in its log and a command bench its own cpu_s.
-The whole of `make test` in that run took 11478 s of CPU (11405 s user and
-73 s system, 3.19 CPU-hours, from the line that `.ci/run` prints; 11263 s of
-it in the runs below) and 53 min on 8 cores, within the 4 CPU-hours of the
-plan, against 4.24 CPU-hours and 82 min at commit 1e90c64, 5.6 CPU-hours at
-commit b3d8eca and 11.7 CPU-hours at commit 103aba1. The CPU time of one run
+The whole of `make test` in that run took 13365 s of CPU (13292 s user and
+73 s system, 3.71 CPU-hours, from the line that `.ci/run` prints; 13009 s of
+it in the runs below, and sample 1 of the convert bench stopped early with no
+figures) and 60 min on 8 cores, within the 4 CPU-hours of the plan, against
+3.19 CPU-hours and 53 min at commit afbc9c2 (the first stage cell), 4.24
+CPU-hours at commit 1e90c64 and 11.7 CPU-hours at commit 103aba1. The CPU time of one run
 moves with the load of the machine's host: one conversion took 2.9 s to
 15.8 s of CPU alone on this machine at different times of the same day. The
 changes that were made and the options that were tried and rejected are in the bench
@@ -202,24 +210,24 @@ cost note (doc/).
 
 <!-- cost: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit afbc9c2 (2026-12-25, 53 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS), with the CPU time of each run from its own log.
+From the clean-clone run of `.ci/run` at commit ff0f350 (2026-12-25, 60 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS), with the CPU time of each run from its own log.
 
 | configuration | bench | runs | CPU time of one run (s) | median (s) |
 |---|---|---|---|---|
-| eistak | calibrate | 3 | 131 to 152 | 144 |
-| eistak | codes | 1 | 102 | 102 |
-| eistak | codes (planted faults) | 2 | 105 to 108 | 107 |
-| eistak | convert | 23 | 251 to 407 | 315 |
+| eistak | calibrate | 3 | 144 to 151 | 151 |
+| eistak | codes | 1 | 137 | 137 |
+| eistak | codes (planted faults) | 2 | 126 to 148 | 137 |
+| eistak | convert | 23 | 309 to 412 (1 logs without a time) | 352 |
 | eistak | dac | 3 | not in the logs |  |
 | eistak | flow | 1 | not in the logs |  |
-| eistak | function | 3 | 497 to 542 | 513 |
+| eistak | function | 3 | 594 to 634 | 603 |
 | eistak | logic | 1 | not in the logs |  |
 | eistak | logic (planted faults) | 1 | not in the logs |  |
-| eistak | model | 3 | 278 to 311 | 288 |
-| eistak | model (planted faults) | 1 | 386 | 386 |
-| eistak | power | 1 | 214 | 214 |
-| eistak_lines | lines | 3 | 43 to 57 | 51 |
-| eistak_lines | lines (planted faults) | 3 | 22 to 34 | 28 |
+| eistak | model | 3 | 328 to 400 | 366 |
+| eistak | model (planted faults) | 2 | 319 to 401 | 360 |
+| eistak | power | 1 | 248 | 248 |
+| eistak_lines | lines | 3 | 53 to 64 | 62 |
+| eistak_lines | lines (planted faults) | 3 | 75 to 93 | 75 |
 
 <!-- end of cost -->
 
@@ -248,7 +256,7 @@ Rows that are not met yet, and parts that are not built yet, are listed in
 | command | what it does |
 |---|---|
 | `make layout` | draws the line array into build/gds/tdc_lines.gds |
-| `make sim` | the main job: builds the FSM and the stimuli, then runs the main bench at tt (calibration by the FSM, then one conversion in the middle of every code, one below zero and one without a stop edge) and prints the trim, each code, the code faults and ngspice's CPU time. On a clean clone of commit afbc9c2, with one other simulation on the 8 cores of the machine, it took 216 s from start to end (214 s of user CPU, 204 s of ngspice analysis), against 258 s on a clean clone of commit 66d94e4 |
+| `make sim` | the main job: builds the FSM and the stimuli, then runs the main bench at tt (calibration by the FSM, then one conversion in the middle of every code, one below zero and one without a stop edge) and prints the trim, each code, the code faults and ngspice's CPU time. On a clean clone of commit ff0f350 (the resized stage), with the four simulations of a clean-clone CI on the 8 cores of the machine beside it, it took 276 s from start to end (273 s of user CPU, 261 s of ngspice analysis), against 216 s on a clean clone of commit afbc9c2 (the first stage cell, one other simulation beside it) |
 | `make test` | the tests: the Python unit tests, then `signoff run` whole on each configuration in `signoff/`, one after the other, each with at most four simulations at once (`SIM_JOBS`) |
 | `make flow` | places and routes the logic with the stock OpenROAD flow in build/flow, and prints its worst slack and violation count |
 | `signoff sim signoff/eistak_lines.toml lines --corner tt` | the lines bench of the drawn array at one corner: places transitions 1 to 8 within 0.5 ps and prints the DNL, LSB, offset, conversions and CPU time |

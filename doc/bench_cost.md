@@ -720,3 +720,25 @@ about 50 s (the power bench) off its 15263 s, which estimates about 14290 s,
 within the plan's 14400 s by about 110 s: a slower host can still take the
 sum over 4 CPU-hours.
 
+## Clean-clone run at commit ff0f350
+
+The resized stage (input nfet W=2.52, q pfet W=3.36, seven starving units,
+keeper limiters L=8) and the second model fault came with this commit.
+`.ci/run` on a clean clone with an empty HOME exited 0 in 60 min on 8 cores
+(SIGNOFF OPEN on eistak, open on the inl row and the listed miss
+hold7_wire_tenfold, and SIGNOFF PASS on eistak_lines). One to three scratch
+simulations ran beside it for part of the run. `make test` took 13365 s of CPU
+(13292 s user and 73 s system, 3.71 CPU-hours), within the 4 CPU-hours of the
+plan. The runs' own logs hold 13009 s of it: convert 7839 s (22 runs with a
+time, 309 s to 412 s each; sample 1 stopped after its calibration), function
+1831 s, model 1094 s, the two model faults 720 s, calibrate 445 s, codes and
+its two faults 411 s, power 248 s, lines and its fault 422 s.
+
+Against the run at commit afbc9c2 the sum rose by 1887 s. The second model
+fault is one more model run (401 s). The rest is the cell: each of the 24
+stage cells of the array has three starving units more (seven in place of
+four), so the extracted array holds 514 devices in place of 442. Side by side on the same machine, the lines bench took about
+the same CPU per conversion on the two cells (2.35 s and 2.59 s, one run each
+with other simulations beside them), so the per-run figures above carry the
+load of the machine as much as the cell. The margin to the plan is 1035 s.
+

@@ -94,3 +94,21 @@ The 6 ns case agrees with the failure note Bias kick carried from frame to frame
 - Resistance, with the time constant much shorter than the clka low time, needs the reset's tail gone before the next frame. With the 0.93 pF to 1.10 pF of the first budget, that is about 40 kohm at a 6 ns clka and 20 kohm at 50 ns, against the 441 kohm to 506 kohm of the diode now. A diode at 0.5 uA cannot get there (its gm is at most about I/(n·kT/q), some 15 uS), so it takes a buffered bias, which brings the stability and start-up rows that the architecture now leaves out.
 
 Every requirement above scales with the charge, and most of the charge is the drawn coupling of the bias wires to the line outputs, not the starving devices. A bias wire shielded from s0 to s9, start_d, p0 to p9 and stop in the array would cut the charge and the needed capacitance or impedance with it, before any decoupling is sized. The settling row for vbn2 limits its decoupling, while vbn2 meets the in-line budget already and needs only the between-frame figure. With the bias held, the pair LSB at a given code is 5 ps to 10 ps larger (31.9 ps against 23.4 ps to 27.0 ps at code 8, tt), so a bias network that removes the kick will move the landing code down, and the trim range has to be re-checked with it.
+
+## Resized stage
+
+The same deck on the resized stage (input nfet W=2.52, q pfet W=3.36, seven starving units, keeper limiters L=8; Device contributions to the stage-pair mismatch, After the resize), `signoff sim design/eistak_design.toml kick --corner tt` and the same at ss and ff, one run after the other on a copy of the resized cell while the clean-clone CI of that cell ran beside them:
+
+| figure (deck name) | tt | ss | ff |
+|---|---|---|---|
+| trim code (trim_code) | 8 | 8 | 6 |
+| vbn1 peak rise (vbn1_peak_mv) | 57.8 mV | 50.6 mV | 66.7 mV |
+| vbn2 peak rise (vbn2_peak_mv) | 54.8 mV | 47.9 mV | 63.2 mV |
+| charge into vbn1 over the conversion (vbn1_conversion_charge_fc) | 18.8 fC | 17.7 fC | 19.8 fC |
+| tau1 change S1 to S7, diode (tau1_change_ps) | -6.75 ps | -6.44 ps | -6.87 ps |
+| tau1 change S1 to S7, held (held_tau1_change_ps) | +0.16 ps | -0.16 ps | +0.13 ps |
+| tau2 change P1 to P7, diode (tau2_change_ps) | -1.77 ps | -2.03 ps | -2.15 ps |
+| pair LSB stage 1, diode (lsb_first_ps) | 29.51 ps | 33.52 ps | 23.96 ps |
+| pair LSB stage 7, diode (lsb_last_ps) | 24.53 ps | 29.11 ps | 19.24 ps |
+
+The kick grew with the resize: the charge that a conversion puts on vbn1 rose from about 10 fC to 18 fC to 20 fC. Seven starving units in place of four carry 75% more of their gate capacitance on each bias, and the q edges are faster; how the charge splits between the starving devices and the wires was not run again. tau1 now falls 6.4 ps to 6.9 ps from S1 to S7 against the 2 ps of the plan, and the pair LSB falls by 4.4 ps to 5.0 ps along the line. Held, the change stays under 0.2 ps, so the bias, not the stage, carries it. The bias network is not redesigned yet (pending, bias_kick).

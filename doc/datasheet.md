@@ -48,54 +48,53 @@ calibrated LSB by -o/6.
 
 <!-- results: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit afbc9c2 (2026-12-25, 53 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
+From the clean-clone run of `.ci/run` at commit ff0f350 (2026-12-25, 60 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
 | function_typical | 0 |  |  | at most 0 | codes | extracted tdc_lines, other cells schematic |
 | function | 0 | 0 | 0 | at most 0 | codes | extracted tdc_lines, other cells schematic |
-| lsb | 24.3 | 25.63 | 23.09 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
-| dnl | 0.2709 | 0.4629 | 0.1999 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
-| inl | 1.217 (worst of 20 samples) |  |  | at most 0.8 | LSB | extracted tdc_lines, other cells schematic |
-| calibration_time | 2.764 | 2.761 | 2.768 | at most 5 | us | extracted tdc_lines, other cells schematic |
-| power | 7.972 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
+| lsb | 23.31 | 23.68 | 22.7 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
+| dnl | 0.3 | 0.4094 | 0.1856 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
+| calibration_time | 2.771 | 2.77 | 2.772 | at most 5 | us | extracted tdc_lines, other cells schematic |
+| power | 8.753 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
 | dac_full_scale | 1.389 | 1.387 | 1.389 | at most 4 | uA | extracted tdc_lines, other cells schematic |
-| jitter |  | 0.1295 |  | at most 0.3 | LSB rms | model (estimate) on block runs (extracted tdc_lines, other cells schematic) |
-| model_agreement | 3.811 | 1.092 | 5.933 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
+| jitter |  | 0.07223 |  | at most 0.3 | LSB rms | model (estimate) on block runs (extracted tdc_lines, other cells schematic) |
+| model_agreement | 6.329 | 6.478 | 6.575 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
 | logic_bench | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | logic_reset | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | flow_setup | 5.366 |  |  | at least 0 | ns | routed design |
 | flow_hold | 0.1092 |  |  | at least 0 | ns | routed design |
 | flow_violations | 0 |  |  | at most 0 |  | routed design |
-| power_stretch | 7.972 |  |  | at most 10 (stretch) | uW | extracted tdc_lines, other cells schematic |
-| dnl_stretch | 0.2709 | 0.4629 | 0.1999 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
+| power_stretch | 8.753 |  |  | at most 10 (stretch) | uW | extracted tdc_lines, other cells schematic |
+| dnl_stretch | 0.3 | 0.4094 | 0.1856 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
 | codes | 0 |  |  |  | codes | extracted tdc_lines, other cells schematic |
-| model_typical | 3.811 |  |  |  | % | extracted tdc_lines, other cells schematic |
+| model_typical | 6.329 |  |  |  | % | extracted tdc_lines, other cells schematic |
 
 | sample | LSB (ps) | offset (ps) | trim | INL (LSB) | DNL (LSB) |
 |---|---|---|---|---|---|
-| 1 | 22.11 | 5.1 | 7 | 0.28 | 0.31 |
-| 2 | 26.10 | -16.9 | 8 | 0.37 | 0.29 |
-| 3 | 23.27 | -3.7 | 6 | 0.33 | 0.33 |
-| 4 | 21.67 | 7.2 | 10 | 0.32 | 0.34 |
-| 5 | 24.08 | -1.6 | 6 | 0.47 | 0.47 |
-| 6 | 22.07 | 10.9 | 10 | 1.22 | 1.22 |
-| 7 | 26.29 | -14.3 | 12 | 0.59 | 0.37 |
-| 8 | 23.22 | -2.2 | 6 | 0.27 | 0.21 |
-| 9 | 23.24 | -4.4 | 7 | 0.24 | 0.23 |
-| 10 | 24.28 | -6.3 | 8 | 0.28 | 0.34 |
-| 11 | 27.67 | -26.2 | 8 | 0.24 | 0.28 |
-| 12 | 26.13 | -17.9 | 8 | 0.41 | 0.49 |
-| 13 | 23.27 | -6.4 | 8 | 0.59 | 0.37 |
-| 14 | 19.67 | 13.7 | 15 | 0.94 | 1.21 |
-| 15 | 25.18 | -10.5 | 12 | 0.19 | 0.23 |
-| 16 | 25.23 | -3.2 | 8 | 0.67 | 0.53 |
-| 17 | 25.80 | -8.6 | 7 | 0.49 | 0.60 |
-| 18 | 23.01 | 1.5 | 7 | 0.81 | 0.43 |
-| 19 | 23.86 | -6.1 | 7 | 0.55 | 0.54 |
-| 20 | 23.43 | 0.0 | 11 | 0.41 | 0.46 |
+| 1 | no figures | | | | |
+| 2 | 23.40 | 1.2 | 6 | 0.33 | 0.32 |
+| 3 | 20.20 | -1.8 | 3 | 0.43 | 0.28 |
+| 4 | 22.36 | -14.3 | 3 | 0.32 | 0.32 |
+| 5 | 23.06 | -4.6 | 4 | 0.92 | 0.57 |
+| 6 | 23.38 | 7.0 | 6 | 0.35 | 0.40 |
+| 7 | 22.45 | -4.0 | 4 | 0.47 | 0.54 |
+| 8 | 24.34 | -4.9 | 5 | 0.17 | 0.21 |
+| 9 | 21.84 | -10.3 | 3 | 0.36 | 0.33 |
+| 10 | 24.80 | -10.6 | 7 | 0.30 | 0.25 |
+| 11 | 25.77 | -9.4 | 6 | 0.35 | 0.38 |
+| 12 | 23.33 | -1.4 | 6 | 0.50 | 0.46 |
+| 13 | 24.12 | -3.7 | 7 | 0.30 | 0.29 |
+| 14 | 24.41 | -8.8 | 5 | 0.38 | 0.23 |
+| 15 | 24.47 | -3.7 | 7 | 0.22 | 0.20 |
+| 16 | 23.09 | 0.3 | 7 | 0.60 | 0.45 |
+| 17 | 21.69 | 4.9 | 4 | 0.46 | 0.49 |
+| 18 | 24.92 | -12.9 | 6 | 0.23 | 0.20 |
+| 19 | 21.82 | -12.3 | 3 | 0.33 | 0.22 |
+| 20 | 23.99 | -4.9 | 6 | 0.49 | 0.43 |
 
-Over 20 samples: INL worst 1.22 LSB and median 0.41 LSB, offset sigma 9.8 ps, LSB 19.67 ps to 27.67 ps.
+Over 19 samples: INL worst 0.92 LSB and median 0.35 LSB, offset sigma 5.9 ps, LSB 20.20 ps to 25.77 ps.
 
 <!-- end of results -->
 
@@ -103,11 +102,11 @@ The drawn line array alone, extracted:
 
 <!-- lines: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit afbc9c2 (2026-12-25, 53 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
+From the clean-clone run of `.ci/run` at commit ff0f350 (2026-12-25, 60 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
-| lines_dnl | 0.2227 | 0.3142 | 0.07198 | at most 0.6 | LSB | extracted |
+| lines_dnl | 0.1224 | 0.134 | 0.1021 | at most 0.6 | LSB | extracted |
 
 
 <!-- end of lines -->
@@ -166,6 +165,11 @@ design notes give the model's parameters.
 The curves are drawn by doc/plots.py from the records of the runs that each
 caption names (`python3 doc/plots.py --run build/signoff/eistak --stage
 build/signoff/eistak.sim.stage`).
+
+The curves below are those of the first stage cell (runs at commits 103aba1
+and 1e90c64) and were not drawn again for the resized stage, whose figures are
+in the tables above (clean-clone run at commit ff0f350); the layout picture
+shows the resized array.
 
 ![Transfer curve and linearity at tt](transfer_tt.png)
 

@@ -19,14 +19,16 @@ place of four, which keeps the LSB near 25 ps at trim code 8 at tt.
 
 The stage delay is close to t0 + K/I, where I is the diode current of the bias
 that starves it. Because the start line and the stop line share the cell, t0
-cancels and LSB = K (1/I1 - 1/I2). On the extracted lines the model bench at
-tt fits K = 25.2 ps uA and t0 = 190 ps (tau1 = 239 ps at I1 = 0.50 uA, tau2 =
-215 ps at code 8). The schematic with estimated wire loads gave K near 17 ps
+cancels and LSB = K (1/I1 - 1/I2). On the extracted lines of the resized
+stage the model bench at tt fits K = 26.1 ps uA and t0 = 126 ps (tau1 = 178
+ps at I1 = 0.50 uA, tau2 = 152 ps at code 8; clean-clone run at commit
+ff0f350). The first stage cell gave K = 25.2 ps uA and t0 = 190 ps (tau1 =
+239 ps, tau2 = 215 ps). The schematic with estimated wire loads gave K near 17 ps
 uA (tau1 = 179 ps at 0.36 uA).
 
 Stop stage k closes start stage k through its qn, two inverters after its own
 qb switched. Two inverters ahead of the start line stand in for that path, and
-the first of them is drawn at L=0.2 to put the offset near zero. A front pair
+the first of them is drawn at L=0.2 to put the offset near zero. On the resized stage its nfet XMNC1 is W=1.26 (a 12 mV threshold sigma in place of 39 mV) and the second pfet XMPC2 W=1.32, which puts the offset of the lines alone at -14 ps at tt, near the -12 ps of the first cell. A front pair
 S0 and P0, closed like every other pair but never read, gives stage 1 the same
 neighbours as the rest.
 
