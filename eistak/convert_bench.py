@@ -19,7 +19,9 @@ STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CLKA_AT = 0.2e-9
 READ_AFTER = 4.5e-9
 STROBE_MARGIN = 0.5e-9
-LOW_PS = -10.0
+# The low end lies well below zero, because a mismatch sample can put
+# transition 1 there: sample 1 of the resized stage at tt has it at -17 ps.
+LOW_PS = -40.0
 HIGH_PS = 250.0
 # Calibration puts transition 6 at or below 150 ps. At code 8 and tt it lay
 # at 137 ps, with offsets of -5 ps to -15 ps over the corners, so transition

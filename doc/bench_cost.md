@@ -278,7 +278,7 @@ tdc_top through a bench switch (an E source from the FSM's trim nets, turned
 off, in series with a DC source) that holds the landing code. Each conversion
 after that is a run of its own, from the operating point at that code to
 4.5 ns after clkb, and the code is read from therm once the capture strobe
-has risen. The placement (eistak/placement.py) converts -10 ps and 250 ps
+has risen. The placement (eistak/placement.py) converts -40 ps (-10 ps up to commit cf9e41d) and 250 ps
 first, which must read 0 and 8, places transition 6 first and predicts each
 next transition from the line through those placed, and splits each bracket
 where it halves the chance of holding the transition until the bracket is at
@@ -742,3 +742,13 @@ the same CPU per conversion on the two cells (2.35 s and 2.59 s, one run each
 with other simulations beside them), so the per-run figures above carry the
 load of the machine as much as the cell. The margin to the plan is 1035 s.
 
+
+## Convert bench: low end
+
+In the run at commit ff0f350, mismatch sample 1 at tt stopped after its
+calibration: its transition 1 lies at -17.1 ps, below the convert bench's low
+end of -10 ps, so the placement read code 1 at its low end and gave no
+figures. A scratch run of the same sample with the low end at -60 ps
+placed it (LSB 30.7 ps, offset -39.2 ps, INL 0.77 LSB). The low end is now
+-40 ps, as in the lines bench, which costs about one conversion more in a
+run, where transition 1 is bisected over a wider bracket.
