@@ -36,7 +36,7 @@ and the convert samples are those of the inl row.
 
 <!-- results: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit ff0f350 (2026-12-25, 60 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
+From the clean-clone run of `.ci/run` at commit 193daad (2026-12-25, 54 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
@@ -44,6 +44,7 @@ From the clean-clone run of `.ci/run` at commit ff0f350 (2026-12-25, 60 min on 8
 | function | 0 | 0 | 0 | at most 0 | codes | extracted tdc_lines, other cells schematic |
 | lsb | 23.31 | 23.68 | 22.7 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
 | dnl | 0.3 | 0.4094 | 0.1856 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
+| inl | 0.9168 (worst of 20 samples) |  |  | at most 0.8 | LSB | extracted tdc_lines, other cells schematic |
 | calibration_time | 2.771 | 2.77 | 2.772 | at most 5 | us | extracted tdc_lines, other cells schematic |
 | power | 8.753 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
 | dac_full_scale | 1.389 | 1.387 | 1.389 | at most 4 | uA | extracted tdc_lines, other cells schematic |
@@ -61,7 +62,7 @@ From the clean-clone run of `.ci/run` at commit ff0f350 (2026-12-25, 60 min on 8
 
 | sample | LSB (ps) | offset (ps) | trim | INL (LSB) | DNL (LSB) |
 |---|---|---|---|---|---|
-| 1 | no figures | | | | |
+| 1 | 30.67 | -39.2 | 6 | 0.77 | 0.28 |
 | 2 | 23.40 | 1.2 | 6 | 0.33 | 0.32 |
 | 3 | 20.20 | -1.8 | 3 | 0.43 | 0.28 |
 | 4 | 22.36 | -14.3 | 3 | 0.32 | 0.32 |
@@ -82,19 +83,18 @@ From the clean-clone run of `.ci/run` at commit ff0f350 (2026-12-25, 60 min on 8
 | 19 | 21.82 | -12.3 | 3 | 0.33 | 0.22 |
 | 20 | 23.99 | -4.9 | 6 | 0.49 | 0.43 |
 
-Over 19 samples: INL worst 0.92 LSB and median 0.35 LSB, offset sigma 5.9 ps, LSB 20.20 ps to 25.77 ps.
+Over 20 samples: INL worst 0.92 LSB and median 0.36 LSB, offset sigma 9.6 ps, LSB 20.20 ps to 30.67 ps.
 
 <!-- end of results -->
 
 On the extracted lines of the resized stage the model bench at tt fits tau1 =
 178 ps and tau2 = 152 ps at code 8 over stages 1 to 7 (t0 = 126 ps, K = 26.1
 ps uA), and the FSM lands on code 5 at tt, 4 at ss and 6 at ff (convert
-bench). The worst mismatch sample (5) reads 0.92 LSB of INL. Sample 1 gave no
-figures: its transition 1 lies at -17 ps, below the bench's low end of -10 ps
-(a scratch run of it with the low end at -60 ps read an offset of -39 ps, an
-LSB of 30.7 ps and 0.77 LSB of INL), so the inl row is open on 19 samples and
-one error (pending). The first stage cell gave 1.22 LSB (sample 6, clean-clone
-runs at commits 1e90c64 and afbc9c2).
+bench). The worst mismatch sample (5) reads 0.92 LSB of INL and the median
+0.36 LSB. Sample 1 has its transition 1 at -17 ps and an offset of -39 ps,
+which the convert bench places since its low end moved from -10 ps to -40 ps
+(bench cost note, Convert bench: low end). The first stage cell gave 1.22 LSB
+(sample 6, clean-clone runs at commits 1e90c64 and afbc9c2).
 
 The crossings below were run on the first stage cell and were not run again
 on the resized stage (pending, crossings_resize).
@@ -197,12 +197,11 @@ nearly all of it CPU time and more than half of it in the routers' pin access.
 CPU time of one run in the clean-clone run of `.ci/run` named below, with at
 most four simulations at once, so an idle core is faster. A deck reports
 ngspice's "Total analysis time" in its log and a command bench its own cpu_s.
-The whole of `make test` in that run took 13365 s of CPU (13292 s user and
-73 s system, 3.71 CPU-hours, from the line that `.ci/run` prints; 13009 s of
-it in the runs below, and sample 1 of the convert bench stopped early with no
-figures) and 60 min on 8 cores, within the 4 CPU-hours of the plan, against
-3.19 CPU-hours and 53 min at commit afbc9c2 (the first stage cell), 4.24
-CPU-hours at commit 1e90c64 and 11.7 CPU-hours at commit 103aba1. The CPU time of one run
+The whole of `make test` in that run took 12164 s of CPU (12099 s user and
+65 s system, 3.38 CPU-hours, from the line that `.ci/run` prints) and 54 min
+on 8 cores, within the 4 CPU-hours of the plan, against 3.71 CPU-hours and
+60 min at commit ff0f350 (the same cell), 3.19 CPU-hours at commit afbc9c2
+(the first stage cell) and 11.7 CPU-hours at commit 103aba1. The CPU time of one run
 moves with the load of the machine's host: one conversion took 2.9 s to
 15.8 s of CPU alone on this machine at different times of the same day. The
 changes that were made and the options that were tried and rejected are in the bench
@@ -210,24 +209,24 @@ cost note (doc/).
 
 <!-- cost: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit ff0f350 (2026-12-25, 60 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS), with the CPU time of each run from its own log.
+From the clean-clone run of `.ci/run` at commit 193daad (2026-12-25, 54 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS), with the CPU time of each run from its own log.
 
 | configuration | bench | runs | CPU time of one run (s) | median (s) |
 |---|---|---|---|---|
-| eistak | calibrate | 3 | 144 to 151 | 151 |
-| eistak | codes | 1 | 137 | 137 |
-| eistak | codes (planted faults) | 2 | 126 to 148 | 137 |
-| eistak | convert | 23 | 309 to 412 (1 logs without a time) | 352 |
+| eistak | calibrate | 3 | 145 to 157 | 146 |
+| eistak | codes | 1 | 87 | 87 |
+| eistak | codes (planted faults) | 2 | 111 to 112 | 112 |
+| eistak | convert | 23 | 275 to 413 | 315 |
 | eistak | dac | 3 | not in the logs |  |
 | eistak | flow | 1 | not in the logs |  |
-| eistak | function | 3 | 594 to 634 | 603 |
+| eistak | function | 3 | 510 to 569 | 545 |
 | eistak | logic | 1 | not in the logs |  |
 | eistak | logic (planted faults) | 1 | not in the logs |  |
-| eistak | model | 3 | 328 to 400 | 366 |
-| eistak | model (planted faults) | 2 | 319 to 401 | 360 |
-| eistak | power | 1 | 248 | 248 |
-| eistak_lines | lines | 3 | 53 to 64 | 62 |
-| eistak_lines | lines (planted faults) | 3 | 75 to 93 | 75 |
+| eistak | model | 3 | 276 to 317 | 292 |
+| eistak | model (planted faults) | 2 | 270 to 316 | 293 |
+| eistak | power | 1 | 221 | 221 |
+| eistak_lines | lines | 3 | 53 to 64 | 54 |
+| eistak_lines | lines (planted faults) | 3 | 66 to 78 | 69 |
 
 <!-- end of cost -->
 

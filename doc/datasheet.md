@@ -48,7 +48,7 @@ calibrated LSB by -o/6.
 
 <!-- results: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit ff0f350 (2026-12-25, 60 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
+From the clean-clone run of `.ci/run` at commit 193daad (2026-12-25, 54 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
@@ -56,6 +56,7 @@ From the clean-clone run of `.ci/run` at commit ff0f350 (2026-12-25, 60 min on 8
 | function | 0 | 0 | 0 | at most 0 | codes | extracted tdc_lines, other cells schematic |
 | lsb | 23.31 | 23.68 | 22.7 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
 | dnl | 0.3 | 0.4094 | 0.1856 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
+| inl | 0.9168 (worst of 20 samples) |  |  | at most 0.8 | LSB | extracted tdc_lines, other cells schematic |
 | calibration_time | 2.771 | 2.77 | 2.772 | at most 5 | us | extracted tdc_lines, other cells schematic |
 | power | 8.753 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
 | dac_full_scale | 1.389 | 1.387 | 1.389 | at most 4 | uA | extracted tdc_lines, other cells schematic |
@@ -73,7 +74,7 @@ From the clean-clone run of `.ci/run` at commit ff0f350 (2026-12-25, 60 min on 8
 
 | sample | LSB (ps) | offset (ps) | trim | INL (LSB) | DNL (LSB) |
 |---|---|---|---|---|---|
-| 1 | no figures | | | | |
+| 1 | 30.67 | -39.2 | 6 | 0.77 | 0.28 |
 | 2 | 23.40 | 1.2 | 6 | 0.33 | 0.32 |
 | 3 | 20.20 | -1.8 | 3 | 0.43 | 0.28 |
 | 4 | 22.36 | -14.3 | 3 | 0.32 | 0.32 |
@@ -94,7 +95,7 @@ From the clean-clone run of `.ci/run` at commit ff0f350 (2026-12-25, 60 min on 8
 | 19 | 21.82 | -12.3 | 3 | 0.33 | 0.22 |
 | 20 | 23.99 | -4.9 | 6 | 0.49 | 0.43 |
 
-Over 19 samples: INL worst 0.92 LSB and median 0.35 LSB, offset sigma 5.9 ps, LSB 20.20 ps to 25.77 ps.
+Over 20 samples: INL worst 0.92 LSB and median 0.36 LSB, offset sigma 9.6 ps, LSB 20.20 ps to 30.67 ps.
 
 <!-- end of results -->
 
@@ -102,7 +103,7 @@ The drawn line array alone, extracted:
 
 <!-- lines: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit ff0f350 (2026-12-25, 60 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
+From the clean-clone run of `.ci/run` at commit 193daad (2026-12-25, 54 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
