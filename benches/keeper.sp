@@ -5,6 +5,8 @@ Eistak keeper bench
 * diodes of the line array, whose own stages sit idle in reset.
 .include $ROOT/cells/tdc_lines.spice
 
+* Trim code 8 (6 at ff), the landing codes of the first stage cell; the start
+* line, which gives the larger ratio, does not depend on it.
 .param code={vdd > 1.85 ? 6 : 8}
 
 vdd vdd 0 {vdd}

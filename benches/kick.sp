@@ -1,5 +1,7 @@
 Eistak bias kick bench
-* One free conversion at the landing trim code, run with the diode bias as
+* One free conversion at trim code 8 (6 at ff), the landing codes of the first
+* stage cell, kept so that runs before and after the resize compare (the
+* resized stage lands on 5, 4 and 6). It runs with the diode bias as
 * drawn, then with vbn1 and vbn2 held at their rest values by ideal sources,
 * then held 10 mV above rest for the delay sensitivity. clkb lags clka by
 * 3 ns, so both edges pass every stage and none is closed. The transient

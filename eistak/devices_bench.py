@@ -14,7 +14,7 @@ STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # PAIR AND STIMULUS
 STAGE = 4
-TRIM = 8                   # landing code at tt
+TRIM = 8                   # landing code of the first stage cell at tt, kept so that the tables compare
 CLKA_AT = 0.2e-9
 CLKB_AT = 3.2e-9           # both edges run free
 TRAN_STOP = 6.5e-9         # p4 rises well before it at tt

@@ -53,8 +53,9 @@ LINES_READ = 0.3e-9        # after the stop edge has left P9
 # FIXED-TRIM BENCHES
 # The trim comes from DC sources at the code on which the FSM lands at each
 # corner in the convert bench of the resized stage (one run at each corner,
-# extracted lines, 2026-12-25), so the bias is settled from the operating
-# point on. Corners are told apart by the supply.
+# extracted lines, 2026-12-25; the tt and ff runs had the keeper's nfet
+# limiter still at L=1, and the codes row at tt passes on the kept cell), so
+# the bias is settled from the operating point on. Corners are told apart by the supply.
 FIXED_START = 50e-9
 LANDING_TRIM = {"tt": 6, "ss": 4, "ff": 6}
 CORNER_VDD = {"tt": 1.8, "ss": 1.7, "ff": 1.9}

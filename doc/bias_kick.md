@@ -10,7 +10,7 @@ benches/kick.sp holds tdc_top at the convert bench's landing trim code (8 at tt 
 - with vbn1 and vbn2 held at their operating-point values by ideal sources (1 mohm in series), which take the charge that the lines push into the bias
 - held 10 mV above rest, which gives the delay per mV of bias
 
-Before the conversions, an ac current probe on each bias (hold open) gives its low-frequency resistance and its time constant, and so its capacitance. The held runs also integrate the current into each holding source, which is the charge the lines push into that bias. The stage delays are 50% crossing to 50% crossing, tau1 of stage k from s(k-1) to s(k) with s0 the lead stage, and tau2 likewise on p0 to p8. The change along a line is stage 7 minus stage 1, over the stages that are loaded alike, and the pair LSB is tau1 - tau2 of the same stage. Peak and remaining rise are taken from vbn just before clka rises, between 5 ns and 12 ns (7 ns after clka rises).
+Before the conversions, an ac current probe on each bias (its holding source open) gives its low-frequency resistance and its time constant, and so its capacitance. The held runs also integrate the current into each holding source, which is the charge the lines push into that bias. The stage delays are 50% crossing to 50% crossing, tau1 of stage k from s(k-1) to s(k) with s0 the front stage, and tau2 likewise on p0 to p8. The change along a line is stage 7 minus stage 1, over the stages that are loaded alike, and the pair LSB is tau1 - tau2 of the same stage. Peak and remaining rise are taken from vbn just before clka rises, between 5 ns and 12 ns (7 ns after clka rises).
 
 The figures come from the extracted tdc_lines that signoff supplies, with the schematics of tdc_edge, tdc_hold and tdc_dac, on main at 73a936c with the layout from `make build`:
 

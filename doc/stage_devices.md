@@ -83,7 +83,7 @@ The line array is the drawn tdc_lines, extracted by signoff (capacitance only) f
 
 The cell that was kept has the input nfet MN1 at W=2.52 L=0.15, the q pfet MP2 at W=3.36 L=0.15, the starving device as seven W=0.5 L=1 units (the unit of the bias diode) in place of four, and both keeper limiters MPK1 and MNK1 at W=0.42 L=8. Each wide device is as long as before and three to four times the area, because the kit's pfet draws its threshold from the area alone and its nfet adds a length term that favours L=0.15 little: at the same area, L=0.3 would halve the drive for 8% less sigma. The seven units pay back the larger qb, so that the LSB stays near 25 ps at trim code 8 (note Keeper against the pull-down, Resized cell; failure note The reset pull-up lost to the keeper).
 
-The same run as above, on the drawn and extracted resized array at tt, gives tau1 = 174.84 ps and tau2 = 148.72 ps, a pair LSB of 26.12 ps. The nfet limiter MNK1 was L=1 in this run (it was lengthened afterwards, for the operating point at ss); it moves no delay by more than 0.001 ps, and the table below does not depend on it.
+The same run as above, on the drawn and extracted resized array at tt, gives tau1 = 174.84 ps and tau2 = 148.72 ps, a pair LSB of 26.12 ps. The nfet limiter MNK1 was L=1 in this run (it was lengthened afterwards, for the operating point at ss). Its threshold moves no delay by more than 0.001 ps, but its length does: the model bench's stage deck at tt read tau1 = 174.5 ps with L=1 and 177.8 ps with L=8 at code 8, so the terms below may be a few percent off those of the kept cell. The table was not run again on it. The trim is code 8, the landing code of the first cell, so that the two tables compare; the resized stage lands on code 5 at tt.
 
 | stage | device | W (um) | L (um) | sigma Vth (mV) | tau1 (ps) | tau2 (ps) | tau1 - tau2 (ps) |
 |---|---|---|---|---|---|---|---|
