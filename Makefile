@@ -61,11 +61,13 @@ test: build unit
 crossings: build
 	bash crossings/run.sh
 
-# outside CI: the stage pair's device table at tt, and the keeper and bias-kick decks at every corner
+# outside CI: the stage pair's device table at tt, and the keeper, bias-kick, bias-carry and power-up decks at every corner
 design: build
 	signoff sim design/eistak_design.toml devices --corner tt
 	signoff sim design/eistak_design.toml keeper --corner tt,ss,ff
 	signoff sim design/eistak_design.toml kick --corner tt,ss,ff
+	signoff sim design/eistak_design.toml carry --corner tt,ss,ff
+	signoff sim design/eistak_design.toml powerup --corner tt,ss,ff
 
 clean:
 	rm -rf build

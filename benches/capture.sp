@@ -1,13 +1,13 @@
 Eistak capture and soft-close bench
 * Fixed trim, no FSM. clkb runs 2 ps slower a period than clka, so the
-* interval grows by 2 ps every frame from 100 ps to 218 ps, across transitions
+* interval grows by 2 ps every frame from 100 ps to 238 ps, across transitions
 * 5 to 8. The trim code is near each corner's landing code.
 .include $ROOT/cells/tdc_lines.spice
 .include $ROOT/cells/tdc_top.spice
 .include $ROOT/benches/system_load.inc
 
-.param code={vdd > 1.85 ? 3 : 6}
-.param first_dt=100p frames=60 period=12n
+.param code={vdd > 1.85 ? 6 : vdd < 1.75 ? 4 : 5}
+.param first_dt=100p frames=70 period=12n
 
 vdd vdd 0 {vdd}
 Iref iref 0 1u

@@ -6,7 +6,7 @@ Eistak stage pair mismatch bench
 .include $ROOT/cells/tdc_top.spice
 .include $ROOT/benches/system_load.inc
 
-.param code={vdd > 1.85 ? 4 : 6}
+.param code={vdd > 1.85 ? 6 : vdd < 1.75 ? 4 : 5}
 
 vdd vdd 0 {vdd}
 Iref iref 0 1u

@@ -45,9 +45,10 @@ XMA7 i1_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 p
 XMA8 i1_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMA9 i1_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAC i1 vcas i1_d vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 m=9 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMCAP1 vss i1 vss vss sky130_fd_pr__nfet_01v8 W=5 L=5 m=9 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; start bias decoupling, 1.7 pF in inversion, so a conversion moves tau1 by under 1.2 ps along the line
 
 * STOP LINE BASE CURRENT
-XMB1 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 0.56 uA, low enough for the fast and cold end of the supply and temperature ranges
+XMB1 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 0.50 uA, so that the search lands on codes 3 to 13 over the supply and temperature crossings
 XMB2 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB3 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB4 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -56,11 +57,10 @@ XMB6 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 p
 XMB7 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB8 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB9 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB10 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBC i2 vcas i2_d vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 m=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBC i2 vcas i2_d vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 m=9 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * TRIM BITS
-* 55.6 nA a code, so the sixteen codes span 0.56 uA to 1.39 uA, the stop-line
+* 55.6 nA a code, so the sixteen codes span 0.50 uA to 1.33 uA, the stop-line
 * current that the drawn lines need over process, supply and temperature.
 XMT3U1 bit3_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 444 nA
 XMT3U2 bit3_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

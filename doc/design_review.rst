@@ -200,7 +200,8 @@ kick and the offset (RV-1 to RV-4) were first reproduced by the decks of
 ``make design`` at commit 73a936c (a pair sigma of 7.10 ps with 93% from MN1
 and MP2, a keeper at 15% to 31% of the pull-down, vbn1 kicked by 48 mV to
 53 mV), and the stage was then resized at commit ff0f350. RV-1 and RV-4 are
-covered; RV-2 and RV-3 stay open (rows below).
+covered. The bias network was then changed (RV-2), which holds the in-line
+kick; its carry from frame to frame and RV-3 stay open (rows below).
 
 .. list-table::
    :header-rows: 1
@@ -261,10 +262,9 @@ covered; RV-2 and RV-3 stay open (rows below).
        the widened trim already landed on codes 4 to 12 at every crossing.
      - The starved-part budget is withdrawn. The trim-range budget (codes 2 to
        13 at every crossing and in every sample) carries its purpose.
-     - ``make crossings`` (Crossings of the specified ranges) on the first
-       stage cell; not rerun on the resized stage, whose convert bench lands
-       on codes 5, 4 and 6 at tt, ss and ff and on 3 to 7 in 19 samples
-       (clean-clone run at commit ff0f350; pending, crossings_resize).
+     - ``make crossings`` (Crossings of the specified ranges) on the kept
+       cell with the decoupled start bias and nine base units on the stop
+       line: the search lands on codes 2 to 12 at the twelve crossings.
    * - RV-1
      - high
      - One sigma on the input nfet MN1 and on the q pfet MP2 moved a stage by
@@ -284,10 +284,18 @@ covered; RV-2 and RV-3 stay open (rows below).
      - high
      - The bias kicked 49 mV within one conversion, so tau1 fell 6.6 ps along
        the line.
-     - Not fixed. The resize raised the kick to 51 mV to 67 mV and tau1 now
-       falls 6.4 ps to 6.9 ps from S1 to S7.
-     - ``kick`` deck of ``make design`` at tt, ss and ff on the resized cell
-       (Bias kick in one conversion, Resized stage); pending, bias_kick.
+     - The bias buses run in met3 over the vss rails, away from the line
+       wires and start_d, which cut the charge a conversion leaves on vbn1
+       from 18.8 fC to 4.4 fC, and vbn1 carries 1.7 pF of MOS decoupling in
+       tdc_dac. rst_n is held 15 us after power-up, so that the decoupled
+       bias settles before the search.
+     - ``kick`` deck of ``make design`` at tt, ss and ff: tau1 changes by
+       -1.03, -0.79 and -1.17 ps and tau2 by -0.79, -0.74 and -1.21 ps from
+       the first stage to the last, against 2 ps (Bias kick in one
+       conversion, Bias network); ``powerup`` deck: vbn1 settled 11.3 us to
+       12.5 us after the supply ramp. The carry from one frame to the next at
+       100 ns is 0.12 to 0.27 LSB in the ``carry`` deck against 0.1 LSB, and
+       stays open (pending, bias_kick).
    * - RV-3
      - medium
      - An offset sigma of 9.7 ps, mostly from the pairs, and one sample that

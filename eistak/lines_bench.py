@@ -11,7 +11,7 @@ from eistak.spice import SpiceError, bench_arguments, cpu_seconds, open_deck
 ROOT = Path(__file__).resolve().parent.parent
 
 START_CURRENT_UA = 0.5     # nominal start and stop currents of trim code 8
-STOP_CURRENT_UA = 1.0
+STOP_CURRENT_UA = 0.9444
 STAGES = [f"s{k}" for k in range(1, 9)]
 
 # CONVERSION RUNS

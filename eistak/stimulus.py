@@ -6,7 +6,9 @@ from pathlib import Path
 
 # TIMING
 EDGE = 50e-12              # clka and clkb rise and fall times at the source
-RESET_RELEASE = 1.0e-6     # rst_n held low from power-up
+# rst_n is held low from power-up until the start bias, with its 1.7 pF of
+# decoupling fed by 0.5 uA, has settled (12.5 us at the slowest corner).
+RESET_RELEASE = 15.0e-6
 CLK_PERIOD = 20e-9
 
 # CALIBRATION
@@ -52,22 +54,22 @@ LINES_READ = 0.3e-9        # after the stop edge has left P9
 
 # FIXED-TRIM BENCHES
 # The trim comes from DC sources at the code on which the FSM lands at each
-# corner in the convert bench of the resized stage (one run at each corner,
-# extracted lines, 2026-12-25; the tt and ff runs had the keeper's nfet
-# limiter still at L=1, and the codes row at tt passes on the kept cell), so
-# the bias is settled from the operating point on. Corners are told apart by the supply.
+# corner in the convert bench (one run at each corner, extracted lines, with
+# the bias buses over the rails, the start bias decoupled and nine base units
+# on the stop line), so the bias is settled from the operating point on.
+# Corners are told apart by the supply.
 FIXED_START = 50e-9
-LANDING_TRIM = {"tt": 6, "ss": 4, "ff": 6}
+LANDING_TRIM = {"tt": 5, "ss": 4, "ff": 6}
 CORNER_VDD = {"tt": 1.8, "ss": 1.7, "ff": 1.9}
 # Middle of codes 0 to 8 at the landing trim, from the transitions that those
 # convert runs placed within 0.5 ps at that trim: code k halfway between
 # transitions k and k + 1, code 0 half an LSB below transition 1 and code 8
 # half an LSB above transition 8, each rounded to 0.5 ps. Every frame lies at
-# least 10 ps inside its code.
+# least 12.5 ps inside its code.
 CODE_MIDDLE_PS = {
-    "tt": (6.0, 33.5, 60.5, 85.0, 109.0, 132.5, 156.0, 180.0, 204.0),
-    "ss": (-4.0, 24.5, 54.0, 77.0, 99.0, 121.0, 143.0, 165.5, 189.0),
-    "ff": (12.5, 36.5, 60.5, 83.0, 105.0, 126.5, 147.5, 168.5, 190.0),
+    "tt": (-0.5, 30.0, 60.0, 87.0, 114.0, 141.0, 168.5, 198.0, 228.0),
+    "ss": (-10.5, 21.0, 52.5, 78.5, 104.0, 129.5, 155.0, 182.0, 209.0),
+    "ff": (10.0, 39.0, 67.5, 95.0, 122.0, 150.0, 178.5, 207.0, 235.5),
 }
 BELOW_ZERO_PS = -10.0
 # Free frames for the maximum-step check: clkb lags by more than eight LSB, so

@@ -406,9 +406,17 @@ def main(path):
     top.label(MET3, "stop", x_start + 0.2, stop_row + y_over)
 
     # BIAS BUSES
+    # Each bus runs in met3 over its row's vss rail, away from the line wires
+    # and start_d, and drops to every stage's bias contact. Beside the line
+    # wire it took about 1 fF from each s (or p) and 3.8 fF from start_d,
+    # which rise and stay up for the whole conversion, so every conversion
+    # pushed about 19 fC into vbn1 (note Bias kick in one conversion).
+    y_bus = RAIL / 2
     for row, name in ((stop_row, "vbn2"), (start_row, "vbn1")):
-        top.hline(MET3, x_start, tile(tiles - 1) + stage.x_vbn + 0.17, row + Y_VBN, 0.34)
-        top.label(MET3, name, x_start + 0.2, row + Y_VBN)
+        top.hline(MET3, x_start, tile(tiles - 1) + stage.x_vbn + 0.17, row + y_bus, 0.34)
+        for t in range(tiles):
+            top.vline(MET3, tile(t) + stage.x_vbn, row + y_bus, row + Y_VBN, 0.34)
+        top.label(MET3, name, x_start + 0.2, row + y_bus)
 
     # IDLE PAIRS
     for t in (0, tiles - 1):
@@ -429,7 +437,7 @@ def main(path):
             y = row + diodes.y
             top.stack(first, y, MET3)
             if k == 0:
-                top.vline(MET3, first, y, row + Y_VBN, 0.34)
+                top.vline(MET3, first, row + y_bus, y, 0.34)
             if k < PAIRS - 1:
                 top.stack(last, y, MET3)
                 top.hline(MET3, last, tile(k + 2) + stage.diodes_x + diodes.first, y, 0.34)

@@ -115,7 +115,7 @@ def test_deck_holds_the_cells_and_the_code_8_currents():
     lines = deck.splitlines()
     assert lines[0] == "Eistak lines bench"
     assert ".include /h/header.spice" in lines and ".include /h/cells.spice" in lines
-    assert ".param ibias1=0.5u ibias2=1.0u" in lines
+    assert ".param ibias1=0.5u ibias2=0.9444u" in lines
     assert lines[-1] == ".end"
     assert "num_threads=1" in spice.SPICEINIT
 

@@ -112,3 +112,57 @@ The same deck on the resized stage (input nfet W=2.52, q pfet W=3.36, seven star
 | pair LSB stage 7, diode (lsb_last_ps) | 24.53 ps | 29.11 ps | 19.24 ps |
 
 The kick grew with the resize: the charge that a conversion puts on vbn1 rose from about 10 fC to 18 fC to 20 fC. Seven starving units in place of four carry 75% more of their gate capacitance on each bias, and the q edges are faster; how the charge splits between the starving devices and the wires was not run again. tau1 now falls 6.4 ps to 6.9 ps from S1 to S7 against the 2 ps of the plan, and the pair LSB falls by 4.4 ps to 5.0 ps along the line. Held, the change stays under 0.2 ps, so the bias, not the stage, carries it. The bias network is not redesigned yet (pending, bias_kick).
+
+## Bias network
+
+Two changes hold the kick. Both biases now run in met3 over their row's vss rail and drop to each stage's bias contact, so they no longer run beside the line wires and start_d. A 1.7 pF MOS capacitor (XMCAP1 in tdc_dac, nine nfet_01v8 of W=5 L=5 with source, drain and body at vss) decouples vbn1. vbn2 is left as it was, because its settling after a trim change must fit in one calibration frame and its delay moves four times less per mV.
+
+The extracted netlist of the array gives the coupling of vbn1 to each net before and after the move of the bus:
+
+| net | beside the line wire | over the rail |
+|---|---|---|
+| s0 to s8, each (rise in a conversion) | 0.958 fF | 0.243 fF |
+| start_d (rises) | 3.84 fF | 1.03 fF |
+| stop (rises) | 0.03 fF | 0.58 fF |
+| pn0 to pn9, each (fall when the stop edge passes) | 0.154 fF | 0.164 fF |
+| n2 of each start stage (rises and returns within the edge) | 1.23 fF | 1.19 fF |
+
+The kick deck was run at each step at tt, then at ss and ff on the kept network, all at trim code 8 (6 at ff) with the stop line's ten base units of that time, so that the figures compare with those above (`signoff sim design/eistak_design.toml kick --corner tt`, and ss and ff, each alone on a copy of the cell, about 5 min of CPU a run):
+
+| figure (deck name) | resized stage | bus over the rail | and 0.6 pF (tt) | kept, tt | kept, ss | kept, ff |
+|---|---|---|---|---|---|---|
+| vbn1 capacitance (vbn1_capacitance_ff) | 510 fF | 510 fF | 1084 fF | 2232 fF | 2247 fF | 2216 fF |
+| vbn1 time constant (vbn1_time_constant_ns) | 240 ns | 240 ns | 511 ns | 1052 ns | 992 ns | 1122 ns |
+| charge into held vbn1 over the conversion (vbn1_conversion_charge_fc) | 18.8 fC | 4.37 fC | | 4.37 fC | 4.12 fC | 4.64 fC |
+| vbn1 peak rise (vbn1_peak_mv) | 57.8 mV | 28.8 mV | 14.6 mV | 6.8 mV | 5.6 mV | 8.8 mV |
+| vbn2 peak rise (vbn2_peak_mv) | 54.8 mV | 25.9 mV | 25.9 mV | 25.9 mV | 21.0 mV | 32.7 mV |
+| tau1 change S1 to S7 (tau1_change_ps) | -6.75 ps | -3.28 ps | -2.03 ps | -1.03 ps | -0.79 ps | -1.17 ps |
+| tau2 change P1 to P7 (tau2_change_ps) | -1.77 ps | -0.79 ps | -0.79 ps | -0.79 ps | -0.74 ps | -1.21 ps |
+| pair LSB, stage 1 and stage 7 (lsb_first_ps, lsb_last_ps) | 29.5, 24.5 ps | 31.5, 29.0 ps | 34.4, 33.1 ps | 35.8, 35.5 ps | 39.7, 39.7 ps | 29.3, 29.4 ps |
+
+The first column is the run on the resized stage above (ss and ff are there). With the bus over the rail the charge that stays on vbn1 for the conversion falls from 18.8 fC to 4.4 fC, and what is left of the in-line kick comes mostly from the n2 nodes, which rise under every stage as it fires and return within about a nanosecond. That part is fast, so capacitance holds it. With 2.2 pF on vbn1, tau1 and tau2 change by at most 1.21 ps from the first stage to the last at every corner, inside the 2 ps of the budget, and the pair LSB is flat along the line. The held runs still differ by 0.11 ps to 0.16 ps between S1 and the rest, which is the first stage's own difference.
+
+The larger capacitance slows the start of the bias. The power-up deck (benches/powerup.sp) ramps the supply and iref over 1 us with the trim at 1000 and both clocks low, and takes the time after the ramp at which each bias stays within 0.5 mV of its final value (`signoff sim design/eistak_design.toml powerup --corner tt,ss,ff`, about 20 s of CPU a corner, run with the stop line's ten base units):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| vbn1 settled (vbn1_settle_us) | 11.3 us | 11.5 us | 12.5 us |
+| vbn2 settled (vbn2_settle_us) | 2.6 us | 2.6 us | 2.6 us |
+
+rst_n must therefore stay low for 15 us after power-up (datasheet, Timing), and every converter bench that starts from power-up holds it that long. The first calibrate runs with the decoupling kept the 1 us reset and landed on codes 14 and 15, because the search ran on a start bias still charging (failure note: The search ran on a start bias still charging). Calibration after reset release is unchanged, 2.69 us to 2.73 us over the corners and crossings, because vbn2 carries no added capacitance.
+
+Removing the kick makes the start line slower at a given current, so the LSB at a code rose by about 6 ps and the search landed on code 3 at tt. The stop line's base current was cut from ten units to nine (0.50 uA), so that the search lands near the middle of the trim over the crossings (Crossings of the specified ranges). The DAC full scale falls to 1.33 uA.
+
+## Carry from frame to frame
+
+The carry deck (benches/carry.sp) runs pairs of converters in one transient. In each pair one converter first reads a frame of code 0 (clkb already high when clka rises) and the other a frame of code 8 with no stop edge, which differ most in the charge they leave on vbn1 and vbn2. A free probe frame follows 100 ns after the first frame's clka edge, at the datasheet's shortest period, and the shift of transition k is the change of the start arrival at stage k less that of the stop arrival between the two converters. The pairs differ in how long clka stays high in the first frame: 5 ns, 10 ns and 50 ns. One run at each corner (`signoff sim design/eistak_design.toml carry --corner tt,ss,ff`) took about 15 min of CPU, with the stop line's six base units of that time at code 8 (6 at ff):
+
+| clka high in the first frame | 5 ns | 10 ns | 50 ns |
+|---|---|---|---|
+| worst shift of a transition, tt (carry_worst_lsb) | 0.12 LSB | 0.21 LSB | 0.27 LSB |
+| ss | 0.16 LSB | 0.16 LSB | 0.12 LSB |
+| ff | 0.16 LSB | 0.10 LSB | 0.16 LSB |
+| vbn1 after code 8 less after code 0, tt (carry_vbn1_mv) | -1.24 mV | -1.93 mV | -1.87 mV |
+| vbn2 likewise, tt (carry_vbn2_mv) | +0.28 mV | +0.55 mV | +2.29 mV |
+
+The budget allows 0.1 LSB, so the carry is not met yet (pending, bias_kick). The vbn1 residual is ten to fifty times what the leak of the diode over the first frame gives (about 0.03 mV at 5 ns), so most of it does not come through the start bias alone. At ss the shift is -2.5 ps already at transition 1 and changes little along the line, which no bias residual explains. One more run at tt on a copy of the deck, with a third converter whose code-8 frame has its clkb 3 ns after clka, so that the stop line runs in both frames of the comparison, moved transition 8 by 1.4 ps (0.05 LSB) against 3.3 ps without the stop edge. Two things besides the bias differ between the frames and were not separated: the stop line and its bias run only in one of them (through the shared nodes of the DAC, iref and vcas, they reach i1), and the hold latches hold ones after code 8 and zeros after code 0, which changes the load that each s sees. The deck also leaves the state of each hold latch at the operating point to the simulator, which differs between converters. Separating these is the next step.

@@ -33,10 +33,10 @@ edge.
 | item | value | note |
 |---|---|---|
 | clka high | 5 ns to 500 ns | the test frames use 6 ns, and a conversion takes about 4 ns from clka rising to the capture strobe |
-| conversion period | at least 100 ns (1 us at 1 MS/s) | each conversion kicks the line biases, which recover in about 100 ns; at a 12 ns period a run of high codes slowed the start line in the frames after it (failure note: Bias kick carried from frame to frame). |
+| conversion period | at least 100 ns (1 us at 1 MS/s) | at 100 ns a frame that read 8 moves the transitions of the next frame by up to 0.27 LSB against one that read 0 (carry deck at tt, ss and ff, with clka high 5 ns to 50 ns; note Bias kick in one conversion, Carry from frame to frame). The plan allows 0.1 LSB, which is not met yet |
 | Δt range | 0 to about 200 ps | Δt of zero or below reads 0, beyond transition 8 and a missing clkb read 8 |
 | therm valid | from the capture strobe to the next one | the strobe is the stop edge leaving the load stage P9, or clka falling if no stop edge came |
-| reset | rst_n low for at least 1 us after power-up | the bias starts from trim 1000 |
+| reset | rst_n low for at least 15 us after power-up | the start bias, with its 1.7 pF of decoupling, is within 0.5 mV of its final value 12.5 us after the supply ramp at ff (power-up deck). The bias starts from trim 1000 |
 | calibration frames | 250 ns each, clka high 100 ns, clkb 150 ps after clka | the system sends the nine frames of the search and one more |
 | calibration time | 9 frames, 2.25 us after release | one discarded frame, then two frames a bit, MSB first |
 

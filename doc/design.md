@@ -36,13 +36,16 @@ neighbours as the rest.
 
 tdc_dac mirrors the 1 uA reference through cascoded pfet units of W=1 L=8.
 Eighteen units share the reference, so each unit carries 55.6 nA. The start
-line gets 9 units (0.50 uA). The stop line gets a base of 10 units (0.56 uA)
+line gets 9 units (0.50 uA). The stop line gets a base of 9 units (0.50 uA)
 and a 4-bit binary trim of 444, 222, 111 and 56 nA, so the sixteen codes span
-0.56 uA to 1.39 uA and a higher code gives a larger LSB. A cleared bit is
+0.50 uA to 1.33 uA and a higher code gives a larger LSB. A cleared bit is
 steered to ground, so every source stays settled. The currents feed diodes of
 twenty series nfet units (W=0.5 L=1) that sit in the array beside the stages,
 and each starving device is seven such units wide, drawn and simulated as seven
-devices.
+devices. The bias buses run over the vss rails, and vbn1 carries 1.7 pF of
+MOS decoupling in tdc_dac, which hold the kick of a conversion (note Bias kick
+in one conversion, Bias network). The stop line's base was ten units until the
+decoupling removed the kick, which had sped the start line.
 
 The reference was shared by 25 units (40 nA each, 0.36 uA on the start line)
 while the lines were simulated from the schematic with estimated wire loads.
@@ -52,8 +55,8 @@ With every current 25/18 = 1.39 times higher, the extracted array gives
 26.0 ps, 26.9 ps and 28.4 ps at code 8 at tt, ss and ff (`signoff sim
 signoff/eistak_lines.toml lines --corner tt,ss,ff`, 2026-12-24), close to the
 schematic's figure, so the trim lands near where it did on the schematic.
-The DAC bench gives a full scale of 1.39 uA at every corner, with steps of
-55.1 nA to 55.6 nA (`signoff sim signoff/eistak.toml dac --corner tt,ss,ff`).
+The DAC bench gave a full scale of 1.39 uA at every corner with the ten base
+units of that time, with steps of 55.1 nA to 55.6 nA (`signoff sim signoff/eistak.toml dac --corner tt,ss,ff`).
 
 The trim range was widened from 0.52 to 0.82 uA (in the 40 nA units), because
 at the crossings of the supply and temperature ranges the stop-line current
