@@ -96,13 +96,15 @@ which the convert bench places since its low end moved from -10 ps to -40 ps
 (bench cost note, Convert bench: low end). The first stage cell gave 1.22 LSB
 (sample 6, clean-clone runs at commits 1e90c64 and afbc9c2).
 
-The crossings below were run on the first stage cell and were not run again
-on the resized stage (pending, crossings_resize).
-
 At every crossing of process with 1.7 V, 1.9 V, -20 C and 85 C, and with the
-passives against the transistors, the FSM lands on codes 4 to 12 and settles
-within 2.77 us of reset release (`make crossings`, 2026-12-24, calibrate
-bench, extracted lines; Crossings of the specified ranges). The starved part of a stage was
+passives against the transistors, the FSM lands on codes 2 to 12 and settles
+within 2.73 us of reset release (`make crossings`, 2026-12-25, calibrate
+bench, extracted lines, the kept cell with the decoupled start bias and nine
+base units on the stop line; Crossings of the specified ranges). The lowest
+code is at ff, 1.9 V, -20 C and the highest at 85 C and 1.7 V (tt and ss) and
+at ss, 1.9 V, 85 C. At ff, 1.9 V, -20 C the stage bench read an LSB of -126 ps
+at code 0, which is not a stage delay, so its step figures there are not
+used; the calibrate run there is unaffected. The starved part of a stage was
 0.2 to 0.5 of its delay over the crossings on the schematic, not the half
 that the plan asks for, and the pair-LSB sigma is 4.6 ps to
 5.8 ps over 20 mismatch samples against a 2.5 ps budget

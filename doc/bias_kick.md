@@ -165,4 +165,4 @@ The carry deck (benches/carry.sp) runs pairs of converters in one transient. In 
 | vbn1 after code 8 less after code 0, tt (carry_vbn1_mv) | -1.24 mV | -1.93 mV | -1.87 mV |
 | vbn2 likewise, tt (carry_vbn2_mv) | +0.28 mV | +0.55 mV | +2.29 mV |
 
-The budget allows 0.1 LSB, so the carry is not met yet (pending, bias_kick). The vbn1 residual is ten to fifty times what the leak of the diode over the first frame gives (about 0.03 mV at 5 ns), so most of it does not come through the start bias alone. At ss the shift is -2.5 ps already at transition 1 and changes little along the line, which no bias residual explains. One more run at tt on a copy of the deck, with a third converter whose code-8 frame has its clkb 3 ns after clka, so that the stop line runs in both frames of the comparison, moved transition 8 by 1.4 ps (0.05 LSB) against 3.3 ps without the stop edge. Two things besides the bias differ between the frames and were not separated: the stop line and its bias run only in one of them (through the shared nodes of the DAC, iref and vcas, they reach i1), and the hold latches hold ones after code 8 and zeros after code 0, which changes the load that each s sees. The deck also leaves the state of each hold latch at the operating point to the simulator, which differs between converters. Separating these is the next step.
+The budget allows 0.1 LSB, so the carry is not met yet (pending, bias_kick). The vbn1 residual is ten to fifty times what the leak of the diode over the first frame gives (about 0.03 mV at 5 ns), so most of it does not come through the start bias alone. At ss the shift is -2.5 ps already at transition 1 and changes little along the line, which no bias residual explains. One more run at tt on a copy of the deck, with a third converter whose code-8 frame has its clkb 3 ns after clka, so that the stop line runs in both frames of the comparison, moved transition 8 by 1.4 ps (0.05 LSB) against 3.3 ps without the stop edge. Two things besides the bias differ between the frames and were not separated: the stop line and its bias run only in one of them (through the shared nodes of the DAC, iref and vcas, they reach i1), and the hold latches hold ones after code 8 and zeros after code 0, which changes the load that each s sees. A third candidate is the keeper nodes of each stage (kp and kn), which recover through the L=8 limiters and so differ between a stage that fired in the frame before and one that did not. vbn2 differs by 0.3 mV at 5 ns, which at 0.09 ps a mV moves transition 8 by 0.2 ps, so the stop-line history does not act through its bias. The deck also leaves the state of each hold latch at the operating point to the simulator, which differs between converters. Separating these is the next step.

@@ -117,22 +117,22 @@ From the clean-clone run of `.ci/run` at commit 193daad (2026-12-25, 54 min on 8
 `make crossings` runs the stage and calibrate benches outside CI at each
 process corner at every combination of 1.7 V, 1.9 V, -20 C and 85 C, and with
 the resistors and capacitors of the kit against the transistors (extracted
-lines, the other cells from their schematics, one run each, 2026-12-24,
-Crossings of the specified ranges). At all fourteen places the FSM lands on trim codes 4 to 12,
-inside the 2 to 13 of the plan, and settles 2.75 us to 2.77 us after reset
-release. The settling is that of the bias after the kick of the last (spare)
-calibration frame.
+lines, the other cells from their schematics, one run each, 2026-12-25,
+Crossings of the specified ranges). At all fourteen places the FSM lands on
+trim codes 2 to 12, inside the 2 to 13 of the plan, and settles 2.60 us to
+2.73 us after reset release. The settling is that of the stop-line bias after
+the kick of the last (spare) calibration frame.
 
 | place | trim code | settle (us) | stage LSB at code 6 (ps) |
 |---|---|---|---|
-| ff, 1.9 V, -20 C (lowest code) | 4 | 2.76 | 29.4 |
-| ff, 1.9 V, 85 C (ff corner) | 6 | 2.77 | 22.6 |
-| ss, 1.7 V, -20 C (ss corner) | 8 | 2.76 | 22.3 |
-| tt, 1.7 V, 85 C (highest code) | 12 | 2.75 | 17.1 |
-| ss, 1.7 V, 85 C and 1.9 V, 85 C (highest code) | 12 | 2.75, 2.76 | 17.3, 17.5 |
+| ff, 1.9 V, -20 C (lowest code) | 2 | 2.71 | 43.3 |
+| ff, 1.9 V, 85 C (ff corner) | 6 | 2.69 | 27.0 |
+| ss, 1.7 V, -20 C (ss corner) | 4 | 2.69 | 31.0 |
+| tt, 1.7 V, 85 C (highest code) | 12 | 2.64 | 19.4 |
+| ss, 1.7 V, 85 C and 1.9 V, 85 C (highest code) | 12 | 2.60, 2.65 | 18.5, 20.4 |
 
-The converter holds no resistor or capacitor of the kit, so the passives
-change nothing.
+The converter holds no resistor or capacitor device of the kit (the start
+bias decoupling is an nfet), so the passives change nothing.
 
 ## Mismatch
 

@@ -132,7 +132,10 @@ Over 20 mismatch samples at tt (`signoff sim signoff/eistak.toml pairs --corner
 tt --samples 20`, schematic) the LSB of one pair has a sigma of 4.6 ps (pair 1),
 5.2 ps (pair 4) and 5.8 ps (pair 8), and the spread of the eight pair LSBs
 within one sample is 2.7 to 7.0 ps. That is about twice the 2.5 ps of the
-mismatch budget, and it is what bows the INL of the worst samples. The block
+mismatch budget, and it is what bows the INL of the worst samples. On the kept
+cell with the extracted lines the same bench gives 3.6 ps to 4.9 ps (note
+Device contributions to the stage-pair mismatch, Mismatch samples of the
+pairs). The block
 sweep puts the sigma of one free-running stage at 7.0 ps at tt (`mismatch '{}'
 0.36`), with the starving device, the input and enable devices and the output
 inverter all at or near minimum area.
@@ -140,12 +143,15 @@ inverter all at or near minimum area.
 `make crossings` runs the stage and calibrate benches at each process corner at
 every combination of 1.7 V, 1.9 V, -20 C and 85 C, and with the passives
 against the transistors (Crossings of the specified ranges, one run each). On the extracted
-lines (2026-12-24) the FSM lands on codes 4 (ff, 1.9 V, -20 C) to 12 (85 C at
-1.7 V, and ss at either supply), inside the 2 to 13 of the plan, and the
-bias settles 2.75 us to 2.77 us after reset release. The stage bench alone
-puts 25 ps at codes 4.9 to 12.3. On the schematic lines the codes ran from 2
-to 10. The passives have no effect on the converter, which holds no resistor
-or capacitor of the kit.
+lines, with the decoupled start bias and nine base units on the stop line
+(2026-12-25), the FSM lands on codes 2 (ff, 1.9 V, -20 C) to 12 (85 C at
+1.7 V, and ss at either supply), inside the 2 to 13 of the plan, on its lower
+end at ff, 1.9 V, -20 C and one code inside its upper end, and the bias settles 2.60 us to 2.73 us after
+reset release. The stage bench alone puts 25 ps at codes 3.3 to 10.7. The
+first stage cell landed on codes 4 to 12 (2026-12-24), and on the schematic
+lines the codes ran from 2 to 10. The passives have no effect on the
+converter, which holds no resistor or capacitor device of the kit (the start
+bias decoupling is an nfet).
 
 ## Edge detector and capture
 

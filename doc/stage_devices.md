@@ -116,3 +116,14 @@ The same run as above, on the drawn and extracted resized array at tt, gives tau
 The pair sigma falls from 7.10 ps to 3.22 ps, inside the 3.5 ps of the stage-mismatch budget. The three largest terms before were MN1 of S4 (3.62 ps), MN1 of P4 (3.56 ps) and MP2 of S4 (3.56 ps); after, they are MP2 of S4 (1.70 ps), MP2 of P4 (1.23 ps) and the enable device MN2 of P4 (1.15 ps), with MPK2 of S4 (1.13 ps) and MN2 of S4 (1.03 ps) next. MN1 fell to 0.78 ps and 0.76 ps. MN2 (W=0.84 L=0.15) grew from 0.41 ps to about 1.1 ps, because the larger pull-down current passes through it; it is the next device to widen.
 
 The run made 75 transients in 1159 s of CPU with up to eight other simulations on the machine (`signoff sim design/eistak_design.toml devices --corner tt` on a scratch copy of the resized cell). The table counts the devices of S4 and P4 as they run free; it does not count the close of a start stage by its stop partner (the qn inverter MP3, MN5 of the stop stage and the enable device of the start stage at the moment of the close), which sets where each transition lies.
+
+## Mismatch samples of the pairs
+
+The pair bench (benches/pairs.sp) runs one free conversion of the whole converter at the landing trim with every device drawn from the kit's mismatch statistics, so each pair's tau1 - tau2 is its own LSB. Over 20 samples at tt on the extracted lines of the kept cell, with the decoupled start bias and trim 5 (`signoff sim signoff/eistak.toml pairs --corner tt --samples 20`, 2026-12-25, at commit 57ace86):
+
+| pair | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| mean LSB (ps) | 25.2 | 28.1 | 27.2 | 28.0 | 27.6 | 27.9 | 28.3 | 27.5 |
+| sigma over the samples (ps) | 3.61 | 4.94 | 4.25 | 4.56 | 3.94 | 4.58 | 4.20 | 3.87 |
+
+Pooled over pairs 2 to 7, which are loaded alike, the sigma is 4.4 ps, and the spread of the eight pair LSBs within one sample is 2.3 ps to 6.2 ps (median 3.8 ps). That is above both the 3.22 ps of the device table and the 3.5 ps of the stage-mismatch budget (pending, pair_sigma). Twenty samples know a sigma to about 16%, so the gap of 0.9 ps to the table is larger than the sampling error. The table moves each device's threshold by its own sigma and nothing else, so the kit's other mismatch parameters, and the interaction of two devices moved at once, are not in it. The first stage cell gave 4.6 ps to 5.8 ps in the same bench on the schematic lines.
