@@ -278,8 +278,9 @@ kick; its carry from frame to frame and RV-3 stay open (rows below).
        sigma 3.22 ps (MP2 1.70 ps and 1.23 ps, MN2 of P4 1.15 ps) against
        7.10 ps before (Device contributions to the stage-pair mismatch, After
        the resize). The ``inl`` row over the samples went from 1.22 LSB to
-       0.92 LSB (median 0.36) in the clean-clone run at commit 193daad and stays
-       open.
+       0.92 LSB (median 0.36) in the clean-clone run at commit 193daad, and to
+       0.66 LSB over 19 samples (median 0.25) with the decoupled start bias at
+       commit f1d0165, where sample 1 gives no figure; the row stays open.
    * - RV-2
      - high
      - The bias kicked 49 mV within one conversion, so tau1 fell 6.6 ps along
@@ -304,9 +305,10 @@ kick; its carry from frame to frame and RV-3 stay open (rows below).
        L=0.2, XMPC2 W=1.32), which also lowers its own threshold sigma from
        39 mV to 12 mV; tdc_edge is unchanged.
      - ``convert`` bench over the samples in the clean-clone run at commit
-       193daad: offset sigma 9.6 ps over 20 samples (5.9 ps without sample
-       1, at -39 ps) and trim codes 3 to 7 (pending, offset_sigma and
-       sample_trim).
+       f1d0165 (decoupled start bias): offset sigma 6.3 ps over 19 samples
+       and trim codes 3 to 7 in all 20; sample 1 has its transition 1 below
+       zero and gives no offset (9.6 ps over 20 samples at commit 193daad,
+       sample 1 at -39 ps). Pending, offset_sigma.
    * - RV-4
      - medium
      - The keeper passed 15% to 31% of the pull-down at the trip point.

@@ -36,65 +36,67 @@ and the convert samples are those of the inl row.
 
 <!-- results: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit 193daad (2026-12-25, 54 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
+From the clean-clone run of `.ci/run` at commit f1d0165 (2026-12-25, 65 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
 | function_typical | 0 |  |  | at most 0 | codes | extracted tdc_lines, other cells schematic |
 | function | 0 | 0 | 0 | at most 0 | codes | extracted tdc_lines, other cells schematic |
-| lsb | 23.31 | 23.68 | 22.7 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
-| dnl | 0.3 | 0.4094 | 0.1856 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
-| inl | 0.9168 (worst of 20 samples) |  |  | at most 0.8 | LSB | extracted tdc_lines, other cells schematic |
-| calibration_time | 2.771 | 2.77 | 2.772 | at most 5 | us | extracted tdc_lines, other cells schematic |
-| power | 8.753 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
-| dac_full_scale | 1.389 | 1.387 | 1.389 | at most 4 | uA | extracted tdc_lines, other cells schematic |
-| jitter |  | 0.07223 |  | at most 0.3 | LSB rms | model (estimate) on block runs (extracted tdc_lines, other cells schematic) |
-| model_agreement | 6.329 | 6.478 | 6.575 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
+| lsb | 27.75 | 26.86 | 27.91 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
+| dnl | 0.1761 | 0.3365 | 0.07195 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
+| calibration_time | 2.722 | 2.689 | 2.689 | at most 5 | us | extracted tdc_lines, other cells schematic |
+| power | 8.618 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
+| dac_full_scale | 1.333 | 1.332 | 1.333 | at most 4 | uA | extracted tdc_lines, other cells schematic |
+| jitter |  | 0.07037 |  | at most 0.3 | LSB rms | model (estimate) on block runs (extracted tdc_lines, other cells schematic) |
+| model_agreement | 2.363 | 3.564 | 1.949 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
 | logic_bench | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | logic_reset | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | flow_setup | 5.366 |  |  | at least 0 | ns | routed design |
 | flow_hold | 0.1092 |  |  | at least 0 | ns | routed design |
 | flow_violations | 0 |  |  | at most 0 |  | routed design |
-| power_stretch | 8.753 |  |  | at most 10 (stretch) | uW | extracted tdc_lines, other cells schematic |
-| dnl_stretch | 0.3 | 0.4094 | 0.1856 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
+| power_stretch | 8.618 |  |  | at most 10 (stretch) | uW | extracted tdc_lines, other cells schematic |
+| dnl_stretch | 0.1761 | 0.3365 | 0.07195 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
 | codes | 0 |  |  |  | codes | extracted tdc_lines, other cells schematic |
-| model_typical | 6.329 |  |  |  | % | extracted tdc_lines, other cells schematic |
+| model_typical | 2.363 |  |  |  | % | extracted tdc_lines, other cells schematic |
 
 | sample | LSB (ps) | offset (ps) | trim | INL (LSB) | DNL (LSB) |
 |---|---|---|---|---|---|
-| 1 | 30.67 | -39.2 | 6 | 0.77 | 0.28 |
-| 2 | 23.40 | 1.2 | 6 | 0.33 | 0.32 |
-| 3 | 20.20 | -1.8 | 3 | 0.43 | 0.28 |
-| 4 | 22.36 | -14.3 | 3 | 0.32 | 0.32 |
-| 5 | 23.06 | -4.6 | 4 | 0.92 | 0.57 |
-| 6 | 23.38 | 7.0 | 6 | 0.35 | 0.40 |
-| 7 | 22.45 | -4.0 | 4 | 0.47 | 0.54 |
-| 8 | 24.34 | -4.9 | 5 | 0.17 | 0.21 |
-| 9 | 21.84 | -10.3 | 3 | 0.36 | 0.33 |
-| 10 | 24.80 | -10.6 | 7 | 0.30 | 0.25 |
-| 11 | 25.77 | -9.4 | 6 | 0.35 | 0.38 |
-| 12 | 23.33 | -1.4 | 6 | 0.50 | 0.46 |
-| 13 | 24.12 | -3.7 | 7 | 0.30 | 0.29 |
-| 14 | 24.41 | -8.8 | 5 | 0.38 | 0.23 |
-| 15 | 24.47 | -3.7 | 7 | 0.22 | 0.20 |
-| 16 | 23.09 | 0.3 | 7 | 0.60 | 0.45 |
-| 17 | 21.69 | 4.9 | 4 | 0.46 | 0.49 |
-| 18 | 24.92 | -12.9 | 6 | 0.23 | 0.20 |
-| 19 | 21.82 | -12.3 | 3 | 0.33 | 0.22 |
-| 20 | 23.99 | -4.9 | 6 | 0.49 | 0.43 |
+| 1 | no figures | | | | |
+| 2 | 26.38 | -8.9 | 5 | 0.42 | 0.36 |
+| 3 | 23.99 | -11.1 | 3 | 0.32 | 0.21 |
+| 4 | 26.14 | -24.9 | 3 | 0.23 | 0.26 |
+| 5 | 26.54 | -11.8 | 4 | 0.66 | 0.44 |
+| 6 | 25.97 | -1.2 | 5 | 0.27 | 0.35 |
+| 7 | 26.44 | -12.8 | 4 | 0.36 | 0.43 |
+| 8 | 26.74 | -15.6 | 4 | 0.31 | 0.33 |
+| 9 | 26.23 | -20.3 | 3 | 0.16 | 0.19 |
+| 10 | 28.20 | -19.8 | 6 | 0.21 | 0.22 |
+| 11 | 28.59 | -20.6 | 5 | 0.25 | 0.29 |
+| 12 | 27.97 | -9.2 | 6 | 0.32 | 0.43 |
+| 13 | 27.40 | -12.6 | 6 | 0.24 | 0.24 |
+| 14 | 26.63 | -19.8 | 4 | 0.22 | 0.16 |
+| 15 | 27.63 | -12.1 | 6 | 0.15 | 0.16 |
+| 16 | 27.79 | -6.0 | 7 | 0.36 | 0.33 |
+| 17 | 22.22 | -7.6 | 3 | 0.45 | 0.49 |
+| 18 | 30.03 | -21.4 | 6 | 0.15 | 0.10 |
+| 19 | 25.19 | -21.4 | 3 | 0.19 | 0.13 |
+| 20 | 28.79 | -11.9 | 6 | 0.25 | 0.29 |
 
-Over 20 samples: INL worst 0.92 LSB and median 0.36 LSB, offset sigma 9.6 ps, LSB 20.20 ps to 30.67 ps.
+Over 19 samples: INL worst 0.66 LSB and median 0.25 LSB, offset sigma 6.3 ps, LSB 22.22 ps to 30.03 ps.
 
 <!-- end of results -->
 
-On the extracted lines of the resized stage the model bench at tt fits tau1 =
-178 ps and tau2 = 152 ps at code 8 over stages 1 to 7 (t0 = 126 ps, K = 26.1
-ps uA), and the FSM lands on code 5 at tt, 4 at ss and 6 at ff (convert
-bench). The worst mismatch sample (5) reads 0.92 LSB of INL and the median
-0.36 LSB. Sample 1 has its transition 1 at -17 ps and an offset of -39 ps,
-which the convert bench places since its low end moved from -10 ps to -40 ps
-(bench cost note, Convert bench: low end). The first stage cell gave 1.22 LSB
-(sample 6, clean-clone runs at commits 1e90c64 and afbc9c2).
+With the bias buses over the rails and the decoupled start bias, the model
+bench at tt fits t0 = 116 ps and K = 34.0 ps uA over stages 1 to 7 and a free
+start stage of 186 ps, and the FSM lands on code 5 at tt, 4 at ss and 6 at ff
+(convert bench). Over 19 mismatch samples the worst INL is 0.66 LSB (sample 5)
+and the median 0.25 LSB, but sample 1 gives no figure: it reads code 1 from
+-90 ps up, because a clkb ahead of clka counts as an interval of zero and its
+transition 1 lies below zero. Its offset was -39 ps on the resized stage with
+the kicked bias (commit 193daad), so the inl row stays open on 19 values and
+one error (pending). The resized stage with the kicked bias gave 0.92 LSB
+(sample 5), and the first stage cell 1.22 LSB (sample 6, clean-clone runs at
+commits 1e90c64 and afbc9c2).
 
 At every crossing of process with 1.7 V, 1.9 V, -20 C and 85 C, and with the
 passives against the transistors, the FSM lands on codes 2 to 12 and settles
@@ -199,11 +201,14 @@ nearly all of it CPU time and more than half of it in the routers' pin access.
 CPU time of one run in the clean-clone run of `.ci/run` named below, with at
 most four simulations at once, so an idle core is faster. A deck reports
 ngspice's "Total analysis time" in its log and a command bench its own cpu_s.
-The whole of `make test` in that run took 12164 s of CPU (12099 s user and
-65 s system, 3.38 CPU-hours, from the line that `.ci/run` prints) and 54 min
-on 8 cores, within the 4 CPU-hours of the plan, against 3.71 CPU-hours and
-60 min at commit ff0f350 (the same cell), 3.19 CPU-hours at commit afbc9c2
-(the first stage cell) and 11.7 CPU-hours at commit 103aba1. The CPU time of one run
+The whole of `make test` in that run took 13944 s of CPU (13854 s user and
+91 s system, 3.87 CPU-hours, from the line that `.ci/run` prints; sample 1
+of the convert bench stopped after its calibration) and 65 min on 8 cores,
+within the 4 CPU-hours of the plan with 456 s to spare, against 3.38
+CPU-hours and 54 min at commit 193daad (the kicked bias), 3.71 CPU-hours at
+commit ff0f350, 3.19 CPU-hours at commit afbc9c2 (the first stage cell) and
+11.7 CPU-hours at commit 103aba1. A clean-clone `make sim` ran beside it for
+4 min. The CPU time of one run
 moves with the load of the machine's host: one conversion took 2.9 s to
 15.8 s of CPU alone on this machine at different times of the same day. The
 changes that were made and the options that were tried and rejected are in the bench
@@ -211,24 +216,24 @@ cost note (doc/).
 
 <!-- cost: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit 193daad (2026-12-25, 54 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS), with the CPU time of each run from its own log.
+From the clean-clone run of `.ci/run` at commit f1d0165 (2026-12-25, 65 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS), with the CPU time of each run from its own log.
 
 | configuration | bench | runs | CPU time of one run (s) | median (s) |
 |---|---|---|---|---|
-| eistak | calibrate | 3 | 145 to 157 | 146 |
-| eistak | codes | 1 | 87 | 87 |
-| eistak | codes (planted faults) | 2 | 111 to 112 | 112 |
-| eistak | convert | 23 | 275 to 413 | 315 |
+| eistak | calibrate | 3 | 175 to 181 | 177 |
+| eistak | codes | 1 | 142 | 142 |
+| eistak | codes (planted faults) | 2 | 139 to 141 | 140 |
+| eistak | convert | 23 | 327 to 468 (1 logs without a time) | 389 |
 | eistak | dac | 3 | not in the logs |  |
 | eistak | flow | 1 | not in the logs |  |
-| eistak | function | 3 | 510 to 569 | 545 |
+| eistak | function | 3 | 535 to 604 | 578 |
 | eistak | logic | 1 | not in the logs |  |
 | eistak | logic (planted faults) | 1 | not in the logs |  |
-| eistak | model | 3 | 276 to 317 | 292 |
-| eistak | model (planted faults) | 2 | 270 to 316 | 293 |
-| eistak | power | 1 | 221 | 221 |
-| eistak_lines | lines | 3 | 53 to 64 | 54 |
-| eistak_lines | lines (planted faults) | 3 | 66 to 78 | 69 |
+| eistak | model | 3 | 273 to 352 | 324 |
+| eistak | model (planted faults) | 2 | 361 to 363 | 362 |
+| eistak | power | 1 | 284 | 284 |
+| eistak_lines | lines | 3 | 56 to 65 | 58 |
+| eistak_lines | lines (planted faults) | 3 | 57 to 75 | 60 |
 
 <!-- end of cost -->
 
@@ -257,7 +262,7 @@ Rows that are not met yet, and parts that are not built yet, are listed in
 | command | what it does |
 |---|---|
 | `make layout` | draws the line array into build/gds/tdc_lines.gds |
-| `make sim` | the main job: builds the FSM and the stimuli, then runs the main bench at tt (calibration by the FSM, then one conversion in the middle of every code, one below zero and one without a stop edge) and prints the trim, each code, the code faults and ngspice's CPU time. On a clean clone of commit ff0f350 (the resized stage), with the four simulations of a clean-clone CI on the 8 cores of the machine beside it, it took 276 s from start to end (273 s of user CPU, 261 s of ngspice analysis), against 216 s on a clean clone of commit afbc9c2 (the first stage cell, one other simulation beside it) |
+| `make sim` | the main job: builds the FSM and the stimuli, then runs the main bench at tt (calibration by the FSM, then one conversion in the middle of every code, one below zero and one without a stop edge) and prints the trim, each code, the code faults and ngspice's CPU time. On a clean clone of commit f1d0165 (the decoupled start bias, with rst_n held 15 us), with the four simulations of a clean-clone CI on the 8 cores of the machine beside it, it took 246 s from start to end (243 s of user CPU, 233 s of ngspice analysis) and read trim 5 with no code fault, against 276 s at commit ff0f350 (also beside a CI) and 216 s at commit afbc9c2 (the first stage cell, one other simulation beside it) |
 | `make test` | the tests: the Python unit tests, then `signoff run` whole on each configuration in `signoff/`, one after the other, each with at most four simulations at once (`SIM_JOBS`) |
 | `make flow` | places and routes the logic with the stock OpenROAD flow in build/flow, and prints its worst slack and violation count |
 | `signoff sim signoff/eistak_lines.toml lines --corner tt` | the lines bench of the drawn array at one corner: places transitions 1 to 8 within 0.5 ps and prints the DNL, LSB, offset, conversions and CPU time |

@@ -752,3 +752,27 @@ figures. A scratch run of the same sample with the low end at -60 ps
 placed it (LSB 30.7 ps, offset -39.2 ps, INL 0.77 LSB). The low end is now
 -40 ps, as in the lines bench, which costs about one conversion more in a
 run, where transition 1 is bisected over a wider bracket.
+
+## Clean-clone run at commit f1d0165
+
+The bias buses over the rails, the 1.7 pF on the start bias, the 15 us reset
+and the stop line's nine base units came with commit 357da95, and the layout
+faults redrawn on the new buses and the convert bench's ends at -90 ps and
+300 ps with commit f1d0165. `.ci/run` on a clean clone with an empty HOME
+exited 0 in 65 min on 8 cores (SIGNOFF OPEN on eistak, open on the inl row
+and the listed miss hold7_wire_tenfold, and SIGNOFF PASS on eistak_lines). A
+clean-clone `make sim` ran beside it for 4 min. `make test` took 13944 s of
+CPU (13854 s user and 91 s system, 3.87 CPU-hours), within the 4 CPU-hours of
+the plan with 456 s to spare.
+
+Against the run at commit 193daad the sum rose by 1780 s. Every bench that
+starts from power-up now holds rst_n for 15 us in place of 1 us, which the
+calibrate bench showed as 18 s of CPU a run (163 s against 145 s, one run
+each at tt before the change of the stop line's base); convert, function,
+calibrate, power and the main bench carry it. The three function runs took
+535 s to 604 s each, against 1831 s for the three at commit ff0f350, and the
+convert runs a median of 389 s. The first clean-clone run of the new bias
+(commit 57ace86) took 12622 s, with both layout faults failing to apply and
+so running no simulation. The margin is small, so the next change
+that adds a bench must take CPU time out elsewhere, for example by starting
+the converter benches from the operating point after a short power-up check.

@@ -48,54 +48,53 @@ calibrated LSB by -o/6.
 
 <!-- results: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit 193daad (2026-12-25, 54 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
+From the clean-clone run of `.ci/run` at commit f1d0165 (2026-12-25).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
 | function_typical | 0 |  |  | at most 0 | codes | extracted tdc_lines, other cells schematic |
 | function | 0 | 0 | 0 | at most 0 | codes | extracted tdc_lines, other cells schematic |
-| lsb | 23.31 | 23.68 | 22.7 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
-| dnl | 0.3 | 0.4094 | 0.1856 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
-| inl | 0.9168 (worst of 20 samples) |  |  | at most 0.8 | LSB | extracted tdc_lines, other cells schematic |
-| calibration_time | 2.771 | 2.77 | 2.772 | at most 5 | us | extracted tdc_lines, other cells schematic |
-| power | 8.753 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
-| dac_full_scale | 1.389 | 1.387 | 1.389 | at most 4 | uA | extracted tdc_lines, other cells schematic |
-| jitter |  | 0.07223 |  | at most 0.3 | LSB rms | model (estimate) on block runs (extracted tdc_lines, other cells schematic) |
-| model_agreement | 6.329 | 6.478 | 6.575 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
+| lsb | 27.75 | 26.86 | 27.91 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
+| dnl | 0.1761 | 0.3365 | 0.07195 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
+| calibration_time | 2.722 | 2.689 | 2.689 | at most 5 | us | extracted tdc_lines, other cells schematic |
+| power | 8.618 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
+| dac_full_scale | 1.333 | 1.332 | 1.333 | at most 4 | uA | extracted tdc_lines, other cells schematic |
+| jitter |  | 0.07037 |  | at most 0.3 | LSB rms | model (estimate) on block runs (extracted tdc_lines, other cells schematic) |
+| model_agreement | 2.363 | 3.564 | 1.949 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
 | logic_bench | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | logic_reset | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | flow_setup | 5.366 |  |  | at least 0 | ns | routed design |
 | flow_hold | 0.1092 |  |  | at least 0 | ns | routed design |
 | flow_violations | 0 |  |  | at most 0 |  | routed design |
-| power_stretch | 8.753 |  |  | at most 10 (stretch) | uW | extracted tdc_lines, other cells schematic |
-| dnl_stretch | 0.3 | 0.4094 | 0.1856 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
+| power_stretch | 8.618 |  |  | at most 10 (stretch) | uW | extracted tdc_lines, other cells schematic |
+| dnl_stretch | 0.1761 | 0.3365 | 0.07195 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
 | codes | 0 |  |  |  | codes | extracted tdc_lines, other cells schematic |
-| model_typical | 6.329 |  |  |  | % | extracted tdc_lines, other cells schematic |
+| model_typical | 2.363 |  |  |  | % | extracted tdc_lines, other cells schematic |
 
 | sample | LSB (ps) | offset (ps) | trim | INL (LSB) | DNL (LSB) |
 |---|---|---|---|---|---|
-| 1 | 30.67 | -39.2 | 6 | 0.77 | 0.28 |
-| 2 | 23.40 | 1.2 | 6 | 0.33 | 0.32 |
-| 3 | 20.20 | -1.8 | 3 | 0.43 | 0.28 |
-| 4 | 22.36 | -14.3 | 3 | 0.32 | 0.32 |
-| 5 | 23.06 | -4.6 | 4 | 0.92 | 0.57 |
-| 6 | 23.38 | 7.0 | 6 | 0.35 | 0.40 |
-| 7 | 22.45 | -4.0 | 4 | 0.47 | 0.54 |
-| 8 | 24.34 | -4.9 | 5 | 0.17 | 0.21 |
-| 9 | 21.84 | -10.3 | 3 | 0.36 | 0.33 |
-| 10 | 24.80 | -10.6 | 7 | 0.30 | 0.25 |
-| 11 | 25.77 | -9.4 | 6 | 0.35 | 0.38 |
-| 12 | 23.33 | -1.4 | 6 | 0.50 | 0.46 |
-| 13 | 24.12 | -3.7 | 7 | 0.30 | 0.29 |
-| 14 | 24.41 | -8.8 | 5 | 0.38 | 0.23 |
-| 15 | 24.47 | -3.7 | 7 | 0.22 | 0.20 |
-| 16 | 23.09 | 0.3 | 7 | 0.60 | 0.45 |
-| 17 | 21.69 | 4.9 | 4 | 0.46 | 0.49 |
-| 18 | 24.92 | -12.9 | 6 | 0.23 | 0.20 |
-| 19 | 21.82 | -12.3 | 3 | 0.33 | 0.22 |
-| 20 | 23.99 | -4.9 | 6 | 0.49 | 0.43 |
+| 1 | no figures | | | | |
+| 2 | 26.38 | -8.9 | 5 | 0.42 | 0.36 |
+| 3 | 23.99 | -11.1 | 3 | 0.32 | 0.21 |
+| 4 | 26.14 | -24.9 | 3 | 0.23 | 0.26 |
+| 5 | 26.54 | -11.8 | 4 | 0.66 | 0.44 |
+| 6 | 25.97 | -1.2 | 5 | 0.27 | 0.35 |
+| 7 | 26.44 | -12.8 | 4 | 0.36 | 0.43 |
+| 8 | 26.74 | -15.6 | 4 | 0.31 | 0.33 |
+| 9 | 26.23 | -20.3 | 3 | 0.16 | 0.19 |
+| 10 | 28.20 | -19.8 | 6 | 0.21 | 0.22 |
+| 11 | 28.59 | -20.6 | 5 | 0.25 | 0.29 |
+| 12 | 27.97 | -9.2 | 6 | 0.32 | 0.43 |
+| 13 | 27.40 | -12.6 | 6 | 0.24 | 0.24 |
+| 14 | 26.63 | -19.8 | 4 | 0.22 | 0.16 |
+| 15 | 27.63 | -12.1 | 6 | 0.15 | 0.16 |
+| 16 | 27.79 | -6.0 | 7 | 0.36 | 0.33 |
+| 17 | 22.22 | -7.6 | 3 | 0.45 | 0.49 |
+| 18 | 30.03 | -21.4 | 6 | 0.15 | 0.10 |
+| 19 | 25.19 | -21.4 | 3 | 0.19 | 0.13 |
+| 20 | 28.79 | -11.9 | 6 | 0.25 | 0.29 |
 
-Over 20 samples: INL worst 0.92 LSB and median 0.36 LSB, offset sigma 9.6 ps, LSB 20.20 ps to 30.67 ps.
+Over 19 samples: INL worst 0.66 LSB and median 0.25 LSB, offset sigma 6.3 ps, LSB 22.22 ps to 30.03 ps.
 
 <!-- end of results -->
 
@@ -103,11 +102,11 @@ The drawn line array alone, extracted:
 
 <!-- lines: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit 193daad (2026-12-25, 54 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
+From the clean-clone run of `.ci/run` at commit f1d0165 (2026-12-25).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
-| lines_dnl | 0.1224 | 0.134 | 0.1021 | at most 0.6 | LSB | extracted |
+| lines_dnl | 0.05824 | 0.1063 | 0.0671 | at most 0.6 | LSB | extracted |
 
 
 <!-- end of lines -->
