@@ -48,7 +48,7 @@ XMAC i1 vcas i1_d vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 m=9 ad=0.145 as=0.145 pd
 XMCAP1 vss i1 vss vss sky130_fd_pr__nfet_01v8 W=5 L=5 m=9 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; start bias decoupling, 1.7 pF in inversion, so a conversion moves tau1 by under 1.2 ps along the line
 
 * STOP LINE BASE CURRENT
-XMB1 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 0.50 uA, so that the search lands on codes 3 to 13 over the supply and temperature crossings
+XMB1 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 0.50 uA, so that the search lands on codes 2 to 12 over the supply and temperature crossings
 XMB2 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB3 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB4 i2_d iref vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -4,7 +4,7 @@ Eistak is an 8-stage Vernier delay-latch time-to-digital converter on SKY130,
 made to sit beside each column of a SPAD time-of-flight sensor as its fine
 interpolator. It converts the interval between a start edge (clka) and a stop
 edge (clkb) into a thermometer code of 0 to 8 with a 25 ps LSB, so it covers
-about 200 ps. A SAR search over a 4-bit current trim runs at reset release and
+about 220 ps. A SAR search over a 4-bit current trim runs at reset release and
 sets the LSB against a 150 ps calibration interval from the system. Code 8 is
 overflow. The logic beside it turns the thermometer code into binary.
 
@@ -34,7 +34,7 @@ edge.
 |---|---|---|
 | clka high | 5 ns to 500 ns | the test frames use 6 ns, and a conversion takes about 4 ns from clka rising to the capture strobe |
 | conversion period | at least 100 ns (1 us at 1 MS/s) | at 100 ns a frame that read 8 moves the transitions of the next frame by up to 0.27 LSB against one that read 0 (carry deck at tt, ss and ff, with clka high 5 ns to 50 ns; note Bias kick in one conversion, Carry from frame to frame). The plan allows 0.1 LSB, which is not met yet |
-| Δt range | 0 to about 200 ps | Δt of zero or below reads 0, beyond transition 8 and a missing clkb read 8 |
+| Δt range | 0 to about 220 ps (transition 8 at 214 ps, 196 ps and 222 ps at tt, ss and ff in the convert bench) | Δt of zero or below reads 0 (not in mismatch sample 1, whose transition 1 lies below zero), beyond transition 8 and a missing clkb read 8 |
 | therm valid | from the capture strobe to the next one | the strobe is the stop edge leaving the load stage P9, or clka falling if no stop edge came |
 | reset | rst_n low for at least 15 us after power-up | the start bias, with its 1.7 pF of decoupling, is within 0.5 mV of its final value 12.5 us after the supply ramp at ff (power-up deck). The bias starts from trim 1000 |
 | calibration frames | 250 ns each, clka high 100 ns, clkb 150 ps after clka | the system sends the nine frames of the search and one more |
