@@ -1,7 +1,6 @@
 Eistak bias kick bench
-* One free conversion at trim code 8 (6 at ff), the landing codes of the first
-* stage cell, kept so that runs before and after the resize compare (the
-* resized stage lands on 5, 4 and 6). It runs with the diode bias as
+* One free conversion at the landing trim of the kept design, 5 at tt, 4 at ss
+* and 6 at ff, told apart by the supply. It runs with the diode bias as
 * drawn, then with vbn1 and vbn2 held at their rest values by ideal sources,
 * then held 10 mV above rest for the delay sensitivity. clkb lags clka by
 * 3 ns, so both edges pass every stage and none is closed. The transient
@@ -11,7 +10,7 @@ Eistak bias kick bench
 .include $ROOT/cells/tdc_top.spice
 .include $ROOT/benches/system_load.inc
 
-.param code={vdd > 1.85 ? 6 : 8}
+.param code={vdd > 1.85 ? 6 : (vdd > 1.75 ? 5 : 4)}
 
 vdd vdd 0 {vdd}
 Iref iref 0 1u

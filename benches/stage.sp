@@ -38,16 +38,33 @@ Rtrim3 trim3_source trim3 1k
 Vclka clka_source 0 pwl(0.0000000000e+00 0 4.0000000000e-07 0 4.0005000000e-07 {vdd} 4.2000000000e-07 {vdd} 4.2005000000e-07 0 9.0000000000e-07 0 9.0005000000e-07 {vdd} 9.2000000000e-07 {vdd} 9.2005000000e-07 0 1.4000000000e-06 0 1.4000500000e-06 {vdd} 1.4200000000e-06 {vdd} 1.4200500000e-06 0 1.9000000000e-06 0 1.9000500000e-06 {vdd} 1.9200000000e-06 {vdd} 1.9200500000e-06 0 2.4000000000e-06 0 2.4000500000e-06 {vdd} 2.4200000000e-06 {vdd} 2.4200500000e-06 0 2.9000000000e-06 0 2.9000500000e-06 {vdd} 2.9200000000e-06 {vdd} 2.9200500000e-06 0 3.4000000000e-06 0 3.4000500000e-06 {vdd} 3.4200000000e-06 {vdd} 3.4200500000e-06 0 3.9000000000e-06 0 3.9000500000e-06 {vdd} 3.9200000000e-06 {vdd} 3.9200500000e-06 0 4.4000000000e-06 0 4.4000500000e-06 {vdd} 4.4200000000e-06 {vdd} 4.4200500000e-06 0 4.9000000000e-06 0 4.9000500000e-06 {vdd} 4.9200000000e-06 {vdd} 4.9200500000e-06 0 5.4000000000e-06 0 5.4000500000e-06 {vdd} 5.4200000000e-06 {vdd} 5.4200500000e-06 0 5.9000000000e-06 0 5.9000500000e-06 {vdd} 5.9200000000e-06 {vdd} 5.9200500000e-06 0 6.4000000000e-06 0 6.4000500000e-06 {vdd} 6.4200000000e-06 {vdd} 6.4200500000e-06 0 6.9000000000e-06 0 6.9000500000e-06 {vdd} 6.9200000000e-06 {vdd} 6.9200500000e-06 0 7.4000000000e-06 0 7.4000500000e-06 {vdd} 7.4200000000e-06 {vdd} 7.4200500000e-06 0 7.9000000000e-06 0 7.9000500000e-06 {vdd} 7.9200000000e-06 {vdd} 7.9200500000e-06 0)
 Vclkb clkb_source 0 pwl(0.0000000000e+00 0 4.0300000000e-07 0 4.0305000000e-07 {vdd} 4.2000000000e-07 {vdd} 4.2005000000e-07 0 9.0300000000e-07 0 9.0305000000e-07 {vdd} 9.2000000000e-07 {vdd} 9.2005000000e-07 0 1.4030000000e-06 0 1.4030500000e-06 {vdd} 1.4200000000e-06 {vdd} 1.4200500000e-06 0 1.9030000000e-06 0 1.9030500000e-06 {vdd} 1.9200000000e-06 {vdd} 1.9200500000e-06 0 2.4030000000e-06 0 2.4030500000e-06 {vdd} 2.4200000000e-06 {vdd} 2.4200500000e-06 0 2.9030000000e-06 0 2.9030500000e-06 {vdd} 2.9200000000e-06 {vdd} 2.9200500000e-06 0 3.4030000000e-06 0 3.4030500000e-06 {vdd} 3.4200000000e-06 {vdd} 3.4200500000e-06 0 3.9030000000e-06 0 3.9030500000e-06 {vdd} 3.9200000000e-06 {vdd} 3.9200500000e-06 0 4.4030000000e-06 0 4.4030500000e-06 {vdd} 4.4200000000e-06 {vdd} 4.4200500000e-06 0 4.9030000000e-06 0 4.9030500000e-06 {vdd} 4.9200000000e-06 {vdd} 4.9200500000e-06 0 5.4030000000e-06 0 5.4030500000e-06 {vdd} 5.4200000000e-06 {vdd} 5.4200500000e-06 0 5.9030000000e-06 0 5.9030500000e-06 {vdd} 5.9200000000e-06 {vdd} 5.9200500000e-06 0 6.4030000000e-06 0 6.4030500000e-06 {vdd} 6.4200000000e-06 {vdd} 6.4200500000e-06 0 6.9030000000e-06 0 6.9030500000e-06 {vdd} 6.9200000000e-06 {vdd} 6.9200500000e-06 0 7.4030000000e-06 0 7.4030500000e-06 {vdd} 7.4200000000e-06 {vdd} 7.4200500000e-06 0 7.9030000000e-06 0 7.9030500000e-06 {vdd} 7.9200000000e-06 {vdd} 7.9200500000e-06 0)
 
+* OPERATING POINT
+* At ff, 1.9 V, -20 C the plain Newton solve of the operating point fails,
+* and true gmin stepping ends on a false point with the gates near mid-rail
+* and both biases above 1.6 V. The biases then take about 4 us to recover,
+* which spoils the first trim codes. The nodesets start the solve near the
+* real bias, 1.0 V to 1.13 V over the crossings.
+.nodeset v(xtop.vbn1)=1 v(xtop.vbn2)=1
+
 .tran 1n 8.0000e-06 0 1n
 
 .control
 set num_threads=1
-save v(vdd) v(xtop.s1) v(xtop.s7) v(xtop.s8) v(xtop.xlines.p1) v(xtop.xlines.p7) v(xtop.xlines.p8) v(xtop.p9)
+save v(vdd) v(xtop.vbn1) v(xtop.vbn2) v(xtop.s1) v(xtop.s7) v(xtop.s8) v(xtop.xlines.p1) v(xtop.xlines.p7) v(xtop.xlines.p8) v(xtop.p9)
 run
 meas tran supply find v(vdd) at=10n
 let half = supply / 2
 let lsb = vector(16)
 let failed = 0
+
+* Nothing switches before the first clka edge, so any swing of the biases
+* there is an operating point that was not settled.
+meas tran vbn1_swing pp v(xtop.vbn1) from=0 to=0.4u
+meas tran vbn2_swing pp v(xtop.vbn2) from=0 to=0.4u
+if vbn1_swing > 1e-3 or vbn2_swing > 1e-3
+  let failed = failed + 1
+end
+
 let code = 0
 while code < 16
   let from = code * 0.5u + 0.4u

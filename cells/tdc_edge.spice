@@ -41,11 +41,15 @@ XMPB8 cb8 cb7 vdd vdd sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 
 XMNB8 cb8 cb7 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * START AND STOP SET GATES
-* OAI21 latches, cleared while clka is low. Both fire from the bottom input
-* with the top device already on, because a gate fired from its top input
-* ran 12 ps ahead. The start gate is the stop gate with clkb replaced by
-* clka itself, and its clear taken two inverters early.
-* The set gate's top input rises only two inverters before it fires, which
+* OAI21 latches, enabled and cleared from ca6. Both fire from the bottom
+* input (ca8 and cb8) with the top device already on, because a gate fired
+* from its top input ran 12 ps ahead. The stop gate took its top input from
+* ca8 at first, so a clkb a few ps behind clka fired it while that device was
+* still turning on, which delayed the stop and made code 1 wide (failure note:
+* Code 1 was wide where clkb closely follows clka). From ca6 the top device
+* is fully on for any clkb that follows clka, and a clkb that leads clka sets
+* the stop when ca6 rises, two inverters ahead of the start, so it reads 0.
+* The start gate's top input rises only two inverters before it fires, which
 * puts the start path about 7 ps ahead. The drawn lines' delay match drives
 * 5 fF more wire than the stop input, and with the start output pfet at 1.5
 * um the converter's offset was +20 ps at tt and +34 ps at ss. The start
@@ -62,10 +66,10 @@ XMPSA2 start_n start ys vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0
 XMPSO start start_n vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3   ; stronger than XMPTO, see the note above
 XMNSO start start_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-XMNTB stop_n ca8 xt vss sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMNTB stop_n ca6 xt vss sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XMNTA1 xt cb8 vss vss sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XMNTA2 xt stop vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPTB stop_n ca8 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPTB stop_n ca6 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPTA1 yt cb8 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPTA2 stop_n stop yt vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPTO stop stop_n vdd vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; weaker than XMPSO, see the note above
@@ -109,11 +113,12 @@ XMPG4 strobe strobe_b vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 ad=0.9744 as
 XMNG4 strobe strobe_b vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   ; eight hold latches and the strobe wire
 
 * BALANCING LOADS
-* cb6 and cb8 see the set-gate inputs that ca6 and ca8 drive.
+* cb6 sees the two set-gate enables that ca6 drives, and cb8 drives the stop
+* gate's bottom input as ca8 drives the start gate's.
 XMNBD vss cb6 vss vss sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XMNBD8 vss cb8 vss vss sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMNBD2 vss cb6 vss vss sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XMPBD vdd cb6 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPBD8 vdd cb8 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPBD2 vdd cb6 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * WIRE LOAD ESTIMATE
 * Dropped once the block is drawn.

@@ -19,10 +19,11 @@ STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CLKA_AT = 0.2e-9
 READ_AFTER = 4.5e-9
 STROBE_MARGIN = 0.5e-9
-# The ends lie well outside the nominal transitions, because a mismatch
-# sample can put transition 1 far below zero: sample 1 at tt had it at
-# -17 ps on the resized stage and below -40 ps with the decoupled start bias.
-LOW_PS = -90.0
+# The ends lie outside the transitions of every mismatch sample, and a
+# mismatch sample can put transition 1 below zero (sample 1 at tt near
+# -8 ps). A clkb that leads clka by more than that still reads 0, because the
+# stop gate is enabled from ca6, two inverters ahead of the start.
+LOW_PS = -40.0
 HIGH_PS = 300.0
 # Calibration puts transition 6 at or below 150 ps. At code 8 and tt it lay
 # at 137 ps, with offsets of -5 ps to -15 ps over the corners, so transition

@@ -55,8 +55,9 @@ LINES_READ = 0.3e-9        # after the stop edge has left P9
 # FIXED-TRIM BENCHES
 # The trim comes from DC sources at the code on which the FSM lands at each
 # corner in the convert bench (one run at each corner, extracted lines, with
-# the bias buses over the rails, the start bias decoupled and nine base units
-# on the stop line), so the bias is settled from the operating point on.
+# the bias buses over the rails, the start bias decoupled, nine base units
+# on the stop line and the stop gate enabled from ca6), so the bias is
+# settled from the operating point on.
 # Corners are told apart by the supply.
 FIXED_START = 50e-9
 LANDING_TRIM = {"tt": 5, "ss": 4, "ff": 6}
@@ -67,9 +68,9 @@ CORNER_VDD = {"tt": 1.8, "ss": 1.7, "ff": 1.9}
 # half an LSB above transition 8, each rounded to 0.5 ps. Every frame lies at
 # least 12.5 ps inside its code.
 CODE_MIDDLE_PS = {
-    "tt": (-0.5, 30.0, 60.0, 87.0, 114.0, 141.0, 168.5, 198.0, 228.0),
-    "ss": (-10.5, 21.0, 52.5, 78.5, 104.0, 129.5, 155.0, 182.0, 209.0),
-    "ff": (10.0, 39.0, 67.5, 95.0, 122.0, 150.0, 178.5, 207.0, 235.5),
+    "tt": (1.0, 30.5, 59.5, 87.0, 114.5, 142.0, 170.0, 198.5, 227.0),
+    "ss": (-6.5, 22.5, 51.0, 77.5, 103.0, 129.0, 155.5, 182.0, 209.0),
+    "ff": (10.0, 39.0, 68.0, 96.0, 123.0, 151.0, 179.5, 208.0, 236.5),
 }
 BELOW_ZERO_PS = -10.0
 # Free frames for the maximum-step check: clkb lags by more than eight LSB, so

@@ -104,9 +104,11 @@ within 2.73 us of reset release (`make crossings`, 2026-12-25, calibrate
 bench, extracted lines, the kept cell with the decoupled start bias and nine
 base units on the stop line; Crossings of the specified ranges). The lowest
 code is at ff, 1.9 V, -20 C and the highest at 85 C and 1.7 V (tt and ss) and
-at ss, 1.9 V, 85 C. At ff, 1.9 V, -20 C the stage bench read an LSB of -126 ps
-at code 0, which is not a stage delay, so its step figures there are not
-used; the calibrate run there is unaffected. The starved part of a stage was
+at ss, 1.9 V, 85 C. The stage bench puts 25 ps at codes 3.0 to 10.7 (its
+rows rerun on 2026-12-25 after its operating point at ff, 1.9 V, -20 C was
+found false; failure note: The stage bench started from a false operating
+point). The calibrate runs came before the stop gate was enabled from ca6,
+and the convert bench lands on the same codes with it at tt, ss and ff. The starved part of a stage was
 0.2 to 0.5 of its delay over the crossings on the schematic, not the half
 that the plan asks for, and the pair-LSB sigma is 4.6 ps to
 5.8 ps over 20 mismatch samples against a 2.5 ps budget

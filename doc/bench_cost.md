@@ -776,3 +776,27 @@ convert runs a median of 389 s. The first clean-clone run of the new bias
 so running no simulation. The margin is small, so the next change
 that adds a bench must take CPU time out elsewhere, for example by starting
 the converter benches from the operating point after a short power-up check.
+
+## Reset from the operating point
+
+Only the calibrate bench ramps the supply. The function, convert, power and
+main benches hold it at DC and start from the operating point, where the start
+bias has already settled, so their 15 us of reset is idle time. A scratch
+change released rst_n 1 us after the start in those benches and kept the
+power-up hold in the calibrate bench alone. At tt (extracted lines,
+2026-12-25, one run each beside two other simulations) it saved nothing:
+
+| run | reset 15 us (clean-clone run at commit f1d0165) | reset 1 us |
+|---|---|---|
+| convert, calibration by the FSM | 118 s | 116 s |
+| convert, placement of 38 conversions | 235 s | 243 s |
+| function, ngspice analysis | 577.7 s | 577.9 s |
+
+The transitions, the trim and the function figures were the same. With the
+bias at rest the solver crosses the idle reset in steps of the 10 ns maximum,
+and that costs less than the scatter between runs. The 18 s that the calibrate bench showed came from the
+supply ramp, which that bench keeps. The change was not kept.
+
+One conversion of the convert bench costs 0.18 s for its operating point and
+4.8 s for its 5.1 ns transient (377 time points, about 13 ms each, tt), so
+the placement is bound by the edges themselves.

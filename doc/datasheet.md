@@ -14,7 +14,7 @@ overflow. The logic beside it turns the thermometer code into binary.
 |---|---|---|
 | vdd, vss | supply | 1.7 V to 1.9 V |
 | clka | input | start edge. A rising edge opens a conversion, and clka low resets both lines |
-| clkb | input | stop edge, rising Δt after clka, of any width. A clkb already high when clka rises counts as Δt = 0, and a clkb edge while clka is low is ignored |
+| clkb | input | stop edge, rising Δt after clka, of any width. A clkb already high when clka rises sets the stop two inverters ahead of the start and reads 0, and a clkb edge while clka is low is ignored |
 | iref | input | 1 uA reference, sunk from the pin |
 | trim[3:0] | input | trim code from tdc_cal. A higher code gives more stop-line current and a larger LSB |
 | therm[7:0] | output | held thermometer code. therm[k-1] is high when the start edge passed stage k |
@@ -34,7 +34,7 @@ edge.
 |---|---|---|
 | clka high | 5 ns to 500 ns | the test frames use 6 ns, and a conversion takes about 4 ns from clka rising to the capture strobe |
 | conversion period | at least 100 ns (1 us at 1 MS/s) | at 100 ns a frame that read 8 moves the transitions of the next frame by up to 0.27 LSB against one that read 0 (carry deck at tt, ss and ff, with clka high 5 ns to 50 ns; note Bias kick in one conversion, Carry from frame to frame). The plan allows 0.1 LSB, which is not met yet |
-| Δt range | 0 to about 220 ps (transition 8 at 214 ps, 196 ps and 222 ps at tt, ss and ff in the convert bench) | Δt of zero or below reads 0 (not in mismatch sample 1, whose transition 1 lies below zero), beyond transition 8 and a missing clkb read 8 |
+| Δt range | 0 to about 220 ps (transition 8 at 214 ps, 196 ps and 222 ps at tt, ss and ff in the convert bench) | Δt below transition 1 reads 0, and so does a clkb that leads clka. Transition 1 lies below zero in mismatch sample 1 at tt (-8.1 ps), where Δt = 0 reads 1. Δt beyond transition 8 and a missing clkb read 8 |
 | therm valid | from the capture strobe to the next one | the strobe is the stop edge leaving the load stage P9, or clka falling if no stop edge came |
 | reset | rst_n low for at least 15 us after power-up | the start bias, with its 1.7 pF of decoupling, is within 0.5 mV of its final value 12.5 us after the supply ramp at ff (power-up deck). The bias starts from trim 1000 |
 | calibration frames | 250 ns each, clka high 100 ns, clkb 150 ps after clka | the system sends the nine frames of the search and one more |

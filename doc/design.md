@@ -147,11 +147,66 @@ lines, with the decoupled start bias and nine base units on the stop line
 (2026-12-25), the FSM lands on codes 2 (ff, 1.9 V, -20 C) to 12 (85 C at
 1.7 V, and ss at either supply), inside the 2 to 13 of the plan, on its lower
 end at ff, 1.9 V, -20 C and one code inside its upper end, and the bias settles 2.60 us to 2.73 us after
-reset release. The stage bench alone puts 25 ps at codes 3.3 to 10.7. The
+reset release. The stage bench alone puts 25 ps at codes 3.0 to 10.7. The
 first stage cell landed on codes 4 to 12 (2026-12-24), and on the schematic
 lines the codes ran from 2 to 10. The passives have no effect on the
 converter, which holds no resistor or capacitor device of the kit (the start
 bias decoupling is an nfet).
+
+### Offset and transition 1
+
+Calibration holds transition 6 near 150 ps, so a sample's LSB is about
+(t6 - o)/6 for an offset o, and transition 1 lies near t6/6 + 5o/6. It
+follows the offset at 5/6 ps a ps. One trim code moves transition 6 by about
+25 ps at tt (6 times about 4 ps of LSB), so t6 itself spreads with the trim
+quantisation (124 ps to 161 ps over the 20 samples of the clean-clone run at
+commit f1d0165).
+
+A transition 1 below zero must still be placed and read. Until the stop gate
+was enabled from ca6, a clkb that led clka set the stop from ca8, as the start
+is set, which read as an interval near zero, so sample 1 read code 1 from
+-90 ps up and gave no INL. With the enable from ca6 (Edge detector and capture)
+its transition 1 was placed at -8.1 ps, and the 20 samples at tt give
+(convert bench, extracted lines, a scratch run of 2026-12-25 with the bench's
+low end still at -90 ps):
+
+| figure over the 20 samples | value |
+|---|---|
+| worst INL | 0.61 LSB (sample 5), median 0.26 LSB |
+| transition 1 | -8.1 ps (sample 1) to 20.6 ps, mean 10.1 ps, sigma 6.2 ps |
+| offset | -41.4 ps (sample 1) to -1.7 ps, mean -15.0 ps, sigma 8.4 ps (5.9 ps without sample 1) |
+| calibrated LSB | 22.1 ps (sample 17) to 33.3 ps (sample 1), 8 of 20 outside 25 +- 3 ps |
+| trim | 3 to 7 |
+
+Sample 1 is the outlier. Its codes 2 and 3 are 42 ps and 39 ps wide against
+26 ps to 31 ps for the others, which pulls its fitted offset to -41 ps and,
+through the calibration, its LSB to 33 ps.
+
+The offset of a sample is the intercept of the line through transitions 1 to
+7. Each pair's LSB error enters every transition after it, and the intercept
+of a least-squares line through such a random walk has a sigma of 1.31 times
+the pair sigma. Pair 0, which both edges pass before stage 1, adds its own
+error in full, and the edge detector about 1.6 ps (edge bench, schematic).
+The offset sigma is therefore about 1.65 times the pair sigma, or 7.3 ps at
+the 4.4 ps of the pairs bench. The plan's 6 ps needs a pair sigma of 3.5 ps,
+and the calibrated LSB of every sample within 25 +- 3 ps needs less still,
+because the trim step of about 4 ps of LSB takes most of that band on its own.
+
+A higher offset raises transition 1 and lowers the LSB by a sixth as much.
+Two scratch runs at tt, before the stop gate's change (convert bench, nominal,
+extracted lines, 2026-12-25), narrowed the start output pfet XMPSO of tdc_edge
+from 3.36 um:
+
+| XMPSO | offset | trim | LSB | transition 1 | DNL |
+|---|---|---|---|---|---|
+| 3.36 um (kept) | -11.1 ps | 5 | 27.75 ps | 13.9 ps | 0.176 LSB |
+| 2.52 um | -9.4 ps | 3 | 21.92 ps | 7.7 ps | 0.368 LSB |
+| 2.0 um | -1.9 ps | 3 | 21.72 ps | 15.5 ps | 0.333 LSB |
+
+Both landed two trim codes lower, because the search lands within one code
+(about 4 ps of LSB) below the 5/6 transition at 150 ps. Transition 1 hardly
+moved, and the LSB fell to 21.7 ps, near the lower end of the lsb row, so
+neither width was kept.
 
 ## Edge detector and capture
 
@@ -220,6 +275,20 @@ start output pfet is now 3.36 um and the stop output pfet 2.0 um (Drawn lines
 in the converter). The table above and the skew figures are those of the edge
 bench with the schematic lines, before that change, and the edge bench has
 not been run since.
+
+Both set gates are now enabled and cleared from ca6, two inverters ahead of
+the inputs that fire them. The stop gate first took its enable from ca8, the
+tap that fires the start gate, so at small intervals cb8 fired it while that
+device was still turning on. The stop then left late, transition 1 came 2 ps
+(ff) to 10 ps (ss) early, and code 1 was the widest code at every corner
+(failure note: Code 1 was wide where clkb closely follows clka). From ca6 the
+DNL fell to 0.102, 0.170 and 0.069 LSB at tt, ss and ff with the same trim
+codes (convert bench, extracted lines, 2026-12-25). A clkb that leads clka now
+sets the stop when ca6 rises, two inverters ahead of the start, so an
+interval below transition 1 reads 0 even where transition 1 lies below zero
+(mismatch sample 1 at tt read 0 at -90 ps and at -8.6 ps, and 1 at -7.6 ps,
+so its transition 1 lies at -8.1 ps), and such a transition can be placed.
+cb6 carries a second dummy set-gate load in place of the one on cb8.
 
 ### Load pair and capture
 
