@@ -67,6 +67,7 @@ design: build
 	signoff sim design/eistak_design.toml keeper --corner tt,ss,ff
 	signoff sim design/eistak_design.toml kick --corner tt,ss,ff
 	signoff sim design/eistak_design.toml carry --corner tt,ss,ff
+	signoff sim design/eistak_design.toml carry_run --corner tt,ss,ff --at period=1e-6,100e-9
 	signoff sim design/eistak_design.toml powerup --corner tt,ss,ff
 
 clean:

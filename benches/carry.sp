@@ -10,6 +10,10 @@ Eistak bias carry bench
 .include $ROOT/cells/tdc_lines.spice
 .include $ROOT/cells/tdc_top.spice
 
+* Device bypass is turned off, as in the run deck, because with it the start
+* bias wandered by up to 1 mV from frame to frame, more than the carry.
+.option bypass=0
+
 .param code={vdd > 1.85 ? 6 : (vdd > 1.75 ? 5 : 4)}
 
 vdd vdd 0 {vdd}

@@ -6,6 +6,10 @@ Eistak power bench
 
 vdd vdd 0 {vdd}
 
+* Device bypass is off, because over many frames it moves the slow bias
+* nodes (failure note: Device bypass moved the calibration).
+.option bypass=0
+
 * The step bench finds every edge within 0.25 ps of a 1 ns maximum step.
 .tran 1n {tstop} 0 10n
 

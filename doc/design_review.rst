@@ -166,14 +166,17 @@ carries and the bench, row or run that covers it.
    * - FL-6
      - high
      - Worst endpoint INL over the 20 samples was 1.00 LSB.
-     - Not fixed (0.94 LSB in the clean-clone run at commit 769f0c8 on the
-       schematic lines, 1.23 LSB at commit 103aba1 on the extracted lines,
-       failure note: Mismatch samples on the extracted lines). The pair bench measures
-       a pair-LSB sigma of 4.6 ps to 5.8 ps on the schematic, twice the
-       budget; the cell sweep found no size that lowers it
-       without losing the trim range (failure note: A strongly starved cell gains corner spread and loses matching).
-     - ``inl`` row over 20 samples (pending); ``pairs`` bench over 20
-       samples.
+     - The stage resized from its device table (RV-1), the bias kick held
+       (RV-2), and the stop gate enabled from ca6, so that code 1 is no
+       longer wide and a transition 1 below zero is read. Before: 0.94 LSB
+       at commit 769f0c8 on the schematic lines, 1.23 LSB at commit 103aba1
+       on the extracted lines (failure note: Mismatch samples on the
+       extracted lines). The pair-LSB sigma is still 3.6 ps to 4.9 ps
+       against 3.5 ps (pending, pair_sigma).
+     - ``inl`` row over 20 samples: 0.61 LSB worst (sample 5), met in the
+       clean-clone run at commit b1a7cdc, after the stop gate was enabled
+       from ca6 (failure note: Code 1 was wide where clkb closely follows
+       clka); ``pairs`` bench over 20 samples.
    * - FL-7
      - medium
      - The calibrated LSB spread from 22.2 ps to 30.0 ps over the samples
@@ -280,7 +283,9 @@ kick; its carry from frame to frame and RV-3 stay open (rows below).
        the resize). The ``inl`` row over the samples went from 1.22 LSB to
        0.92 LSB (median 0.36) in the clean-clone run at commit 193daad, and to
        0.66 LSB over 19 samples (median 0.25) with the decoupled start bias at
-       commit f1d0165, where sample 1 gives no figure; the row stays open.
+       commit f1d0165, where sample 1 gave no figure, and to 0.61 LSB over all
+       20 (median 0.26) with the stop gate enabled from ca6 at commit
+       b1a7cdc, where the row is met.
    * - RV-2
      - high
      - The bias kicked 49 mV within one conversion, so tau1 fell 6.6 ps along
@@ -305,10 +310,12 @@ kick; its carry from frame to frame and RV-3 stay open (rows below).
        L=0.2, XMPC2 W=1.32), which also lowers its own threshold sigma from
        39 mV to 12 mV; tdc_edge is unchanged.
      - ``convert`` bench over the samples in the clean-clone run at commit
-       f1d0165 (decoupled start bias): offset sigma 6.3 ps over 19 samples
-       and trim codes 3 to 7 in all 20; sample 1 has its transition 1 below
-       zero and gives no offset (9.6 ps over 20 samples at commit 193daad,
-       sample 1 at -39 ps). Pending, offset_sigma.
+       b1a7cdc (decoupled start bias, stop gate enabled from ca6): offset
+       sigma 8.4 ps over 20 samples (5.9 ps without sample 1 at -41.4 ps) and
+       trim codes 3 to 7 in all 20 (6.3 ps over 19 samples at commit
+       f1d0165, 9.6 ps over 20 at commit 193daad). The offset sigma is about
+       1.65 times the pair sigma (Design notes, Offset and transition 1).
+       Pending, offset_sigma.
    * - RV-4
      - medium
      - The keeper passed 15% to 31% of the pull-down at the trip point.

@@ -85,7 +85,12 @@ class Converter:
         # one is sampled, so the calibration stops before the spare frame.
         end = stimulus.CAL_START + (stimulus.CAL_FRAMES - 1) * stimulus.CAL_PERIOD - CAL_STOP_AHEAD
         # the maximum step of the benches that calibrate (bench cost note, Maximum step in idle time)
+        # The search runs without device bypass, which moved its landing code
+        # through the slow bias nodes (failure note: Device bypass moved the
+        # calibration). The placement runs keep it.
+        self.session.command("option bypass=0")
         self.session.command(f"tran 1n {end:.6e} 0 10n")
+        self.session.command("option bypass=1")
         waves = self._waves(THERM + TRIM + ["done"])
         if logic_at(waves, "done", end, self.vdd) != 1:
             raise BenchError("done had not risen at the end of the calibration")

@@ -7,7 +7,7 @@ from pathlib import Path
 # TIMING
 EDGE = 50e-12              # clka and clkb rise and fall times at the source
 # rst_n is held low from power-up until the start bias, with its 1.7 pF of
-# decoupling fed by 0.5 uA, has settled (12.5 us at the slowest corner).
+# decoupling fed by 0.5 uA, has settled (12.9 us at ff in the power-up deck).
 RESET_RELEASE = 15.0e-6
 CLK_PERIOD = 20e-9
 
@@ -54,23 +54,23 @@ LINES_READ = 0.3e-9        # after the stop edge has left P9
 
 # FIXED-TRIM BENCHES
 # The trim comes from DC sources at the code on which the FSM lands at each
-# corner in the convert bench (one run at each corner, extracted lines, with
-# the bias buses over the rails, the start bias decoupled, nine base units
-# on the stop line and the stop gate enabled from ca6), so the bias is
-# settled from the operating point on.
-# Corners are told apart by the supply.
+# corner in the convert bench without device bypass (one run at each corner,
+# extracted lines, with the bias buses over the rails, the start bias
+# decoupled, nine base units on the stop line and the stop gate enabled from
+# ca6), so the bias is settled from the operating point on. Corners are told
+# apart by the supply.
 FIXED_START = 50e-9
-LANDING_TRIM = {"tt": 5, "ss": 4, "ff": 6}
+LANDING_TRIM = {"tt": 4, "ss": 3, "ff": 4}
 CORNER_VDD = {"tt": 1.8, "ss": 1.7, "ff": 1.9}
 # Middle of codes 0 to 8 at the landing trim, from the transitions that those
 # convert runs placed within 0.5 ps at that trim: code k halfway between
 # transitions k and k + 1, code 0 half an LSB below transition 1 and code 8
 # half an LSB above transition 8, each rounded to 0.5 ps. Every frame lies at
-# least 12.5 ps inside its code.
+# least 10.5 ps inside its code.
 CODE_MIDDLE_PS = {
-    "tt": (1.0, 30.5, 59.5, 87.0, 114.5, 142.0, 170.0, 198.5, 227.0),
-    "ss": (-6.5, 22.5, 51.0, 77.5, 103.0, 129.0, 155.5, 182.0, 209.0),
-    "ff": (10.0, 39.0, 68.0, 96.0, 123.0, 151.0, 179.5, 208.0, 236.5),
+    "tt": (-2.0, 24.5, 51.5, 76.5, 101.0, 126.0, 151.5, 177.0, 203.0),
+    "ss": (-10.5, 15.0, 41.0, 63.5, 85.0, 107.0, 129.5, 153.0, 176.0),
+    "ff": (4.0, 28.5, 53.0, 76.5, 99.5, 122.5, 146.0, 170.0, 194.5),
 }
 BELOW_ZERO_PS = -10.0
 # Free frames for the maximum-step check: clkb lags by more than eight LSB, so

@@ -172,7 +172,8 @@ def test_codes_stopped_short_fails():
 
 def test_codes_include_picks_each_corner():
     text = stimulus.include_text("codes")
-    assert ".param trim_code={(vdd < 1.75 ? 4 : vdd > 1.85 ? 6 : 5)}" in text
+    trim = stimulus.LANDING_TRIM
+    assert f".param trim_code={{(vdd < 1.75 ? {trim['ss']} : vdd > 1.85 ? {trim['ff']} : {trim['tt']})}}" in text
     assert "Vrst" not in text
 
 

@@ -36,67 +36,73 @@ and the convert samples are those of the inl row.
 
 <!-- results: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit f1d0165 (2026-12-25, 65 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
+From the clean-clone run of `.ci/run` at commit b1a7cdc (2026-12-25, 61 min of make test on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
 | function_typical | 0 |  |  | at most 0 | codes | extracted tdc_lines, other cells schematic |
 | function | 0 | 0 | 0 | at most 0 | codes | extracted tdc_lines, other cells schematic |
-| lsb | 27.75 | 26.86 | 27.91 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
-| dnl | 0.1761 | 0.3365 | 0.07195 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
-| calibration_time | 2.722 | 2.689 | 2.689 | at most 5 | us | extracted tdc_lines, other cells schematic |
-| power | 8.618 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
+| lsb | 27.92 | 26.68 | 28.1 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
+| dnl | 0.1022 | 0.1701 | 0.06854 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
+| inl | 0.6091 (worst of 20 samples) |  |  | at most 0.8 | LSB | extracted tdc_lines, other cells schematic |
+| calibration_time | 2.719 | 2.721 | 2.693 | at most 5 | us | extracted tdc_lines, other cells schematic |
+| power | 8.615 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
 | dac_full_scale | 1.333 | 1.332 | 1.333 | at most 4 | uA | extracted tdc_lines, other cells schematic |
-| jitter |  | 0.07037 |  | at most 0.3 | LSB rms | model (estimate) on block runs (extracted tdc_lines, other cells schematic) |
-| model_agreement | 2.363 | 3.564 | 1.949 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
+| jitter |  | 0.06971 |  | at most 0.3 | LSB rms | model (estimate) on block runs (extracted tdc_lines, other cells schematic) |
+| model_agreement | 2.972 | 1.31 | 3.201 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
 | logic_bench | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | logic_reset | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | flow_setup | 5.366 |  |  | at least 0 | ns | routed design |
 | flow_hold | 0.1092 |  |  | at least 0 | ns | routed design |
 | flow_violations | 0 |  |  | at most 0 |  | routed design |
-| power_stretch | 8.618 |  |  | at most 10 (stretch) | uW | extracted tdc_lines, other cells schematic |
-| dnl_stretch | 0.1761 | 0.3365 | 0.07195 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
+| power_stretch | 8.615 |  |  | at most 10 (stretch) | uW | extracted tdc_lines, other cells schematic |
+| dnl_stretch | 0.1022 | 0.1701 | 0.06854 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
 | codes | 0 |  |  |  | codes | extracted tdc_lines, other cells schematic |
-| model_typical | 2.363 |  |  |  | % | extracted tdc_lines, other cells schematic |
+| model_typical | 2.972 |  |  |  | % | extracted tdc_lines, other cells schematic |
 
 | sample | LSB (ps) | offset (ps) | trim | INL (LSB) | DNL (LSB) |
 |---|---|---|---|---|---|
-| 1 | no figures | | | | |
-| 2 | 26.38 | -8.9 | 5 | 0.42 | 0.36 |
-| 3 | 23.99 | -11.1 | 3 | 0.32 | 0.21 |
-| 4 | 26.14 | -24.9 | 3 | 0.23 | 0.26 |
-| 5 | 26.54 | -11.8 | 4 | 0.66 | 0.44 |
-| 6 | 25.97 | -1.2 | 5 | 0.27 | 0.35 |
-| 7 | 26.44 | -12.8 | 4 | 0.36 | 0.43 |
-| 8 | 26.74 | -15.6 | 4 | 0.31 | 0.33 |
-| 9 | 26.23 | -20.3 | 3 | 0.16 | 0.19 |
-| 10 | 28.20 | -19.8 | 6 | 0.21 | 0.22 |
-| 11 | 28.59 | -20.6 | 5 | 0.25 | 0.29 |
-| 12 | 27.97 | -9.2 | 6 | 0.32 | 0.43 |
-| 13 | 27.40 | -12.6 | 6 | 0.24 | 0.24 |
-| 14 | 26.63 | -19.8 | 4 | 0.22 | 0.16 |
-| 15 | 27.63 | -12.1 | 6 | 0.15 | 0.16 |
-| 16 | 27.79 | -6.0 | 7 | 0.36 | 0.33 |
-| 17 | 22.22 | -7.6 | 3 | 0.45 | 0.49 |
-| 18 | 30.03 | -21.4 | 6 | 0.15 | 0.10 |
-| 19 | 25.19 | -21.4 | 3 | 0.19 | 0.13 |
-| 20 | 28.79 | -11.9 | 6 | 0.25 | 0.29 |
+| 1 | 33.31 | -41.4 | 5 | 0.40 | 0.26 |
+| 2 | 26.38 | -9.0 | 5 | 0.44 | 0.36 |
+| 3 | 24.18 | -11.9 | 3 | 0.30 | 0.20 |
+| 4 | 26.09 | -23.1 | 3 | 0.12 | 0.16 |
+| 5 | 26.51 | -11.0 | 4 | 0.61 | 0.30 |
+| 6 | 26.20 | -1.7 | 5 | 0.24 | 0.31 |
+| 7 | 23.48 | -13.9 | 3 | 0.34 | 0.40 |
+| 8 | 26.79 | -15.0 | 4 | 0.32 | 0.33 |
+| 9 | 25.97 | -19.2 | 3 | 0.17 | 0.16 |
+| 10 | 28.23 | -19.7 | 6 | 0.21 | 0.22 |
+| 11 | 28.42 | -18.4 | 5 | 0.13 | 0.18 |
+| 12 | 28.06 | -9.3 | 6 | 0.34 | 0.44 |
+| 13 | 27.27 | -12.0 | 6 | 0.20 | 0.21 |
+| 14 | 29.32 | -16.8 | 5 | 0.19 | 0.13 |
+| 15 | 28.08 | -13.3 | 6 | 0.20 | 0.22 |
+| 16 | 27.75 | -5.5 | 7 | 0.35 | 0.29 |
+| 17 | 22.12 | -6.1 | 3 | 0.37 | 0.42 |
+| 18 | 30.17 | -21.7 | 6 | 0.18 | 0.15 |
+| 19 | 25.04 | -19.7 | 3 | 0.16 | 0.14 |
+| 20 | 28.70 | -11.5 | 6 | 0.27 | 0.22 |
 
-Over 19 samples: INL worst 0.66 LSB and median 0.25 LSB, offset sigma 6.3 ps, LSB 22.22 ps to 30.03 ps.
+Over 20 samples: INL worst 0.61 LSB and median 0.26 LSB, offset sigma 8.4 ps, LSB 22.12 ps to 33.31 ps.
 
 <!-- end of results -->
 
-With the bias buses over the rails and the decoupled start bias, the model
-bench at tt fits t0 = 116 ps and K = 34.0 ps uA over stages 1 to 7 and a free
-start stage of 186 ps, and the FSM lands on code 5 at tt, 4 at ss and 6 at ff
-(convert bench). Over 19 mismatch samples the worst INL is 0.66 LSB (sample 5)
-and the median 0.25 LSB, but sample 1 gives no figure: it reads code 1 from
--90 ps up, because a clkb ahead of clka counts as an interval of zero and its
-transition 1 lies below zero. Its offset was -39 ps on the resized stage with
-the kicked bias (commit 193daad), so the inl row stays open on 19 values and
-one error (pending). The resized stage with the kicked bias gave 0.92 LSB
-(sample 5), and the first stage cell 1.22 LSB (sample 6, clean-clone runs at
-commits 1e90c64 and afbc9c2).
+The stop set gate is enabled from ca6, two inverters ahead of the input that
+fires it (failure note: Code 1 was wide where clkb closely follows clka). The
+FSM lands on code 5 at tt, 4 at ss and 6 at ff in the convert bench. Over the
+20 mismatch samples the worst INL is 0.61 LSB (sample 5) and the median 0.26
+LSB, so the inl row is met. Sample 1 has its transition 1 at -8.1 ps and now
+reads 0 below it, because a clkb that leads clka sets the stop two inverters
+ahead of the start. Before the change it read code 1 down to -90 ps and gave
+no figure. The kept cell with the kicked bias gave 0.92 LSB (sample 5,
+commit 193daad), and the first stage cell 1.22 LSB (sample 6, clean-clone
+runs at commits 1e90c64 and afbc9c2).
+
+The FSM's search and the benches of many frames run without device bypass,
+because over many frames it moved the slow bias nodes and with them the
+landing code by one or two codes (failure note: Device bypass moved the
+calibration). With bypass the search landed on codes 5, 4 and 6 at tt, ss and
+ff, and without it on 4, 3 and 4.
 
 At every crossing of process with 1.7 V, 1.9 V, -20 C and 85 C, and with the
 passives against the transistors, the FSM lands on codes 2 to 12 and settles
@@ -203,14 +209,14 @@ nearly all of it CPU time and more than half of it in the routers' pin access.
 CPU time of one run in the clean-clone run of `.ci/run` named below, with at
 most four simulations at once, so an idle core is faster. A deck reports
 ngspice's "Total analysis time" in its log and a command bench its own cpu_s.
-The whole of `make test` in that run took 13944 s of CPU (13854 s user and
-91 s system, 3.87 CPU-hours, from the line that `.ci/run` prints; sample 1
-of the convert bench stopped after its calibration) and 65 min on 8 cores,
-within the 4 CPU-hours of the plan with 456 s to spare, against 3.38
-CPU-hours and 54 min at commit 193daad (the kicked bias), 3.71 CPU-hours at
-commit ff0f350, 3.19 CPU-hours at commit afbc9c2 (the first stage cell) and
-11.7 CPU-hours at commit 103aba1. A clean-clone `make sim` ran beside it for
-4 min. The CPU time of one run
+The whole of `make test` in that run took 13453 s of CPU (13381 s user and
+72 s system, 3.74 CPU-hours, from the line that `.ci/run` prints) and 61 min
+on 8 cores, within the 4 CPU-hours of the plan with 947 s to spare, against
+3.87 CPU-hours and 65 min at commit f1d0165 (where sample 1 of the convert
+bench stopped after its calibration), 3.38 CPU-hours at commit 193daad, 3.71
+CPU-hours at commit ff0f350, 3.19 CPU-hours at commit afbc9c2 (the first
+stage cell) and 11.7 CPU-hours at commit 103aba1. Three to seven other
+simulations ran beside it. The CPU time of one run
 moves with the load of the machine's host: one conversion took 2.9 s to
 15.8 s of CPU alone on this machine at different times of the same day. The
 changes that were made and the options that were tried and rejected are in the bench
@@ -218,31 +224,32 @@ cost note (doc/).
 
 <!-- cost: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit f1d0165 (2026-12-25, 65 min on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS), with the CPU time of each run from its own log.
+From the clean-clone run of `.ci/run` at commit b1a7cdc (2026-12-25, 61 min of make test on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
 
 | configuration | bench | runs | CPU time of one run (s) | median (s) |
 |---|---|---|---|---|
-| eistak | calibrate | 3 | 175 to 181 | 177 |
-| eistak | codes | 1 | 142 | 142 |
-| eistak | codes (planted faults) | 2 | 139 to 141 | 140 |
-| eistak | convert | 23 | 327 to 468 (1 logs without a time) | 389 |
+| eistak | calibrate | 3 | 145 to 158 | 154 |
+| eistak | codes | 1 | 115 | 115 |
+| eistak | codes (planted faults) | 2 | 100 to 105 | 102 |
+| eistak | convert | 23 | 295 to 436 | 371 |
 | eistak | dac | 3 | not in the logs |  |
 | eistak | flow | 1 | not in the logs |  |
-| eistak | function | 3 | 535 to 604 | 578 |
+| eistak | function | 3 | 682 to 743 | 702 |
 | eistak | logic | 1 | not in the logs |  |
 | eistak | logic (planted faults) | 1 | not in the logs |  |
-| eistak | model | 3 | 273 to 352 | 324 |
-| eistak | model (planted faults) | 2 | 361 to 363 | 362 |
-| eistak | power | 1 | 284 | 284 |
-| eistak_lines | lines | 3 | 56 to 65 | 58 |
-| eistak_lines | lines (planted faults) | 3 | 57 to 75 | 60 |
+| eistak | model | 3 | 263 to 292 | 265 |
+| eistak | model (planted faults) | 2 | 262 to 344 | 303 |
+| eistak | power | 1 | 229 | 229 |
+| eistak_lines | lines | 3 | 49 to 58 | 52 |
+| eistak_lines | lines (planted faults) | 3 | 53 to 73 | 58 |
 
 <!-- end of cost -->
 
 The function, convert, power, main and codes benches load therm with
 sky130_fd_sc_hd__buf_2, whose input capacitance in the kit's Liberty is within
 3% of the D pin of sky130_fd_sc_hd__dfxtp_1. The calibrate bench keeps the
-real flip-flops at every corner. Every simulation runs with device bypass. The
+real flip-flops at every corner. Device bypass is on in the placement of
+single conversions and off wherever frames follow each other (see above). The
 FSM clock is a digital source, so its edges are no breakpoints of the analog
 solver, and the benches that calibrate take steps of up to 10 ns in idle time.
 The two circuit faults run the codes bench, eleven frames at a fixed trim,

@@ -800,3 +800,30 @@ supply ramp, which that bench keeps. The change was not kept.
 One conversion of the convert bench costs 0.18 s for its operating point and
 4.8 s for its 5.1 ns transient (377 time points, about 13 ms each, tt), so
 the placement is bound by the edges themselves.
+
+## Clean-clone run at commit b1a7cdc
+
+The stop gate enabled from ca6 and the convert bench's low end back at
+-40 ps came with commit b1a7cdc. `.ci/run` on a clean clone with an empty
+HOME exited 0 in 61 min on 8 cores (SIGNOFF OPEN on eistak, open only on the
+listed miss hold7_wire_tenfold, and SIGNOFF PASS on eistak_lines), with three
+to seven other simulations beside it. `make test` took 13453 s of CPU (13381
+s user and 72 s system, 3.74 CPU-hours), 947 s inside the 4 CPU-hours of the
+plan. Against commit f1d0165 the convert runs fell to a median of 371 s (389
+s), because every run now places sample 1 and no conversion is spent at
+-90 ps, while the function runs rose to 682 s to 743 s (535 s to 604 s) on
+the same frames, with more simulations beside them.
+
+## Device bypass over many frames
+
+Device bypass was judged on single conversions from the operating point
+(Simulator options judged on the placement). Over the FSM's search and over
+runs of frames it moves the slow bias nodes and with them the landing code
+(failure note: Device bypass moved the calibration). The search of the
+convert bench now runs with `option bypass=0` and its placement with bypass,
+as judged, and the calibrate, function, power, codes and main decks set
+`.option bypass=0`. Without bypass the calibrate bench took 202 s to 230 s of
+ngspice analysis at tt, ss and ff against 145 s to 158 s with it in the
+clean-clone run at commit b1a7cdc, about 40% more, and the convert bench's
+search 135 s to 165 s against 89 s to 145 s. One function run at ss took
+766 s against 743 s. All of these ran with other simulations beside them.

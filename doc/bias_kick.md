@@ -4,7 +4,7 @@ Every stage of a line is starved from one shared bias (vbn1 for the start line, 
 
 ## The deck
 
-benches/kick.sp holds tdc_top at the convert bench's landing trim code (8 at tt and ss, 6 at ff, picked from the supply) with DC trim sources, iref at 1 uA and the kit flip-flops on therm. clka rises at 5 ns and falls at 13 ns, and clkb rises 3 ns after clka, so both edges pass every stage and none is closed. The transient starts from the operating point, where both lines are reset and the bias is at rest. The same conversion is run three times:
+benches/kick.sp holds tdc_top at a trim code picked from the supply, with DC trim sources, iref at 1 uA and the kit flip-flops on therm. The runs in this section and under Resized stage held code 8 at tt and ss and 6 at ff, the landing of the DAC of that time. The deck now holds the landing of the kept design (Bias network). clka rises at 5 ns and falls at 13 ns, and clkb rises 3 ns after clka, so both edges pass every stage and none is closed. The transient starts from the operating point, where both lines are reset and the bias is at rest. The same conversion is run three times:
 
 - with the diode bias as drawn
 - with vbn1 and vbn2 held at their operating-point values by ideal sources (1 mohm in series), which take the charge that the lines push into the bias
@@ -127,42 +127,162 @@ The extracted netlist of the array gives the coupling of vbn1 to each net before
 | pn0 to pn9, each (fall when the stop edge passes) | 0.154 fF | 0.164 fF |
 | n2 of each start stage (rises and returns within the edge) | 1.23 fF | 1.19 fF |
 
-The kick deck was run at each step at tt, then at ss and ff on the kept network, all at trim code 8 (6 at ff) with the stop line's ten base units of that time, so that the figures compare with those above (`signoff sim design/eistak_design.toml kick --corner tt`, and ss and ff, each alone on a copy of the cell, about 5 min of CPU a run):
+The kick deck was run at each step at tt, at trim code 8 with the stop line's ten base units of that time, so that the figures compare with those above (`signoff sim design/eistak_design.toml kick --corner tt`, each alone on a copy of the cell, about 5 min of CPU a run):
 
-| figure (deck name) | resized stage | bus over the rail | and 0.6 pF (tt) | kept, tt | kept, ss | kept, ff |
-|---|---|---|---|---|---|---|
-| vbn1 capacitance (vbn1_capacitance_ff) | 510 fF | 510 fF | 1084 fF | 2232 fF | 2247 fF | 2216 fF |
-| vbn1 time constant (vbn1_time_constant_ns) | 240 ns | 240 ns | 511 ns | 1052 ns | 992 ns | 1122 ns |
-| charge into held vbn1 over the conversion (vbn1_conversion_charge_fc) | 18.8 fC | 4.37 fC | | 4.37 fC | 4.12 fC | 4.64 fC |
-| vbn1 peak rise (vbn1_peak_mv) | 57.8 mV | 28.8 mV | 14.6 mV | 6.8 mV | 5.6 mV | 8.8 mV |
-| vbn2 peak rise (vbn2_peak_mv) | 54.8 mV | 25.9 mV | 25.9 mV | 25.9 mV | 21.0 mV | 32.7 mV |
-| tau1 change S1 to S7 (tau1_change_ps) | -6.75 ps | -3.28 ps | -2.03 ps | -1.03 ps | -0.79 ps | -1.17 ps |
-| tau2 change P1 to P7 (tau2_change_ps) | -1.77 ps | -0.79 ps | -0.79 ps | -0.79 ps | -0.74 ps | -1.21 ps |
-| pair LSB, stage 1 and stage 7 (lsb_first_ps, lsb_last_ps) | 29.5, 24.5 ps | 31.5, 29.0 ps | 34.4, 33.1 ps | 35.8, 35.5 ps | 39.7, 39.7 ps | 29.3, 29.4 ps |
+| figure (deck name) | resized stage | bus over the rail | and 0.6 pF | and 1.7 pF (kept) |
+|---|---|---|---|---|
+| vbn1 capacitance (vbn1_capacitance_ff) | 510 fF | 510 fF | 1084 fF | 2232 fF |
+| vbn1 time constant (vbn1_time_constant_ns) | 240 ns | 240 ns | 511 ns | 1052 ns |
+| charge into held vbn1 over the conversion (vbn1_conversion_charge_fc) | 18.8 fC | 4.37 fC | | 4.37 fC |
+| vbn1 peak rise (vbn1_peak_mv) | 57.8 mV | 28.8 mV | 14.6 mV | 6.8 mV |
+| vbn2 peak rise (vbn2_peak_mv) | 54.8 mV | 25.9 mV | 25.9 mV | 25.9 mV |
+| tau1 change S1 to S7 (tau1_change_ps) | -6.75 ps | -3.28 ps | -2.03 ps | -1.03 ps |
+| tau2 change P1 to P7 (tau2_change_ps) | -1.77 ps | -0.79 ps | -0.79 ps | -0.79 ps |
+| pair LSB, stage 1 and stage 7 (lsb_first_ps, lsb_last_ps) | 29.5, 24.5 ps | 31.5, 29.0 ps | 34.4, 33.1 ps | 35.8, 35.5 ps |
 
-The first column is the run on the resized stage above (ss and ff are there). With the bus over the rail the charge that stays on vbn1 for the conversion falls from 18.8 fC to 4.4 fC, and what is left of the in-line kick comes mostly from the n2 nodes, which rise under every stage as it fires and return within about a nanosecond. That part is fast, so capacitance holds it. With 2.2 pF on vbn1, tau1 and tau2 change by at most 1.21 ps from the first stage to the last at every corner, inside the 2 ps of the budget, and the pair LSB is flat along the line. The held runs still differ by 0.11 ps to 0.16 ps between S1 and the rest, which is the first stage's own difference.
+The first column is the run on the resized stage above (ss and ff are there). With the bus over the rail the charge that stays on vbn1 for the conversion falls from 18.8 fC to 4.4 fC, and what is left of the in-line kick comes mostly from the n2 nodes, which rise under every stage as it fires and return within about a nanosecond. That part is fast, so capacitance holds it.
 
-The larger capacitance slows the start of the bias. The power-up deck (benches/powerup.sp) ramps the supply and iref over 1 us with the trim at 1000 and both clocks low, and takes the time after the ramp at which each bias stays within 0.5 mV of its final value (`signoff sim design/eistak_design.toml powerup --corner tt,ss,ff`, about 20 s of CPU a corner, run with the stop line's ten base units):
+The kept design lands on trim 5 at tt, 4 at ss and 6 at ff, with the stop line's nine base units (see below), and the deck now runs at those codes. The figures below come from the extracted tdc_lines with the schematics of the other cells (tdc_edge, tdc_hold, tdc_dac), on main at 6749a47 with the layout from `make build`, from `signoff sim design/eistak_design.toml kick --corner tt -j 1` and the same at ss and ff. The runs shared a machine with other simulations, two at a time, and took 170 s (tt), 185 s (ss) and 151 s (ff) of CPU, user and system of the whole command.
+
+| figure (deck name) | tt | ss | ff |
+|---|---|---|---|
+| trim code (trim_code) | 5 | 4 | 6 |
+| vbn1, vbn2 at rest | 1056.2, 1173.0 mV | 1088.9, 1178.0 mV | 1024.2, 1172.5 mV |
+| vbn1 capacitance, time constant (vbn1_capacitance_ff, vbn1_time_constant_ns) | 2232 fF, 1052 ns | 2247 fF, 992 ns | 2216 fF, 1122 ns |
+| vbn2 resistance, capacitance, time constant | 380 kohm, 525 fF, 200 ns | 368 kohm, 523 fF, 193 ns | 398 kohm, 523 fF, 208 ns |
+| charge into held vbn1 over the conversion (vbn1_conversion_charge_fc) | 4.39 fC | 4.11 fC | 4.64 fC |
+| charge into held vbn2 over the conversion (vbn2_conversion_charge_fc) | 6.87 fC | 6.46 fC | 7.29 fC |
+| vbn1 peak rise (vbn1_peak_mv) | 6.8 mV | 5.5 mV | 8.7 mV |
+| vbn2 peak rise (vbn2_peak_mv) | 26.9 mV | 22.2 mV | 33.2 mV |
+| vbn1, vbn2 7 ns after clka falls (vbn1_after_reset_mv, vbn2_after_reset_mv) | +1.94, -0.58 mV | +1.73, +1.61 mV | +2.03, -0.45 mV |
+| tau1 change S1 to S7 (tau1_change_ps) | -1.03 ps | -0.77 ps | -1.16 ps |
+| tau1 change S1 to S7, held (held_tau1_change_ps) | -0.03 ps | -0.16 ps | +0.11 ps |
+| tau2 change P1 to P7 (tau2_change_ps) | -1.24 ps | -1.26 ps | -1.39 ps |
+| pair LSB, stage 1 and stage 7 (lsb_first_ps, lsb_last_ps) | 27.4, 27.6 ps | 25.7, 26.2 ps | 27.4, 27.6 ps |
+| tau1 per mV of vbn1 (tau1_per_vbn1_ps_per_mv) | -0.370 ps | -0.422 ps | -0.303 ps |
+| tau2 per mV of vbn2 (tau2_per_vbn2_ps_per_mv) | -0.144 ps | -0.204 ps | -0.106 ps |
+
+tau1 and tau2 change by at most 1.39 ps from the first stage to the last at every corner, inside the 2 ps of the budget, and the pair LSB stays within 0.5 ps along the line. The held runs differ by at most 0.16 ps between S1 and S7, which is the first stage's own difference. At its landing code vbn2 carries more charge than vbn1 and rises four times as far, but its delay moves less per mV. Note that in the diode runs vbn1 is still 1.7 mV to 2.0 mV above rest 7 ns after clka falls, while the charge into the held bias has returned to within 0.3 fC by then. The carry deck below measures what is left of it at the next frame.
+
+The larger capacitance slows the start of the bias. The power-up deck (benches/powerup.sp) ramps the supply and iref over 1 us with the trim at 1000 and both clocks low, and takes the time after the ramp at which each bias stays within 0.5 mV of its final value (`signoff sim design/eistak_design.toml powerup --corner tt -j 1` and the same at ss and ff, on main at 6749a47, extracted lines and schematics of the other cells, with the stop line's nine base units, 41 s (tt), 40 s (ss) and 36 s (ff) of CPU). The deck holds the trim at the FSM's reset code, so it does not depend on the landing trim:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| vbn1 settled (vbn1_settle_us) | 11.3 us | 11.5 us | 12.5 us |
-| vbn2 settled (vbn2_settle_us) | 2.6 us | 2.6 us | 2.6 us |
+| vbn1 settled (vbn1_settle_us) | 12.0 us | 11.3 us | 12.9 us |
+| vbn2 settled (vbn2_settle_us) | 2.5 us | 2.6 us | 2.5 us |
+| vbn1, vbn2 final (vbn1_final_mv, vbn2_final_mv) | 1056.2, 1233.6 mV | 1088.9, 1254.5 mV | 1024.2, 1215.3 mV |
 
-rst_n must therefore stay low for 15 us after power-up (datasheet, Timing), and every converter bench that starts from power-up holds it that long. The first calibrate runs with the decoupling kept the 1 us reset and landed on codes 14 and 15, because the search ran on a start bias still charging (failure note: The search ran on a start bias still charging). Calibration after reset release is unchanged, 2.69 us to 2.73 us over the corners and crossings, because vbn2 carries no added capacitance.
+The earlier runs, with ten base units, gave 11.3 us, 11.5 us and 12.5 us for vbn1. rst_n must therefore stay low for 15 us after power-up (datasheet, Timing), which leaves 2.1 us of margin at ff, and every converter bench that starts from power-up holds it that long. The first calibrate runs with the decoupling kept the 1 us reset and landed on codes 14 and 15, because the search ran on a start bias still charging (failure note: The search ran on a start bias still charging). Calibration after reset release is unchanged, 2.69 us to 2.73 us over the corners and crossings, because vbn2 carries no added capacitance.
 
 Removing the kick makes the start line slower at a given current, so the LSB at a code rose by about 6 ps and the search landed on code 3 at tt. The stop line's base current was cut from ten units to nine (0.50 uA), so that the search lands near the middle of the trim over the crossings (Crossings of the specified ranges). The DAC full scale falls to 1.33 uA.
 
 ## Carry from frame to frame
 
-The carry deck (benches/carry.sp) runs pairs of converters in one transient. In each pair one converter first reads a frame of code 0 (clkb already high when clka rises) and the other a frame of code 8 with no stop edge, which differ most in the charge they leave on vbn1 and vbn2. A free probe frame follows 100 ns after the first frame's clka edge, at the datasheet's shortest period, and the shift of transition k is the change of the start arrival at stage k less that of the stop arrival between the two converters. The pairs differ in how long clka stays high in the first frame: 5 ns, 10 ns and 50 ns. One run at each corner (`signoff sim design/eistak_design.toml carry --corner tt,ss,ff`) took about 15 min of CPU, with the stop line's six base units of that time at code 8 (6 at ff):
+The carry deck (benches/carry.sp) runs five converters in one transient, so that their probe frames see the same time steps, each at the landing trim of its corner. Every converter reads three frames 100 ns apart, the datasheet's shortest period:
 
-| clka high in the first frame | 5 ns | 10 ns | 50 ns |
+- a common frame with clkb 112 ps after clka, which reads 4 in every converter and sets each hold latch, line and bias the same way
+- a history frame, which differs between the converters
+- a free probe frame, with clkb 3 ns after clka
+
+The history frame reads 0 (clkb high 1 ns before clka, so the stop line runs and the start line is closed), 8 without a stop edge (only the start line runs) or 8 with a stop edge 3 ns after clka, past the end of the start line (both lines run). clka stays high for 5 ns in all three, and the frames reading 0 and 8 without a stop edge are run once more with clka high for 50 ns. The deck fails unless every converter read 4 after the common frame and the intended code after its history frame. The shift of transition k is the change of the start arrival at stage k less that of the stop arrival, from the converter after code 0 to one after code 8, in LSB of the probe frame after code 0.
+
+The earlier deck ran one frame before the probe, straight from the operating point, at trim code 8 (6 at ff). The hold latches came up there in different states in different converters (one therm3 started high), so part of its shifts was latch history. Its figures (0.10 LSB to 0.27 LSB) are replaced by those below, and its pair with clka high 10 ns was dropped.
+
+The figures come from the extracted tdc_lines with the schematics of the other cells, on main at 6749a47 with the layout from `make build`:
+
+```
+signoff sim design/eistak_design.toml carry --corner tt -j 1
+signoff sim design/eistak_design.toml carry --corner ss -j 1
+signoff sim design/eistak_design.toml carry --corner ff -j 1
+```
+
+Each wrote to a scratch folder (`--out`) and ran beside one other run of this note on a machine shared with other simulations. They took 636 s (tt), 598 s (ss) and 525 s (ff) of CPU, user and system of the whole command.
+
+| figure (deck name) | tt | ss | ff |
 |---|---|---|---|
-| worst shift of a transition, tt (carry_worst_lsb) | 0.12 LSB | 0.21 LSB | 0.27 LSB |
-| ss | 0.16 LSB | 0.16 LSB | 0.12 LSB |
-| ff | 0.16 LSB | 0.10 LSB | 0.16 LSB |
-| vbn1 after code 8 less after code 0, tt (carry_vbn1_mv) | -1.24 mV | -1.93 mV | -1.87 mV |
-| vbn2 likewise, tt (carry_vbn2_mv) | +0.28 mV | +0.55 mV | +2.29 mV |
+| code read in the common frame (carry_common_code) | 4 | 4 | 4 |
+| LSB of the probe frame after code 0 (carry_lsb_ps_high5) | 26.99 ps | 25.67 ps | 27.43 ps |
+| worst shift, code 8 without a stop edge, clka high 5 ns (carry_worst_lsb_high5) | 0.057 LSB | 0.108 LSB | 0.111 LSB |
+| worst shift, code 8 with a stop edge, clka high 5 ns (carry_worst_lsb_stop5) | 0.008 LSB | 0.198 LSB | 0.106 LSB |
+| worst shift, code 8 without a stop edge, clka high 50 ns (carry_worst_lsb_high50) | 0.184 LSB | 0.056 LSB | 0.167 LSB |
+| vbn1 after code 8 less after code 0, in the same order (carry_vbn1_mv) | -0.68, +0.07, -1.10 mV | +0.67, +1.64, +0.22 mV | -1.44, -1.12, -1.53 mV |
+| vbn2 likewise (carry_vbn2_mv) | +0.29, +0.14, +2.12 mV | +0.34, +0.19, +2.30 mV | +0.28, +0.12, +2.25 mV |
+| start arrival at S8 likewise (carry_start_last_ps) | +1.47, -0.18, +3.21 ps | -2.90, -5.41, -1.91 ps | +3.06, +2.82, +3.30 ps |
+| stop arrival at P8 likewise (carry_stop_last_ps) | -0.06, -0.17, -1.74 ps | -0.23, -0.32, -3.12 ps | +0.01, -0.10, -1.26 ps |
 
-The budget allows 0.1 LSB, so the carry is not met yet (pending, bias_kick). The vbn1 residual is ten to fifty times what the leak of the diode over the first frame gives (about 0.03 mV at 5 ns), so most of it does not come through the start bias alone. At ss the shift is -2.5 ps already at transition 1 and changes little along the line, which no bias residual explains. One more run at tt on a copy of the deck, with a third converter whose code-8 frame has its clkb 3 ns after clka, so that the stop line runs in both frames of the comparison, moved transition 8 by 1.4 ps (0.05 LSB) against 3.3 ps without the stop edge. Two things besides the bias differ between the frames and were not separated: the stop line and its bias run only in one of them (through the shared nodes of the DAC, iref and vcas, they reach i1), and the hold latches hold ones after code 8 and zeros after code 0, which changes the load that each s sees. A third candidate is the keeper nodes of each stage (kp and kn), which recover through the L=8 limiters and so differ between a stage that fired in the frame before and one that did not. vbn2 differs by 0.3 mV at 5 ns, which at 0.09 ps a mV moves transition 8 by 0.2 ps, so the stop-line history does not act through its bias. The deck also leaves the state of each hold latch at the operating point to the simulator, which differs between converters. Separating these is the next step.
+Where the shift exceeds 0.1 LSB it grows along the line and is largest at or next to transition 8, as a bias difference makes it.
+
+## Shares of the carry
+
+To find the share of the start bias, the three converters with clka high 5 ns were run once more at each corner on a copy of the generated deck, with the same netlists, with vbn1 of every converter held at its operating point by an ideal source through 1 mohm (300 s, 295 s and 246 s of CPU at tt, ss and ff). What is left then is the history of the lines themselves and of vbn2, and the difference from the deck is the share of vbn1. The held runs have no in-line kick, so their LSB is about 2 ps larger, and the common frame read 3 at ff. A second estimate of the vbn1 share is its difference at the probe frame times the delay per mV from the kick deck, over eight stages. The deck also fits the start and stop arrivals against k (carry_start_slope_ps, carry_stop_slope_ps), because a bias difference changes every stage of its line alike.
+
+| shift of transition 8, clka high 5 ns | tt | ss | ff |
+|---|---|---|---|
+| without a stop edge, bias free (deck) | +1.53 ps | -2.67 ps | +3.05 ps |
+| without a stop edge, vbn1 held | -1.31 ps | -1.50 ps | -0.96 ps |
+| share of vbn1 | +2.84 ps | -1.17 ps | +4.02 ps |
+| share of vbn1 from its difference and the delay per mV | +2.01 ps | -2.25 ps | +3.50 ps |
+| with a stop edge in both, bias free (deck) | -0.01 ps | -5.08 ps | +2.92 ps |
+| with a stop edge in both, vbn1 held | -0.53 ps | -0.40 ps | -0.25 ps |
+| share of vbn1 | +0.51 ps | -4.68 ps | +3.17 ps |
+| share of vbn1 from its difference and the delay per mV | -0.20 ps | -5.54 ps | +2.72 ps |
+| worst shift with vbn1 held, without and with a stop edge | 0.047, 0.018 LSB | 0.060, 0.015 LSB | 0.036, 0.009 LSB |
+
+The start bias carries the carry. With vbn1 held, no transition moves by more than 0.06 LSB at any corner, and what moves is mostly the start arrival by the same amount at every stage. Which history moves vbn1 depends on the corner. A start line that fired leaves vbn1 higher at the next frame at ss (+1.6 mV), lower at ff (-1.1 mV), and about where it was at tt (+0.07 mV). A frame without a stop edge leaves vbn1 lower by a further 0.75 mV (tt), 0.97 mV (ss) and 0.32 mV (ff), so the stop line's history reaches the start bias too. In the case of the budget, a frame reading 8 without a stop edge against one reading 0, the two partly cancel at ss and add at ff, and at tt the stop line's part is nearly all of it.
+
+The stop line's own share is what changes between the two history frames that read 8 with vbn1 held. It is -0.8 ps (tt), -1.1 ps (ss) and -0.7 ps (ff) at transition 8, nearly the same at every transition, and it sits in the start arrivals rather than in the stop line, ahead of S1 (edge buffers, set gate or front stage). vbn2 adds 0.2 ps to 0.6 ps at transition 8 at 5 ns, as its difference times its delay per mV gives. With clka high 50 ns, vbn2 is released only 50 ns before the probe frame, with its 200 ns time constant, so it differs by 2.1 mV to 2.3 mV and moves the stop arrivals by 1.3 ps to 3.1 ps at P8. The 50 ns pair was not run with vbn1 held.
+
+A single history frame understates a run of equal codes, because vbn1 recovers with a time constant of about 1 us and the frames come every 100 ns. One more run at tt on a copy of the deck, with only the two converters reading 0 and 8 without a stop edge and eight history frames before the probe (as in the failure note Bias kick carried from frame to frame), left vbn1 6.24 mV lower after the code-8 frames and moved transition 8 by 20.8 ps (0.77 LSB), 363 s of CPU. This was not run at ss or ff. That copy ran with device bypass and the committed tdc_edge, and the next section shows that bypass made most of it.
+
+## Carry after a run of frames
+
+The run deck (benches/carry_run.sp) holds two converters in one transient at one conversion period, each at the landing trim of its corner. Both read a common frame with clkb 112 ps after clka, then a run of history frames, then a free probe frame with clkb 3 ns after clka. In the run one converter reads 0 (clkb high 1 ns before clka) and the other reads 8 without a stop edge, as in the carry deck. clka is high for 5 ns in every frame. The period and the length of the run are parameters (period, 1 us, and history, 8), so signoff can set them with `--at`. The deck reads every hold latch halfway through each frame and fails unless both converters read the same middle code in the common frame and 0 and 8 in every history frame. It prints the shift of every transition in the probe frame as the carry deck does, the vbn1 and vbn2 differences 0.1 ns before the probe frame, and the same differences 1.1 ns before each frame after a history frame, which give the growth over the run.
+
+The deck turns device bypass off (`.option bypass=0`, after the configuration's reltol=1e-4 trtol=1 bypass=1). With bypass the vbn1 difference wandered from frame to frame by up to 1 mV, because the charge that a bypassed device leaves out stays on the start bias for a microsecond. At tt and 100 ns:
+
+| options | vbn1 difference after 1, 2, 3, 4 ... 8 frames | worst shift (run_worst_lsb) | CPU |
+|---|---|---|---|
+| reltol=1e-4, bypass | -0.36, +0.38, +0.34, +1.47 ... +2.82 mV | 0.366 LSB | 412 s |
+| reltol=1e-4, no bypass | -0.023, -0.044, -0.064, -0.082 ... -0.137 mV | 0.039 LSB | 475 s |
+| reltol=1e-5, no bypass | -0.024, -0.046, -0.065, -0.083 ... -0.139 mV | 0.039 LSB | 1126 s |
+
+Before the option was added, the deck gave 0.147 LSB (ss) and 0.813 LSB (ff) at 100 ns, and 0.226, 0.053 and 0.149 LSB at 1 us. At 1 us, copies of the generated deck with reltol=1e-5 and no bypass gave 0.058 LSB (tt) and 0.040 LSB (ff), against 0.060 LSB and 0.039 LSB without bypass alone. Without bypass the vbn1 difference grows smoothly, and its growth over the run fits a ratio of 0.911 (tt), 0.897 (ss) and 0.918 (ff) from frame to frame at 100 ns, which is exp(-T/tau) with the time constants of the kick deck (0.909, 0.904, 0.915).
+
+The figures below come from the extracted tdc_lines with the schematics of the other cells, on main at b1a7cdc, whose tdc_edge enables the stop gate from ca6, with the layout from `make build`. The runs began on 6749a47 with that tdc_edge in the working tree, and no cell changed between them. The runs were these, and the same at ss and ff:
+
+```
+signoff sim design/eistak_design.toml carry_run --corner tt -j 1
+signoff sim design/eistak_design.toml carry_run --corner tt --at period=100e-9 -j 1
+```
+
+Each wrote to a scratch folder (`--out`), three at a time on a machine shared with other simulations. The run at tt and 100 ns is the deck that signoff generated for the run with bypass, with only its option line changed to bypass=0, which gives the same options as the deck. CPU is user and system of the whole command.
+
+| figure (deck name) | tt, 1 us | ss, 1 us | ff, 1 us | tt, 100 ns | ss, 100 ns | ff, 100 ns |
+|---|---|---|---|---|---|---|
+| code read in the common frame (run_common_code) | 4 | 4 | 4 | 4 | 4 | 4 |
+| LSB of the probe frame after code 0 (run_lsb_ps) | 27.50 ps | 26.01 ps | 27.71 ps | 27.38 ps | 25.87 ps | 27.62 ps |
+| worst shift (run_worst_lsb) | 0.060 LSB | 0.079 LSB | 0.039 LSB | 0.039 LSB | 0.050 LSB | 0.035 LSB |
+| shift of transition 8 (run_last_ps) | -1.66 ps | -2.06 ps | -1.06 ps | -0.35 ps | -0.16 ps | -0.49 ps |
+| start arrival at S8, after code 8 less after code 0 (run_start_last_ps) | -1.10 ps | -1.31 ps | -0.83 ps | -0.67 ps | -0.82 ps | -0.66 ps |
+| stop arrival at P8 likewise (run_stop_last_ps) | +0.56 ps | +0.75 ps | +0.23 ps | -0.32 ps | -0.66 ps | -0.17 ps |
+| vbn1 likewise, at the probe frame (run_vbn1_mv) | -0.015 mV | -0.013 mV | -0.015 mV | -0.137 mV | -0.148 mV | -0.131 mV |
+| vbn2 likewise, at the probe frame (run_vbn2_mv) | +0.004 mV | +0.003 mV | +0.004 mV | +0.803 mV | +0.835 mV | +0.812 mV |
+| vbn1 likewise, after the first frame of the run | -0.009 mV | -0.008 mV | -0.009 mV | -0.023 mV | -0.026 mV | -0.022 mV |
+| CPU | 707 s | 694 s | 702 s | 475 s | 580 s | 523 s |
+
+Every converter read 4 in the common frame and the intended code in all eight history frames. The worst shift lies at transition 1 at 100 ns and at or next to transition 8 at 1 us, where it changes by less than 0.4 ps along the line. It is mostly a shift of the start arrival by nearly the same 0.6 ps to 1.3 ps at every stage, the line history ahead of S1 that the held runs of the carry deck show. At 100 ns the stop part follows vbn2, which is 0.8 mV higher after the code-8 frames. At 1 us vbn2 has settled within 0.01 mV, and the stop part is a constant +0.23 ps to +0.75 ps at every stage. vbn1 differs by less than 0.15 mV, which moves transition 8 by at most about 0.5 ps.
+
+At 1 us vbn1 has settled after three frames of the run, so eight frames is the worst case. At 100 ns its difference is still growing after eight frames. Continued, it tends to 1/(1 - exp(-8T/tau)), or 1.8 to 2.0 times, the value after eight, so -0.26 mV to -0.27 mV at every corner. That moves transition 8 by a further +0.3 ps to +0.4 ps (0.015 LSB) and transition 1 by less than 0.05 ps, so the worst shift of a long run at 100 ns stays within about 0.05 LSB. vbn2 has settled within 2% after eight frames at 100 ns.
+
+The 0.1 LSB of the budget holds after a run of eight frames at 1 us and at 100 ns, at every corner, with clka high 5 ns. The margin is smaller at 1 us (0.079 LSB at ss) than at 100 ns (0.050 LSB at ss), because the constant parts of the start and stop arrivals have not decayed after 1 us, and at 1 us vbn2 no longer offsets the stop part. Where that memory sits was not traced. Periods between 100 ns and 1 us, shorter periods and a longer clka high time were not run with this deck.
+
+## What was run and what the budgets give
+
+The kick, power-up, carry and run decks were run at tt, ss and ff as listed above, the run deck at 1 us and 100 ns, and the carry deck with vbn1 held only on copies of it. One more run of a copy of the kick deck at tt held only vbn2 (51 s of CPU). It left vbn1 1.5 mV above rest 7 ns after clka falls, against 1.9 mV with both biases free, so most of that residue does not come through vbn2, and it was not traced further. No run used the schematic lines, mismatch samples or the converter benches.
+
+- In-line kick: tau1 and tau2 change by at most 1.39 ps from S1 to S7 (tau2 at ff), inside the 2 ps of the budget.
+- Carry after a run of eight frames, clka high 5 ns: within the 0.1 LSB of the budget at every corner, at most 0.079 LSB at 1 us and 0.050 LSB at 100 ns, both at ss (run deck, without bypass). A longer run at 100 ns adds about 0.015 LSB at transition 8.
+- Carry after one frame: the carry deck ran with bypass and gave 0.057 LSB to 0.198 LSB with clka high 5 ns and up to 0.184 LSB at 50 ns. Its vbn1 differences (-1.44 mV to +1.64 mV) are of the size of the wander that bypass left in the run deck, where one frame without bypass leaves 0.03 mV or less, so its figures do not stand until it is run again without bypass. The case with clka high 50 ns has not been run without bypass either, and the carry stays pending (pending, bias_kick) until it has.
+- Power-up: vbn1 settles within 12.9 us at every corner, inside the 15 us that rst_n is held.
+
+The shares of the carry were also taken with bypass, so the share of vbn1 there may be mostly the wander. Without bypass the run deck leaves vbn1 within 0.15 mV at 100 ns, and what remains of the carry is the line history ahead of S1 and the vbn2 difference. The next step is to run the carry deck, and its held copy, without bypass before anything in the start bias is changed for the carry.

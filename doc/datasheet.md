@@ -36,7 +36,7 @@ edge.
 | conversion period | at least 100 ns (1 us at 1 MS/s) | at 100 ns a frame that read 8 moves the transitions of the next frame by up to 0.27 LSB against one that read 0 (carry deck at tt, ss and ff, with clka high 5 ns to 50 ns; note Bias kick in one conversion, Carry from frame to frame). The plan allows 0.1 LSB, which is not met yet |
 | Δt range | 0 to about 220 ps (transition 8 at 214 ps, 196 ps and 222 ps at tt, ss and ff in the convert bench) | Δt below transition 1 reads 0, and so does a clkb that leads clka. Transition 1 lies below zero in mismatch sample 1 at tt (-8.1 ps), where Δt = 0 reads 1. Δt beyond transition 8 and a missing clkb read 8 |
 | therm valid | from the capture strobe to the next one | the strobe is the stop edge leaving the load stage P9, or clka falling if no stop edge came |
-| reset | rst_n low for at least 15 us after power-up | the start bias, with its 1.7 pF of decoupling, is within 0.5 mV of its final value 12.5 us after the supply ramp at ff (power-up deck). The bias starts from trim 1000 |
+| reset | rst_n low for at least 15 us after power-up | the start bias, with its 1.7 pF of decoupling, is within 0.5 mV of its final value 12.9 us after the supply ramp at ff (power-up deck, commit 6749a47, extracted lines). The bias starts from trim 1000 |
 | calibration frames | 250 ns each, clka high 100 ns, clkb 150 ps after clka | the system sends the nine frames of the search and one more |
 | calibration time | 9 frames, 2.25 us after release | one discarded frame, then two frames a bit, MSB first |
 
@@ -48,53 +48,54 @@ calibrated LSB by -o/6.
 
 <!-- results: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit f1d0165 (2026-12-25).
+From the clean-clone run of `.ci/run` at commit b1a7cdc (2026-12-25, 61 min of make test on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
 | function_typical | 0 |  |  | at most 0 | codes | extracted tdc_lines, other cells schematic |
 | function | 0 | 0 | 0 | at most 0 | codes | extracted tdc_lines, other cells schematic |
-| lsb | 27.75 | 26.86 | 27.91 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
-| dnl | 0.1761 | 0.3365 | 0.07195 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
-| calibration_time | 2.722 | 2.689 | 2.689 | at most 5 | us | extracted tdc_lines, other cells schematic |
-| power | 8.618 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
+| lsb | 27.92 | 26.68 | 28.1 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
+| dnl | 0.1022 | 0.1701 | 0.06854 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
+| inl | 0.6091 (worst of 20 samples) |  |  | at most 0.8 | LSB | extracted tdc_lines, other cells schematic |
+| calibration_time | 2.719 | 2.721 | 2.693 | at most 5 | us | extracted tdc_lines, other cells schematic |
+| power | 8.615 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
 | dac_full_scale | 1.333 | 1.332 | 1.333 | at most 4 | uA | extracted tdc_lines, other cells schematic |
-| jitter |  | 0.07037 |  | at most 0.3 | LSB rms | model (estimate) on block runs (extracted tdc_lines, other cells schematic) |
-| model_agreement | 2.363 | 3.564 | 1.949 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
+| jitter |  | 0.06971 |  | at most 0.3 | LSB rms | model (estimate) on block runs (extracted tdc_lines, other cells schematic) |
+| model_agreement | 2.972 | 1.31 | 3.201 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
 | logic_bench | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | logic_reset | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | flow_setup | 5.366 |  |  | at least 0 | ns | routed design |
 | flow_hold | 0.1092 |  |  | at least 0 | ns | routed design |
 | flow_violations | 0 |  |  | at most 0 |  | routed design |
-| power_stretch | 8.618 |  |  | at most 10 (stretch) | uW | extracted tdc_lines, other cells schematic |
-| dnl_stretch | 0.1761 | 0.3365 | 0.07195 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
+| power_stretch | 8.615 |  |  | at most 10 (stretch) | uW | extracted tdc_lines, other cells schematic |
+| dnl_stretch | 0.1022 | 0.1701 | 0.06854 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
 | codes | 0 |  |  |  | codes | extracted tdc_lines, other cells schematic |
-| model_typical | 2.363 |  |  |  | % | extracted tdc_lines, other cells schematic |
+| model_typical | 2.972 |  |  |  | % | extracted tdc_lines, other cells schematic |
 
 | sample | LSB (ps) | offset (ps) | trim | INL (LSB) | DNL (LSB) |
 |---|---|---|---|---|---|
-| 1 | no figures | | | | |
-| 2 | 26.38 | -8.9 | 5 | 0.42 | 0.36 |
-| 3 | 23.99 | -11.1 | 3 | 0.32 | 0.21 |
-| 4 | 26.14 | -24.9 | 3 | 0.23 | 0.26 |
-| 5 | 26.54 | -11.8 | 4 | 0.66 | 0.44 |
-| 6 | 25.97 | -1.2 | 5 | 0.27 | 0.35 |
-| 7 | 26.44 | -12.8 | 4 | 0.36 | 0.43 |
-| 8 | 26.74 | -15.6 | 4 | 0.31 | 0.33 |
-| 9 | 26.23 | -20.3 | 3 | 0.16 | 0.19 |
-| 10 | 28.20 | -19.8 | 6 | 0.21 | 0.22 |
-| 11 | 28.59 | -20.6 | 5 | 0.25 | 0.29 |
-| 12 | 27.97 | -9.2 | 6 | 0.32 | 0.43 |
-| 13 | 27.40 | -12.6 | 6 | 0.24 | 0.24 |
-| 14 | 26.63 | -19.8 | 4 | 0.22 | 0.16 |
-| 15 | 27.63 | -12.1 | 6 | 0.15 | 0.16 |
-| 16 | 27.79 | -6.0 | 7 | 0.36 | 0.33 |
-| 17 | 22.22 | -7.6 | 3 | 0.45 | 0.49 |
-| 18 | 30.03 | -21.4 | 6 | 0.15 | 0.10 |
-| 19 | 25.19 | -21.4 | 3 | 0.19 | 0.13 |
-| 20 | 28.79 | -11.9 | 6 | 0.25 | 0.29 |
+| 1 | 33.31 | -41.4 | 5 | 0.40 | 0.26 |
+| 2 | 26.38 | -9.0 | 5 | 0.44 | 0.36 |
+| 3 | 24.18 | -11.9 | 3 | 0.30 | 0.20 |
+| 4 | 26.09 | -23.1 | 3 | 0.12 | 0.16 |
+| 5 | 26.51 | -11.0 | 4 | 0.61 | 0.30 |
+| 6 | 26.20 | -1.7 | 5 | 0.24 | 0.31 |
+| 7 | 23.48 | -13.9 | 3 | 0.34 | 0.40 |
+| 8 | 26.79 | -15.0 | 4 | 0.32 | 0.33 |
+| 9 | 25.97 | -19.2 | 3 | 0.17 | 0.16 |
+| 10 | 28.23 | -19.7 | 6 | 0.21 | 0.22 |
+| 11 | 28.42 | -18.4 | 5 | 0.13 | 0.18 |
+| 12 | 28.06 | -9.3 | 6 | 0.34 | 0.44 |
+| 13 | 27.27 | -12.0 | 6 | 0.20 | 0.21 |
+| 14 | 29.32 | -16.8 | 5 | 0.19 | 0.13 |
+| 15 | 28.08 | -13.3 | 6 | 0.20 | 0.22 |
+| 16 | 27.75 | -5.5 | 7 | 0.35 | 0.29 |
+| 17 | 22.12 | -6.1 | 3 | 0.37 | 0.42 |
+| 18 | 30.17 | -21.7 | 6 | 0.18 | 0.15 |
+| 19 | 25.04 | -19.7 | 3 | 0.16 | 0.14 |
+| 20 | 28.70 | -11.5 | 6 | 0.27 | 0.22 |
 
-Over 19 samples: INL worst 0.66 LSB and median 0.25 LSB, offset sigma 6.3 ps, LSB 22.22 ps to 30.03 ps.
+Over 20 samples: INL worst 0.61 LSB and median 0.26 LSB, offset sigma 8.4 ps, LSB 22.12 ps to 33.31 ps.
 
 <!-- end of results -->
 
@@ -102,7 +103,7 @@ The drawn line array alone, extracted:
 
 <!-- lines: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit f1d0165 (2026-12-25).
+From the clean-clone run of `.ci/run` at commit b1a7cdc (2026-12-25, 61 min of make test on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
