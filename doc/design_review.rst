@@ -173,10 +173,11 @@ carries and the bench, row or run that covers it.
        on the extracted lines (failure note: Mismatch samples on the
        extracted lines). The pair-LSB sigma is still 3.6 ps to 4.9 ps
        against 3.5 ps (pending, pair_sigma).
-     - ``inl`` row over 20 samples: 0.61 LSB worst (sample 5), met in the
-       clean-clone run at commit b1a7cdc, after the stop gate was enabled
-       from ca6 (failure note: Code 1 was wide where clkb closely follows
-       clka); ``pairs`` bench over 20 samples.
+     - ``inl`` row over 20 samples: 0.75 LSB worst (sample 5), met in the
+       clean-clone run at commit 3e601f1, with the stop gate enabled from
+       ca6 (failure note: Code 1 was wide where clkb closely follows clka)
+       and the search without device bypass; ``pairs`` bench over 20
+       samples.
    * - FL-7
      - medium
      - The calibrated LSB spread from 22.2 ps to 30.0 ps over the samples
@@ -204,7 +205,7 @@ kick and the offset (RV-1 to RV-4) were first reproduced by the decks of
 and MP2, a keeper at 15% to 31% of the pull-down, vbn1 kicked by 48 mV to
 53 mV), and the stage was then resized at commit ff0f350. RV-1 and RV-4 are
 covered. The bias network was then changed (RV-2), which holds the in-line
-kick; its carry from frame to frame and RV-3 stay open (rows below).
+kick and the carry from frame to frame; RV-3 stays open (rows below).
 
 .. list-table::
    :header-rows: 1
@@ -249,8 +250,10 @@ kick; its carry from frame to frame and RV-3 stay open (rows below).
      - high
      - CI took 89 min on 8 cores, about 11.7 CPU-hours, and a clean-clone
        ``make sim`` 33.5 min, and two circuit faults reran the function bench.
-     - Fewer and cheaper runs: the placement, device bypass, a 10 ns maximum
-       step in the benches that calibrate, a shorter function staircase, the
+     - Fewer and cheaper runs: the placement, device bypass in the placement
+       of single conversions (not in the search or over many frames, where
+       it moved the landing code; failure note: Device bypass moved the
+       calibration), a 10 ns maximum step in the benches that calibrate, a shorter function staircase, the
        circuit faults on the short ``codes`` bench, ``make sim`` on the
        short ``main`` bench, a placement split on a 1 ps grid, and at most
        four simulations at once.
@@ -258,7 +261,10 @@ kick; its carry from frame to frame and RV-3 stay open (rows below).
        README; the clean-clone run at commit afbc9c2 took 11478 s of CPU
        (3.19 CPU-hours) and 53 min with at most four simulations at once,
        against 4.24 CPU-hours at commit 1e90c64 and the 4 CPU-hours of the
-       plan, and ``make sim`` 216 s on a clean clone of commit afbc9c2 (276 s at commit ff0f350, the resized stage, beside a CI).
+       plan, and ``make sim`` 216 s on a clean clone of commit afbc9c2 (276 s at commit ff0f350, the resized stage, beside a CI). The
+       clean-clone run at commit 3e601f1, with the search without bypass,
+       took 14322 s (3.98 CPU-hours) and 65 min, with other simulations
+       beside it.
    * - RV-8
      - medium
      - A starved share of half the stage delay doubled the stage sigma, while
@@ -283,9 +289,9 @@ kick; its carry from frame to frame and RV-3 stay open (rows below).
        the resize). The ``inl`` row over the samples went from 1.22 LSB to
        0.92 LSB (median 0.36) in the clean-clone run at commit 193daad, and to
        0.66 LSB over 19 samples (median 0.25) with the decoupled start bias at
-       commit f1d0165, where sample 1 gave no figure, and to 0.61 LSB over all
-       20 (median 0.26) with the stop gate enabled from ca6 at commit
-       b1a7cdc, where the row is met.
+       commit f1d0165, where sample 1 gave no figure. With the stop gate
+       enabled from ca6 and the search without device bypass it is 0.75 LSB
+       over all 20 (median 0.30) at commit 3e601f1, and the row is met.
    * - RV-2
      - high
      - The bias kicked 49 mV within one conversion, so tau1 fell 6.6 ps along
@@ -295,13 +301,17 @@ kick; its carry from frame to frame and RV-3 stay open (rows below).
        from 18.8 fC to 4.4 fC, and vbn1 carries 1.7 pF of MOS decoupling in
        tdc_dac. rst_n is held 15 us after power-up, so that the decoupled
        bias settles before the search.
-     - ``kick`` deck of ``make design`` at tt, ss and ff: tau1 changes by
-       -1.03, -0.79 and -1.17 ps and tau2 by -0.79, -0.74 and -1.21 ps from
-       the first stage to the last, against 2 ps (Bias kick in one
-       conversion, Bias network); ``powerup`` deck: vbn1 settled 11.3 us to
-       12.5 us after the supply ramp. The carry from one frame to the next at
-       100 ns is 0.12 to 0.27 LSB in the ``carry`` deck against 0.1 LSB, and
-       stays open (pending, bias_kick).
+     - ``kick`` deck of ``make design`` at tt, ss and ff at the landing
+       trim: tau1 changes by -1.03, -0.77 and -1.16 ps and tau2 by -1.24,
+       -1.26 and -1.39 ps from the first stage to the last, against 2 ps
+       (Bias kick in one conversion, Bias network); ``powerup`` deck: vbn1
+       settled 11.3 us to 12.9 us after the supply ramp. Without device
+       bypass the ``carry`` deck moves a transition by at most 0.092 LSB
+       after one frame and the ``carry_run`` deck by at most 0.079 LSB after
+       a run of eight, at 100 ns and 1 us, against 0.1 LSB (Carry from frame
+       to frame, Carry after a run of frames). The 0.12 to 0.27 LSB found
+       before came mostly from device bypass (failure note: Device bypass
+       moved the calibration).
    * - RV-3
      - medium
      - An offset sigma of 9.7 ps, mostly from the pairs, and one sample that
@@ -310,10 +320,10 @@ kick; its carry from frame to frame and RV-3 stay open (rows below).
        L=0.2, XMPC2 W=1.32), which also lowers its own threshold sigma from
        39 mV to 12 mV; tdc_edge is unchanged.
      - ``convert`` bench over the samples in the clean-clone run at commit
-       b1a7cdc (decoupled start bias, stop gate enabled from ca6): offset
-       sigma 8.4 ps over 20 samples (5.9 ps without sample 1 at -41.4 ps) and
-       trim codes 3 to 7 in all 20 (6.3 ps over 19 samples at commit
-       f1d0165, 9.6 ps over 20 at commit 193daad). The offset sigma is about
+       3e601f1 (decoupled start bias, stop gate enabled from ca6, search
+       without device bypass): offset sigma 8.6 ps over 20 samples (5.7 ps
+       without sample 1 at -43.9 ps) and trim codes 3 to 6 in all 20 (6.3 ps
+       over 19 samples at commit f1d0165, 9.6 ps over 20 at commit 193daad). The offset sigma is about
        1.65 times the pair sigma (Design notes, Offset and transition 1).
        Pending, offset_sigma.
    * - RV-4

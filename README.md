@@ -36,17 +36,17 @@ and the convert samples are those of the inl row.
 
 <!-- results: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit b1a7cdc (2026-12-25, 61 min of make test on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
+From the clean-clone run of `.ci/run` at commit 3e601f1 (2026-12-25, 65 min of make test on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
 | function_typical | 0 |  |  | at most 0 | codes | extracted tdc_lines, other cells schematic |
 | function | 0 | 0 | 0 | at most 0 | codes | extracted tdc_lines, other cells schematic |
-| lsb | 27.92 | 26.68 | 28.1 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
-| dnl | 0.1022 | 0.1701 | 0.06854 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
-| inl | 0.6091 (worst of 20 samples) |  |  | at most 0.8 | LSB | extracted tdc_lines, other cells schematic |
-| calibration_time | 2.719 | 2.721 | 2.693 | at most 5 | us | extracted tdc_lines, other cells schematic |
-| power | 8.615 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
+| lsb | 25.22 | 22.66 | 23.44 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
+| dnl | 0.1508 | 0.2007 | 0.1217 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
+| inl | 0.7502 (worst of 20 samples) |  |  | at most 0.8 | LSB | extracted tdc_lines, other cells schematic |
+| calibration_time | 2.682 | 2.722 | 2.669 | at most 5 | us | extracted tdc_lines, other cells schematic |
+| power | 8.651 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
 | dac_full_scale | 1.333 | 1.332 | 1.333 | at most 4 | uA | extracted tdc_lines, other cells schematic |
 | jitter |  | 0.06971 |  | at most 0.3 | LSB rms | model (estimate) on block runs (extracted tdc_lines, other cells schematic) |
 | model_agreement | 2.972 | 1.31 | 3.201 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
@@ -55,66 +55,62 @@ From the clean-clone run of `.ci/run` at commit b1a7cdc (2026-12-25, 61 min of m
 | flow_setup | 5.366 |  |  | at least 0 | ns | routed design |
 | flow_hold | 0.1092 |  |  | at least 0 | ns | routed design |
 | flow_violations | 0 |  |  | at most 0 |  | routed design |
-| power_stretch | 8.615 |  |  | at most 10 (stretch) | uW | extracted tdc_lines, other cells schematic |
-| dnl_stretch | 0.1022 | 0.1701 | 0.06854 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
+| power_stretch | 8.651 |  |  | at most 10 (stretch) | uW | extracted tdc_lines, other cells schematic |
+| dnl_stretch | 0.1508 | 0.2007 | 0.1217 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
 | codes | 0 |  |  |  | codes | extracted tdc_lines, other cells schematic |
 | model_typical | 2.972 |  |  |  | % | extracted tdc_lines, other cells schematic |
 
 | sample | LSB (ps) | offset (ps) | trim | INL (LSB) | DNL (LSB) |
 |---|---|---|---|---|---|
-| 1 | 33.31 | -41.4 | 5 | 0.40 | 0.26 |
-| 2 | 26.38 | -9.0 | 5 | 0.44 | 0.36 |
+| 1 | 30.60 | -43.9 | 4 | 0.47 | 0.25 |
+| 2 | 23.67 | -10.4 | 4 | 0.43 | 0.35 |
 | 3 | 24.18 | -11.9 | 3 | 0.30 | 0.20 |
 | 4 | 26.09 | -23.1 | 3 | 0.12 | 0.16 |
-| 5 | 26.51 | -11.0 | 4 | 0.61 | 0.30 |
-| 6 | 26.20 | -1.7 | 5 | 0.24 | 0.31 |
+| 5 | 23.25 | -13.8 | 3 | 0.75 | 0.33 |
+| 6 | 23.61 | -3.7 | 4 | 0.30 | 0.37 |
 | 7 | 23.48 | -13.9 | 3 | 0.34 | 0.40 |
-| 8 | 26.79 | -15.0 | 4 | 0.32 | 0.33 |
+| 8 | 23.67 | -17.2 | 3 | 0.32 | 0.39 |
 | 9 | 25.97 | -19.2 | 3 | 0.17 | 0.16 |
 | 10 | 28.23 | -19.7 | 6 | 0.21 | 0.22 |
-| 11 | 28.42 | -18.4 | 5 | 0.13 | 0.18 |
+| 11 | 25.32 | -19.9 | 4 | 0.17 | 0.22 |
 | 12 | 28.06 | -9.3 | 6 | 0.34 | 0.44 |
 | 13 | 27.27 | -12.0 | 6 | 0.20 | 0.21 |
-| 14 | 29.32 | -16.8 | 5 | 0.19 | 0.13 |
+| 14 | 23.28 | -20.4 | 3 | 0.22 | 0.12 |
 | 15 | 28.08 | -13.3 | 6 | 0.20 | 0.22 |
-| 16 | 27.75 | -5.5 | 7 | 0.35 | 0.29 |
+| 16 | 25.80 | -7.5 | 6 | 0.38 | 0.31 |
 | 17 | 22.12 | -6.1 | 3 | 0.37 | 0.42 |
-| 18 | 30.17 | -21.7 | 6 | 0.18 | 0.15 |
+| 18 | 27.72 | -23.0 | 5 | 0.19 | 0.16 |
 | 19 | 25.04 | -19.7 | 3 | 0.16 | 0.14 |
-| 20 | 28.70 | -11.5 | 6 | 0.27 | 0.22 |
+| 20 | 26.64 | -13.8 | 5 | 0.30 | 0.26 |
 
-Over 20 samples: INL worst 0.61 LSB and median 0.26 LSB, offset sigma 8.4 ps, LSB 22.12 ps to 33.31 ps.
+Over 20 samples: INL worst 0.75 LSB and median 0.30 LSB, offset sigma 8.6 ps, LSB 22.12 ps to 30.60 ps.
 
 <!-- end of results -->
 
 The stop set gate is enabled from ca6, two inverters ahead of the input that
-fires it (failure note: Code 1 was wide where clkb closely follows clka). The
-FSM lands on code 5 at tt, 4 at ss and 6 at ff in the convert bench. Over the
-20 mismatch samples the worst INL is 0.61 LSB (sample 5) and the median 0.26
-LSB, so the inl row is met. Sample 1 has its transition 1 at -8.1 ps and now
-reads 0 below it, because a clkb that leads clka sets the stop two inverters
-ahead of the start. Before the change it read code 1 down to -90 ps and gave
-no figure. The kept cell with the kicked bias gave 0.92 LSB (sample 5,
-commit 193daad), and the first stage cell 1.22 LSB (sample 6, clean-clone
-runs at commits 1e90c64 and afbc9c2).
-
-The FSM's search and the benches of many frames run without device bypass,
-because over many frames it moved the slow bias nodes and with them the
-landing code by one or two codes (failure note: Device bypass moved the
-calibration). With bypass the search landed on codes 5, 4 and 6 at tt, ss and
-ff, and without it on 4, 3 and 4.
+fires it (failure note: Code 1 was wide where clkb closely follows clka), and
+the FSM's search runs without device bypass, which had moved its landing by
+one or two codes through the slow bias nodes (failure note: Device bypass
+moved the calibration). The FSM lands on code 4 at tt, 3 at ss and 4 at ff in
+the convert bench. Over the 20 mismatch samples the worst INL is 0.75 LSB
+(sample 5) and the median 0.30 LSB, so the inl row is met, with 0.05 LSB to
+spare. Sample 1 has its transition 1 at -13.8 ps and reads 0 below it,
+because a clkb that leads clka sets the stop two inverters ahead of the
+start; before the gate change it read code 1 down to -90 ps and gave no
+figure. With bypass in the search the same samples gave 0.61 LSB (sample 5,
+commit b1a7cdc), the kept cell with the kicked bias 0.92 LSB (commit 193daad)
+and the first stage cell 1.22 LSB (commits 1e90c64 and afbc9c2).
 
 At every crossing of process with 1.7 V, 1.9 V, -20 C and 85 C, and with the
 passives against the transistors, the FSM lands on codes 2 to 12 and settles
-within 2.73 us of reset release (`make crossings`, 2026-12-25, calibrate
-bench, extracted lines, the kept cell with the decoupled start bias and nine
-base units on the stop line; Crossings of the specified ranges). The lowest
-code is at ff, 1.9 V, -20 C and the highest at 85 C and 1.7 V (tt and ss) and
-at ss, 1.9 V, 85 C. The stage bench puts 25 ps at codes 3.0 to 10.7 (its
-rows rerun on 2026-12-25 after its operating point at ff, 1.9 V, -20 C was
-found false; failure note: The stage bench started from a false operating
-point). The calibrate runs came before the stop gate was enabled from ca6,
-and the convert bench lands on the same codes with it at tt, ss and ff. The starved part of a stage was
+within 2.73 us of reset release (`make crossings`, calibrate bench without
+device bypass, 2026-12-25 at commit 3e601f1, extracted lines; Crossings of
+the specified ranges). The lowest code is at ff, 1.9 V, -20 C and the highest
+at ss, 85 C, at either supply. With bypass the same runs had landed up to two
+codes higher (failure note: Device bypass moved the calibration). The stage
+bench puts 25 ps at codes 3.0 to 10.7 (its rows rerun on 2026-12-25 after its
+operating point at ff, 1.9 V, -20 C was found false; failure note: The stage
+bench started from a false operating point). The starved part of a stage was
 0.2 to 0.5 of its delay over the crossings on the schematic, not the half
 that the plan asks for, and the pair-LSB sigma is 4.6 ps to
 5.8 ps over 20 mismatch samples against a 2.5 ps budget
@@ -209,14 +205,16 @@ nearly all of it CPU time and more than half of it in the routers' pin access.
 CPU time of one run in the clean-clone run of `.ci/run` named below, with at
 most four simulations at once, so an idle core is faster. A deck reports
 ngspice's "Total analysis time" in its log and a command bench its own cpu_s.
-The whole of `make test` in that run took 13453 s of CPU (13381 s user and
-72 s system, 3.74 CPU-hours, from the line that `.ci/run` prints) and 61 min
-on 8 cores, within the 4 CPU-hours of the plan with 947 s to spare, against
-3.87 CPU-hours and 65 min at commit f1d0165 (where sample 1 of the convert
-bench stopped after its calibration), 3.38 CPU-hours at commit 193daad, 3.71
-CPU-hours at commit ff0f350, 3.19 CPU-hours at commit afbc9c2 (the first
-stage cell) and 11.7 CPU-hours at commit 103aba1. Three to seven other
-simulations ran beside it. The CPU time of one run
+The whole of `make test` in that run took 14322 s of CPU (14245 s user and
+77 s system, 3.98 CPU-hours, from the line that `.ci/run` prints) and 65 min
+on 8 cores, within the 4 CPU-hours of the plan with 78 s to spare, against
+3.74 CPU-hours at commit b1a7cdc (the search with bypass), 3.87 CPU-hours at
+commit f1d0165, 3.19 CPU-hours at commit afbc9c2 (the first stage cell) and
+11.7 CPU-hours at commit 103aba1. Up to seven other simulations ran beside
+it, which raises the CPU time of a run (calibrate 170 s to 202 s against
+145 s to 158 s at commit b1a7cdc, most of it the search without bypass). The
+margin is too small for another bench without a cut elsewhere (bench cost
+note, Clean-clone run at commit 3e601f1). The CPU time of one run
 moves with the load of the machine's host: one conversion took 2.9 s to
 15.8 s of CPU alone on this machine at different times of the same day. The
 changes that were made and the options that were tried and rejected are in the bench
@@ -224,24 +222,24 @@ cost note (doc/).
 
 <!-- cost: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit b1a7cdc (2026-12-25, 61 min of make test on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
+From the clean-clone run of `.ci/run` at commit 3e601f1 (2026-12-25, 65 min of make test on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
 
 | configuration | bench | runs | CPU time of one run (s) | median (s) |
 |---|---|---|---|---|
-| eistak | calibrate | 3 | 145 to 158 | 154 |
-| eistak | codes | 1 | 115 | 115 |
-| eistak | codes (planted faults) | 2 | 100 to 105 | 102 |
-| eistak | convert | 23 | 295 to 436 | 371 |
+| eistak | calibrate | 3 | 170 to 202 | 195 |
+| eistak | codes | 1 | 154 | 154 |
+| eistak | codes (planted faults) | 2 | 136 to 139 | 138 |
+| eistak | convert | 23 | 290 to 494 | 367 |
 | eistak | dac | 3 | not in the logs |  |
 | eistak | flow | 1 | not in the logs |  |
-| eistak | function | 3 | 682 to 743 | 702 |
+| eistak | function | 3 | 686 to 795 | 702 |
 | eistak | logic | 1 | not in the logs |  |
 | eistak | logic (planted faults) | 1 | not in the logs |  |
-| eistak | model | 3 | 263 to 292 | 265 |
-| eistak | model (planted faults) | 2 | 262 to 344 | 303 |
-| eistak | power | 1 | 229 | 229 |
-| eistak_lines | lines | 3 | 49 to 58 | 52 |
-| eistak_lines | lines (planted faults) | 3 | 53 to 73 | 58 |
+| eistak | model | 3 | 274 to 315 | 296 |
+| eistak | model (planted faults) | 2 | 278 to 366 | 322 |
+| eistak | power | 1 | 347 | 347 |
+| eistak_lines | lines | 3 | 78 to 89 | 78 |
+| eistak_lines | lines (planted faults) | 3 | 59 to 65 | 60 |
 
 <!-- end of cost -->
 

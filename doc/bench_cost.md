@@ -827,3 +827,20 @@ ngspice analysis at tt, ss and ff against 145 s to 158 s with it in the
 clean-clone run at commit b1a7cdc, about 40% more, and the convert bench's
 search 135 s to 165 s against 89 s to 145 s. One function run at ss took
 766 s against 743 s. All of these ran with other simulations beside them.
+
+## Clean-clone run at commit 3e601f1
+
+The search of the convert bench without bypass, and the calibrate, function,
+power, codes and main decks without it, came with commit 3e601f1. `.ci/run`
+on a clean clone with an empty HOME exited 0 in 66 min on 8 cores (SIGNOFF
+OPEN on eistak, open only on the listed miss hold7_wire_tenfold, and SIGNOFF
+PASS on eistak_lines). `make test` took 14322 s of CPU (14245 s user and 77 s
+system, 3.98 CPU-hours), 78 s inside the 4 CPU-hours of the plan. Up to seven
+other simulations ran beside it (the crossings' calibrate runs, the carry
+deck and the stage bench of the datasheet's curves), so part of the rise of
+869 s over commit b1a7cdc is load: the convert runs took 290 s to 494 s
+(median 367 s), the calibrate runs 170 s to 202 s and the function runs
+686 s to 795 s. The margin is too small for any new bench in CI. The next
+cut should come from the convert bench, which is three fifths of the sum,
+for example fewer conversions in the placement of each mismatch sample, with
+a first guess taken from the nominal transitions.

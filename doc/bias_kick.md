@@ -188,31 +188,27 @@ The history frame reads 0 (clkb high 1 ns before clka, so the stop line runs and
 
 The earlier deck ran one frame before the probe, straight from the operating point, at trim code 8 (6 at ff). The hold latches came up there in different states in different converters (one therm3 started high), so part of its shifts was latch history. Its figures (0.10 LSB to 0.27 LSB) are replaced by those below, and its pair with clka high 10 ns was dropped.
 
-The figures come from the extracted tdc_lines with the schematics of the other cells, on main at 6749a47 with the layout from `make build`:
+The deck turns device bypass off (`.option bypass=0`), as the run deck below does. Its first runs kept the configuration's bypass, and their vbn1 differences (-1.44 mV to +1.64 mV) were of the size of the wander that bypass leaves on the start bias (failure note: Device bypass moved the calibration). Those runs gave 0.057 LSB to 0.198 LSB with clka high 5 ns and up to 0.184 LSB at 50 ns (commit 6749a47, 525 s to 636 s of CPU a run), and their figures are not used.
 
-```
-signoff sim design/eistak_design.toml carry --corner tt -j 1
-signoff sim design/eistak_design.toml carry --corner ss -j 1
-signoff sim design/eistak_design.toml carry --corner ff -j 1
-```
-
-Each wrote to a scratch folder (`--out`) and ran beside one other run of this note on a machine shared with other simulations. They took 636 s (tt), 598 s (ss) and 525 s (ff) of CPU, user and system of the whole command.
+The figures below come from the extracted tdc_lines with the schematics of the other cells, at commit b1a7cdc (stop gate enabled from ca6) with the deck's bypass line of commit 3e601f1 and the layout from `make build`, from `signoff sim design/eistak_design.toml carry --corner tt,ss,ff -j 2` (2026-12-25). The deck prints no CPU time, and each run took about 20 min of wall time with a clean-clone CI and other simulations beside it. The trim is still 5, 4 and 6, the landing with bypass, one or two codes above the landing without it.
 
 | figure (deck name) | tt | ss | ff |
 |---|---|---|---|
 | code read in the common frame (carry_common_code) | 4 | 4 | 4 |
-| LSB of the probe frame after code 0 (carry_lsb_ps_high5) | 26.99 ps | 25.67 ps | 27.43 ps |
-| worst shift, code 8 without a stop edge, clka high 5 ns (carry_worst_lsb_high5) | 0.057 LSB | 0.108 LSB | 0.111 LSB |
-| worst shift, code 8 with a stop edge, clka high 5 ns (carry_worst_lsb_stop5) | 0.008 LSB | 0.198 LSB | 0.106 LSB |
-| worst shift, code 8 without a stop edge, clka high 50 ns (carry_worst_lsb_high50) | 0.184 LSB | 0.056 LSB | 0.167 LSB |
-| vbn1 after code 8 less after code 0, in the same order (carry_vbn1_mv) | -0.68, +0.07, -1.10 mV | +0.67, +1.64, +0.22 mV | -1.44, -1.12, -1.53 mV |
-| vbn2 likewise (carry_vbn2_mv) | +0.29, +0.14, +2.12 mV | +0.34, +0.19, +2.30 mV | +0.28, +0.12, +2.25 mV |
-| start arrival at S8 likewise (carry_start_last_ps) | +1.47, -0.18, +3.21 ps | -2.90, -5.41, -1.91 ps | +3.06, +2.82, +3.30 ps |
-| stop arrival at P8 likewise (carry_stop_last_ps) | -0.06, -0.17, -1.74 ps | -0.23, -0.32, -3.12 ps | +0.01, -0.10, -1.26 ps |
+| LSB of the probe frame after code 0 (carry_lsb_ps_high5) | 27.43 ps | 25.91 ps | 27.63 ps |
+| worst shift, code 8 without a stop edge, clka high 5 ns (carry_worst_lsb_high5) | 0.037 LSB | 0.049 LSB | 0.031 LSB |
+| worst shift, code 8 with a stop edge, clka high 5 ns (carry_worst_lsb_stop5) | 0.010 LSB | 0.012 LSB | 0.009 LSB |
+| worst shift, code 8 without a stop edge, clka high 50 ns (carry_worst_lsb_high50) | 0.052 LSB | 0.092 LSB | 0.030 LSB |
+| vbn1 after code 8 less after code 0, in the same order (carry_vbn1_mv) | -0.024, -0.020, -0.137 mV | -0.026, -0.020, -0.130 mV | -0.022, -0.019, -0.136 mV |
+| vbn2 likewise (carry_vbn2_mv) | +0.32, +0.12, +2.30 mV | +0.35, +0.11, +2.27 mV | +0.32, +0.12, +2.34 mV |
+| start arrival at S8 likewise (carry_start_last_ps) | -0.95, -0.37, -0.58 ps | -1.21, -0.44, -0.83 ps | -0.81, -0.35, -0.51 ps |
+| stop arrival at P8 likewise (carry_stop_last_ps) | -0.13, -0.13, -1.99 ps | -0.28, -0.19, -3.16 ps | -0.05, -0.10, -1.33 ps |
 
-Where the shift exceeds 0.1 LSB it grows along the line and is largest at or next to transition 8, as a bias difference makes it.
+Every shift is within the 0.1 LSB of the budget, the largest 0.092 LSB at ss with clka high 50 ns. Without bypass vbn1 differs by 0.03 mV or less after one frame with clka high 5 ns. What is left is a start arrival earlier by 0.35 ps to 1.2 ps at every stage, the line history ahead of S1, and with clka high 50 ns the stop line's vbn2, released only 50 ns before the probe frame with its 200 ns time constant, 2.3 mV higher.
 
 ## Shares of the carry
+
+The runs of this section kept device bypass, whose wander on vbn1 is of the size of the differences that they rest on, so the shares below are the record of what was run and not a finding. Without bypass vbn1 differs by 0.03 mV or less after one frame (above).
 
 To find the share of the start bias, the three converters with clka high 5 ns were run once more at each corner on a copy of the generated deck, with the same netlists, with vbn1 of every converter held at its operating point by an ideal source through 1 mohm (300 s, 295 s and 246 s of CPU at tt, ss and ff). What is left then is the history of the lines themselves and of vbn2, and the difference from the deck is the share of vbn1. The held runs have no in-line kick, so their LSB is about 2 ps larger, and the common frame read 3 at ff. A second estimate of the vbn1 share is its difference at the probe frame times the delay per mV from the kick deck, over eight stages. The deck also fits the start and stop arrivals against k (carry_start_slope_ps, carry_stop_slope_ps), because a bias difference changes every stage of its line alike.
 
@@ -282,7 +278,7 @@ The kick, power-up, carry and run decks were run at tt, ss and ff as listed abov
 
 - In-line kick: tau1 and tau2 change by at most 1.39 ps from S1 to S7 (tau2 at ff), inside the 2 ps of the budget.
 - Carry after a run of eight frames, clka high 5 ns: within the 0.1 LSB of the budget at every corner, at most 0.079 LSB at 1 us and 0.050 LSB at 100 ns, both at ss (run deck, without bypass). A longer run at 100 ns adds about 0.015 LSB at transition 8.
-- Carry after one frame: the carry deck ran with bypass and gave 0.057 LSB to 0.198 LSB with clka high 5 ns and up to 0.184 LSB at 50 ns. Its vbn1 differences (-1.44 mV to +1.64 mV) are of the size of the wander that bypass left in the run deck, where one frame without bypass leaves 0.03 mV or less, so its figures do not stand until it is run again without bypass. The case with clka high 50 ns has not been run without bypass either, and the carry stays pending (pending, bias_kick) until it has.
+- Carry after one frame, without bypass: at most 0.049 LSB with clka high 5 ns and 0.092 LSB with clka high 50 ns (ss), within the 0.1 LSB of the budget at every corner (carry deck at commit b1a7cdc with its bypass line). The held copies were not run again without bypass.
 - Power-up: vbn1 settles within 12.9 us at every corner, inside the 15 us that rst_n is held.
 
-The shares of the carry were also taken with bypass, so the share of vbn1 there may be mostly the wander. Without bypass the run deck leaves vbn1 within 0.15 mV at 100 ns, and what remains of the carry is the line history ahead of S1 and the vbn2 difference. The next step is to run the carry deck, and its held copy, without bypass before anything in the start bias is changed for the carry.
+The shares of the carry were taken with bypass, so the share of vbn1 there may be mostly the wander. Without bypass both carry decks leave vbn1 within 0.15 mV, and what remains of the carry is the line history ahead of S1 and the vbn2 difference. Where that history sits was not traced.

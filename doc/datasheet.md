@@ -4,7 +4,7 @@ Eistak is an 8-stage Vernier delay-latch time-to-digital converter on SKY130,
 made to sit beside each column of a SPAD time-of-flight sensor as its fine
 interpolator. It converts the interval between a start edge (clka) and a stop
 edge (clkb) into a thermometer code of 0 to 8 with a 25 ps LSB, so it covers
-about 220 ps. A SAR search over a 4-bit current trim runs at reset release and
+about 190 ps. A SAR search over a 4-bit current trim runs at reset release and
 sets the LSB against a 150 ps calibration interval from the system. Code 8 is
 overflow. The logic beside it turns the thermometer code into binary.
 
@@ -33,8 +33,8 @@ edge.
 | item | value | note |
 |---|---|---|
 | clka high | 5 ns to 500 ns | the test frames use 6 ns, and a conversion takes about 4 ns from clka rising to the capture strobe |
-| conversion period | at least 100 ns (1 us at 1 MS/s) | at 100 ns a frame that read 8 moves the transitions of the next frame by up to 0.27 LSB against one that read 0 (carry deck at tt, ss and ff, with clka high 5 ns to 50 ns; note Bias kick in one conversion, Carry from frame to frame). The plan allows 0.1 LSB, which is not met yet |
-| Δt range | 0 to about 220 ps (transition 8 at 214 ps, 196 ps and 222 ps at tt, ss and ff in the convert bench) | Δt below transition 1 reads 0, and so does a clkb that leads clka. Transition 1 lies below zero in mismatch sample 1 at tt (-8.1 ps), where Δt = 0 reads 1. Δt beyond transition 8 and a missing clkb read 8 |
+| conversion period | at least 100 ns (1 us at 1 MS/s) | a frame that read 8 moves the transitions of the next frame by at most 0.092 LSB against one that read 0, and a run of eight such frames by at most 0.050 LSB at 100 ns and 0.079 LSB at 1 us (carry and run decks at tt, ss and ff, without device bypass, extracted lines; note Bias kick in one conversion, Carry from frame to frame and Carry after a run of frames) |
+| Δt range | 0 to about 190 ps (transition 8 at 190 ps, 164 ps and 182 ps at tt, ss and ff in the convert bench) | Δt below transition 1 reads 0, and so does a clkb that leads clka. Transition 1 lies below zero in mismatch sample 1 at tt (-13.8 ps), where Δt = 0 reads 1. Δt beyond transition 8 and a missing clkb read 8 |
 | therm valid | from the capture strobe to the next one | the strobe is the stop edge leaving the load stage P9, or clka falling if no stop edge came |
 | reset | rst_n low for at least 15 us after power-up | the start bias, with its 1.7 pF of decoupling, is within 0.5 mV of its final value 12.9 us after the supply ramp at ff (power-up deck, commit 6749a47, extracted lines). The bias starts from trim 1000 |
 | calibration frames | 250 ns each, clka high 100 ns, clkb 150 ps after clka | the system sends the nine frames of the search and one more |
@@ -48,17 +48,17 @@ calibrated LSB by -o/6.
 
 <!-- results: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit b1a7cdc (2026-12-25, 61 min of make test on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
+From the clean-clone run of `.ci/run` at commit 3e601f1 (2026-12-25, 65 min of make test on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
 | function_typical | 0 |  |  | at most 0 | codes | extracted tdc_lines, other cells schematic |
 | function | 0 | 0 | 0 | at most 0 | codes | extracted tdc_lines, other cells schematic |
-| lsb | 27.92 | 26.68 | 28.1 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
-| dnl | 0.1022 | 0.1701 | 0.06854 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
-| inl | 0.6091 (worst of 20 samples) |  |  | at most 0.8 | LSB | extracted tdc_lines, other cells schematic |
-| calibration_time | 2.719 | 2.721 | 2.693 | at most 5 | us | extracted tdc_lines, other cells schematic |
-| power | 8.615 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
+| lsb | 25.22 | 22.66 | 23.44 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
+| dnl | 0.1508 | 0.2007 | 0.1217 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
+| inl | 0.7502 (worst of 20 samples) |  |  | at most 0.8 | LSB | extracted tdc_lines, other cells schematic |
+| calibration_time | 2.682 | 2.722 | 2.669 | at most 5 | us | extracted tdc_lines, other cells schematic |
+| power | 8.651 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
 | dac_full_scale | 1.333 | 1.332 | 1.333 | at most 4 | uA | extracted tdc_lines, other cells schematic |
 | jitter |  | 0.06971 |  | at most 0.3 | LSB rms | model (estimate) on block runs (extracted tdc_lines, other cells schematic) |
 | model_agreement | 2.972 | 1.31 | 3.201 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
@@ -67,35 +67,35 @@ From the clean-clone run of `.ci/run` at commit b1a7cdc (2026-12-25, 61 min of m
 | flow_setup | 5.366 |  |  | at least 0 | ns | routed design |
 | flow_hold | 0.1092 |  |  | at least 0 | ns | routed design |
 | flow_violations | 0 |  |  | at most 0 |  | routed design |
-| power_stretch | 8.615 |  |  | at most 10 (stretch) | uW | extracted tdc_lines, other cells schematic |
-| dnl_stretch | 0.1022 | 0.1701 | 0.06854 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
+| power_stretch | 8.651 |  |  | at most 10 (stretch) | uW | extracted tdc_lines, other cells schematic |
+| dnl_stretch | 0.1508 | 0.2007 | 0.1217 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
 | codes | 0 |  |  |  | codes | extracted tdc_lines, other cells schematic |
 | model_typical | 2.972 |  |  |  | % | extracted tdc_lines, other cells schematic |
 
 | sample | LSB (ps) | offset (ps) | trim | INL (LSB) | DNL (LSB) |
 |---|---|---|---|---|---|
-| 1 | 33.31 | -41.4 | 5 | 0.40 | 0.26 |
-| 2 | 26.38 | -9.0 | 5 | 0.44 | 0.36 |
+| 1 | 30.60 | -43.9 | 4 | 0.47 | 0.25 |
+| 2 | 23.67 | -10.4 | 4 | 0.43 | 0.35 |
 | 3 | 24.18 | -11.9 | 3 | 0.30 | 0.20 |
 | 4 | 26.09 | -23.1 | 3 | 0.12 | 0.16 |
-| 5 | 26.51 | -11.0 | 4 | 0.61 | 0.30 |
-| 6 | 26.20 | -1.7 | 5 | 0.24 | 0.31 |
+| 5 | 23.25 | -13.8 | 3 | 0.75 | 0.33 |
+| 6 | 23.61 | -3.7 | 4 | 0.30 | 0.37 |
 | 7 | 23.48 | -13.9 | 3 | 0.34 | 0.40 |
-| 8 | 26.79 | -15.0 | 4 | 0.32 | 0.33 |
+| 8 | 23.67 | -17.2 | 3 | 0.32 | 0.39 |
 | 9 | 25.97 | -19.2 | 3 | 0.17 | 0.16 |
 | 10 | 28.23 | -19.7 | 6 | 0.21 | 0.22 |
-| 11 | 28.42 | -18.4 | 5 | 0.13 | 0.18 |
+| 11 | 25.32 | -19.9 | 4 | 0.17 | 0.22 |
 | 12 | 28.06 | -9.3 | 6 | 0.34 | 0.44 |
 | 13 | 27.27 | -12.0 | 6 | 0.20 | 0.21 |
-| 14 | 29.32 | -16.8 | 5 | 0.19 | 0.13 |
+| 14 | 23.28 | -20.4 | 3 | 0.22 | 0.12 |
 | 15 | 28.08 | -13.3 | 6 | 0.20 | 0.22 |
-| 16 | 27.75 | -5.5 | 7 | 0.35 | 0.29 |
+| 16 | 25.80 | -7.5 | 6 | 0.38 | 0.31 |
 | 17 | 22.12 | -6.1 | 3 | 0.37 | 0.42 |
-| 18 | 30.17 | -21.7 | 6 | 0.18 | 0.15 |
+| 18 | 27.72 | -23.0 | 5 | 0.19 | 0.16 |
 | 19 | 25.04 | -19.7 | 3 | 0.16 | 0.14 |
-| 20 | 28.70 | -11.5 | 6 | 0.27 | 0.22 |
+| 20 | 26.64 | -13.8 | 5 | 0.30 | 0.26 |
 
-Over 20 samples: INL worst 0.61 LSB and median 0.26 LSB, offset sigma 8.4 ps, LSB 22.12 ps to 33.31 ps.
+Over 20 samples: INL worst 0.75 LSB and median 0.30 LSB, offset sigma 8.6 ps, LSB 22.12 ps to 30.60 ps.
 
 <!-- end of results -->
 
@@ -103,7 +103,7 @@ The drawn line array alone, extracted:
 
 <!-- lines: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit b1a7cdc (2026-12-25, 61 min of make test on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
+From the clean-clone run of `.ci/run` at commit 3e601f1 (2026-12-25, 65 min of make test on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
@@ -117,19 +117,20 @@ From the clean-clone run of `.ci/run` at commit b1a7cdc (2026-12-25, 61 min of m
 `make crossings` runs the stage and calibrate benches outside CI at each
 process corner at every combination of 1.7 V, 1.9 V, -20 C and 85 C, and with
 the resistors and capacitors of the kit against the transistors (extracted
-lines, the other cells from their schematics, one run each, 2026-12-25,
-Crossings of the specified ranges). At all fourteen places the FSM lands on
-trim codes 2 to 12, inside the 2 to 13 of the plan, and settles 2.60 us to
-2.73 us after reset release. The settling is that of the stop-line bias after
-the kick of the last (spare) calibration frame.
+lines, the other cells from their schematics, one run each, 2026-12-25, the
+calibrate bench without device bypass at commit 3e601f1; Crossings of the
+specified ranges). At all fourteen places the FSM lands on trim codes 2 to 12,
+inside the 2 to 13 of the plan, and settles 2.60 us to 2.73 us after reset
+release. The settling is that of the stop-line bias after the kick of the
+last (spare) calibration frame.
 
 | place | trim code | settle (us) | stage LSB at code 6 (ps) |
 |---|---|---|---|
-| ff, 1.9 V, -20 C (lowest code) | 2 | 2.71 | 43.3 |
-| ff, 1.9 V, 85 C (ff corner) | 6 | 2.69 | 27.0 |
-| ss, 1.7 V, -20 C (ss corner) | 4 | 2.69 | 31.0 |
-| tt, 1.7 V, 85 C (highest code) | 12 | 2.64 | 19.4 |
-| ss, 1.7 V, 85 C and 1.9 V, 85 C (highest code) | 12 | 2.60, 2.65 | 18.5, 20.4 |
+| ff, 1.9 V, -20 C (lowest code) | 2 | 2.71 | 42.5 |
+| ff, 1.9 V, 85 C (ff corner) | 4 | 2.67 | 27.3 |
+| ss, 1.7 V, -20 C (ss corner) | 3 | 2.72 | 31.2 |
+| tt, 1.7 V, 85 C | 10 | 2.65 | 19.3 |
+| ss, 1.7 V, 85 C and 1.9 V, 85 C (highest code) | 12 | 2.60, 2.65 | 18.8, 20.5 |
 
 The converter holds no resistor or capacitor device of the kit (the start
 bias decoupling is an nfet), so the passives change nothing.
@@ -138,12 +139,13 @@ bias decoupling is an nfet), so the passives change nothing.
 
 The inl row runs the convert bench over 20 fixed-seed mismatch samples at tt,
 and the table under Results gives each sample's LSB, offset, trim code and
-INL. The pair bench (`signoff sim signoff/eistak.toml pairs --corner tt
---samples 20`, schematic, an earlier run recorded in the design notes) gives a
-sigma of one pair's LSB of 4.6 ps to 5.8 ps, about twice the 2.5 ps of the
-mismatch budget, which is what bows the INL of the worst samples. The skew of
-the edge detector has a sigma of 1.57 ps over 20 samples (edge bench, design
-notes).
+INL. The worst INL is 0.75 LSB (sample 5) and the median 0.30 LSB. The
+offset has a sigma of 8.6 ps (5.7 ps without sample 1), about 1.65 times the
+sigma of one pair's LSB, which the pair bench (`signoff sim
+signoff/eistak.toml pairs --corner tt --samples 20`, extracted lines, commit
+57ace86, design notes) puts at 3.6 ps to 4.9 ps against the 3.5 ps of the
+mismatch budget. The skew of the edge detector has a sigma of 1.57 ps over 20
+samples (edge bench on an earlier edge detector, design notes).
 
 ## Model and jitter
 
@@ -167,28 +169,27 @@ The curves are drawn by doc/plots.py from the records of the runs that each
 caption names (`python3 doc/plots.py --run build/signoff/eistak --stage
 build/signoff/eistak.sim.stage`).
 
-The curves below are those of the first stage cell (runs at commits 103aba1
-and 1e90c64) and were not drawn again for the resized stage, whose figures are
-in the tables above (clean-clone run at commit ff0f350); the layout picture
-shows the resized array.
+The curves below are those of the kept design, with the stop gate enabled
+from ca6 and the search without device bypass, and the layout picture shows
+the resized array.
 
 ![Transfer curve and linearity at tt](transfer_tt.png)
 
 Transfer curve of the convert bench at tt after calibration by the FSM, each
 transition placed within 0.5 ps, and its DNL (codes 1 to 7) and endpoint INL
 (transitions 1 to 8). Extracted lines with the other cells from their
-schematics, the clean-clone run of `.ci/run` at commit 1e90c64.
+schematics, the clean-clone run of `.ci/run` at commit 3e601f1.
 
 ![LSB against trim code](lsb_trim.png)
 
 Stage LSB (tau1 - tau2 over stages 1 to 7) against trim code at the three
-corners, from the stage bench. Extracted lines, `signoff sim signoff/eistak.toml stage --corner tt,ss,ff` on the cells of commit 103aba1.
+corners, from the stage bench. Extracted lines, `signoff sim signoff/eistak.toml stage --corner tt,ss,ff` on the cells of commit 3e601f1 (2026-12-25, stage bench with device bypass).
 
 ![Calibration](calibration.png)
 
 Trim code and stop-line bias vbn2 from power-up through the search, calibrate
 bench at the three corners with kit flip-flops on therm. Extracted lines,
-the clean-clone run of `.ci/run` at commit 1e90c64. The co-simulated FSM is
+the clean-clone run of `.ci/run` at commit 3e601f1. The co-simulated FSM is
 evaluated only on input events, so the benches give its clock one pulse 2 ns
 after power-up, while rst_n is low, and trim reads 1000 from then on, as the
 asynchronous reset gives it on silicon.
@@ -198,7 +199,7 @@ asynchronous reset gives it on silicon.
 Worst endpoint INL of each of the 20 mismatch samples at tt, convert bench.
 The dashed line is the 0.8 LSB limit. Extracted lines with the other cells
 from their schematics, every transition placed within 0.5 ps, the clean-clone
-run of `.ci/run` at commit 1e90c64.
+run of `.ci/run` at commit 3e601f1.
 
 ## Layout
 

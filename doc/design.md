@@ -142,45 +142,45 @@ inverter all at or near minimum area.
 
 `make crossings` runs the stage and calibrate benches at each process corner at
 every combination of 1.7 V, 1.9 V, -20 C and 85 C, and with the passives
-against the transistors (Crossings of the specified ranges, one run each). On the extracted
-lines, with the decoupled start bias and nine base units on the stop line
-(2026-12-25), the FSM lands on codes 2 (ff, 1.9 V, -20 C) to 12 (85 C at
-1.7 V, and ss at either supply), inside the 2 to 13 of the plan, on its lower
-end at ff, 1.9 V, -20 C and one code inside its upper end, and the bias settles 2.60 us to 2.73 us after
-reset release. The stage bench alone puts 25 ps at codes 3.0 to 10.7. The
-first stage cell landed on codes 4 to 12 (2026-12-24), and on the schematic
-lines the codes ran from 2 to 10. The passives have no effect on the
+against the transistors (Crossings of the specified ranges, one run each). On
+the extracted lines, with the decoupled start bias, nine base units on the
+stop line, the stop gate enabled from ca6 and the search without device
+bypass (2026-12-25), the FSM lands on codes 2 (ff, 1.9 V, -20 C) to 12 (ss,
+85 C, either supply), inside the 2 to 13 of the plan, on its lower end at
+ff, 1.9 V, -20 C and one code inside its upper end, and the bias settles
+2.60 us to 2.73 us after reset release. The stage bench alone puts 25 ps at
+codes 3.0 to 10.7. The first stage cell landed on codes 4 to 12 (2026-12-24),
+and on the schematic lines the codes ran from 2 to 10. The passives have no effect on the
 converter, which holds no resistor or capacitor device of the kit (the start
 bias decoupling is an nfet).
 
 ### Offset and transition 1
 
-Calibration holds transition 6 near 150 ps, so a sample's LSB is about
-(t6 - o)/6 for an offset o, and transition 1 lies near t6/6 + 5o/6. It
-follows the offset at 5/6 ps a ps. One trim code moves transition 6 by about
-25 ps at tt (6 times about 4 ps of LSB), so t6 itself spreads with the trim
-quantisation (124 ps to 161 ps over the 20 samples of the clean-clone run at
-commit f1d0165).
+Calibration puts transition 6 at or below 150 ps, within one trim step, so
+a sample's LSB is about (t6 - o)/6 for an offset o, and transition 1 lies near
+t6/6 + 5o/6. It follows the offset at 5/6 ps a ps. One trim code moves
+transition 6 by about 25 ps at tt (6 times about 4 ps of LSB), so t6 spreads
+over that step, and its mean lies about half a step below 150 ps.
 
 A transition 1 below zero must still be placed and read. Until the stop gate
 was enabled from ca6, a clkb that led clka set the stop from ca8, as the start
 is set, which read as an interval near zero, so sample 1 read code 1 from
--90 ps up and gave no INL. With the enable from ca6 (Edge detector and capture)
-its transition 1 was placed at -8.1 ps, and the 20 samples at tt give
-(convert bench, extracted lines, a scratch run of 2026-12-25 with the bench's
-low end still at -90 ps):
+-90 ps up and gave no INL. With the enable from ca6 (Edge detector and
+capture) and the search without device bypass, the 20 samples at tt give
+(convert bench, extracted lines, clean-clone run at commit 3e601f1):
 
 | figure over the 20 samples | value |
 |---|---|
-| worst INL | 0.61 LSB (sample 5), median 0.26 LSB |
-| transition 1 | -8.1 ps (sample 1) to 20.6 ps, mean 10.1 ps, sigma 6.2 ps |
-| offset | -41.4 ps (sample 1) to -1.7 ps, mean -15.0 ps, sigma 8.4 ps (5.9 ps without sample 1) |
-| calibrated LSB | 22.1 ps (sample 17) to 33.3 ps (sample 1), 8 of 20 outside 25 +- 3 ps |
-| trim | 3 to 7 |
+| worst INL | 0.75 LSB (sample 5), median 0.30 LSB |
+| transition 1 | -13.8 ps (sample 1) to 15.3 ps, mean 7.4 ps, sigma 6.8 ps |
+| transition 6 | 119 ps to 156 ps, mean 137 ps |
+| offset | -43.9 ps (sample 1) to -3.7 ps, mean -16.1 ps, sigma 8.6 ps (5.7 ps without sample 1) |
+| calibrated LSB | 22.1 ps (sample 17) to 30.6 ps (sample 1), mean 25.6 ps, 4 of 20 outside 25 +- 3 ps |
+| trim | 3 to 6 |
 
-Sample 1 is the outlier. Its codes 2 and 3 are 42 ps and 39 ps wide against
-26 ps to 31 ps for the others, which pulls its fitted offset to -41 ps and,
-through the calibration, its LSB to 33 ps.
+Sample 1 is the outlier in offset. Its codes 2 and 3 are both 37 ps wide,
+which pulls its fitted offset to -44 ps and, through the calibration, its LSB
+to 31 ps.
 
 The offset of a sample is the intercept of the line through transitions 1 to
 7. Each pair's LSB error enters every transition after it, and the intercept

@@ -39,4 +39,6 @@ where it was judged. The calibrate, function, power, codes and main decks set
 fixed-trim codes table now holds the landing without bypass (4, 3 and 4) and
 the middles of its codes from the convert runs at those codes. The design
 decks that hold a trim (kick, carry, run, pairs and capture) still hold 5, 4
-and 6, and the crossings were run with bypass.
+and 6. The calibrate rows of the crossings were run again without bypass
+and land on codes 2 to 12 as before (Crossings of the specified ranges); the
+stage bench keeps bypass.

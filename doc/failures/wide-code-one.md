@@ -24,7 +24,7 @@ inverters ahead of the start, which reads 0 with a margin of about 50 ps in
 place of a few ps. cb6 carries a second dummy set-gate load in place of the
 one on cb8, so the chains stay loaded alike.
 
-| figure (convert bench, nominal, extracted lines, 2026-12-25) | tt | ss | ff |
+| figure (convert bench, nominal, extracted lines, 2026-12-25, search with device bypass) | tt | ss | ff |
 |---|---|---|---|
 | trim, before and after | 5, 5 | 4, 4 | 6, 6 |
 | transition 1 | 13.86 -> 15.02 ps | 3.07 -> 6.68 ps | 24.13 -> 24.02 ps |
@@ -39,4 +39,5 @@ Transitions 2 to 8 moved by 2 ps or less. Transition 1 still lies about
 Over the 20 mismatch samples at tt the worst INL fell from 0.66 LSB over 19
 samples to 0.61 LSB over all 20 (sample 5), because sample 1, whose
 transition 1 lies at -8.1 ps, now reads 0 below it and can be placed (convert
-bench, extracted lines, scratch run of 2026-12-25).
+bench, extracted lines, clean-clone run at commit b1a7cdc, search with device
+bypass).
