@@ -1,7 +1,7 @@
 import argparse
 import random
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 # TIMING
@@ -9,6 +9,11 @@ EDGE = 50e-12              # clka and clkb rise and fall times at the source
 # rst_n is held low from power-up until the start bias, with its 1.7 pF of
 # decoupling fed by 0.5 uA, has settled (12.9 us at ff in the power-up deck).
 RESET_RELEASE = 15.0e-6
+# The main job starts from the operating point with the supply at DC, where
+# the start bias has already settled, so it releases rst_n after 1 us. Its
+# frames and clock come MAIN_SHIFT earlier than those of the other benches.
+MAIN_RESET_RELEASE = 1.0e-6
+MAIN_SHIFT = MAIN_RESET_RELEASE - RESET_RELEASE
 CLK_PERIOD = 20e-9
 
 # CALIBRATION
@@ -135,7 +140,8 @@ def codes_frames():
 
 
 def main_frames():
-    return calibration_frames() + test_frames(code_intervals())
+    frames = calibration_frames() + test_frames(code_intervals())
+    return [replace(frame, start=frame.start + MAIN_SHIFT) for frame in frames]
 
 
 def step_frames():
@@ -225,7 +231,7 @@ def clkb_points(frames):
     return points
 
 
-def clock_points():
+def clock_points(shift=0.0):
     # The calibration clock runs only around the search, as in the system. The
     # FSM needs no clock edge while rst_n holds it, but d_cosim evaluates the
     # FSM only on an input event, so its outputs would read 0 until the first
@@ -233,22 +239,26 @@ def clock_points():
     # makes it evaluate the asynchronous reset, and trim reads 1000 from then
     # on as the RTL gives on silicon.
     cycles = int((CLK_STOP - CLK_START) / CLK_PERIOD)
-    rises = [WAKE_AT] + [CLK_START + n * CLK_PERIOD for n in range(cycles)]
+    rises = [WAKE_AT] + [shift + CLK_START + n * CLK_PERIOD for n in range(cycles)]
     points = [(0.0, "0s")]
     for rise in rises:
         points += [(rise, "1s"), (rise + CLK_PERIOD / 2, "0s")]
     return points
 
 
-def clock_text():
-    return "".join(f"{time:.6e} {state}\n" for time, state in clock_points())
+def clock_text(shift=0.0):
+    return "".join(f"{time:.6e} {state}\n" for time, state in clock_points(shift))
 
 
-def clk_source():
+def clock_file(bench):
+    return "clock_main.txt" if bench == "main" else "clock.txt"
+
+
+def clk_source(bench):
     # A digital source drives the FSM's clock input directly, so its edges are
     # events of the FSM alone and no breakpoints of the analog solver.
     return ("aclk [cal_clk] tdc_cal_clock\n"
-            '.model tdc_cal_clock d_source(input_file="$ROOT/build/stim/clock.txt")')
+            f'.model tdc_cal_clock d_source(input_file="$ROOT/build/stim/{clock_file(bench)}")')
 
 
 def include_text(bench):
@@ -264,8 +274,9 @@ def include_text(bench):
         for bit in range(4):
             lines.append(f"Vtrim{bit} trim{bit} 0 {{vdd * (floor(trim_code / {2 ** bit}) - 2 * floor(trim_code / {2 ** (bit + 1)}))}}")
     else:
-        lines.append(f"Vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 1e-9:.4e} {{vdd}})")
-        lines.append(clk_source())
+        release = MAIN_RESET_RELEASE if bench == "main" else RESET_RELEASE
+        lines.append(f"Vrst rst_n 0 pwl(0 0 {release:.4e} 0 {release + 1e-9:.4e} {{vdd}})")
+        lines.append(clk_source(bench))
     if bench == "power":
         start, stop = power_window(frames)
         lines.append(f".param power_from={start:.7e} power_to={stop:.7e}")
@@ -280,6 +291,7 @@ def main(argv=None):
     for bench in BENCHES:
         (arguments.folder / f"{bench}.inc").write_text(include_text(bench))
     (arguments.folder / "clock.txt").write_text(clock_text())
+    (arguments.folder / "clock_main.txt").write_text(clock_text(MAIN_SHIFT))
     return 0
 
 

@@ -844,3 +844,15 @@ deck and the stage bench of the datasheet's curves), so part of the rise of
 cut should come from the convert bench, which is three fifths of the sum,
 for example fewer conversions in the placement of each mismatch sample, with
 a first guess taken from the nominal transitions.
+
+## Main job without bypass
+
+With device bypass off in its deck, `make sim` on a clean clone of commit
+3e601f1 took 302 s from start to end on an idle machine (289 s of ngspice
+analysis), over the 5 min of the plan. Without bypass the solver evaluates
+every device at each 10 ns step of the 15 us reset, which bypass had skipped
+while the bias was at rest, so the main bench, which starts from the
+operating point with the start bias settled, now releases rst_n after 1 us.
+The same clean clone with that change took 262 s (251 s of analysis), read
+trim 4 and every code. The CI benches keep the 15 us reset; they were not
+run again with a shorter one.
