@@ -269,7 +269,7 @@ Rows that are not met yet, and parts that are not built yet, are listed in
 | command | what it does |
 |---|---|
 | `make layout` | draws the line array into build/gds/tdc_lines.gds |
-| `make sim` | the main job: builds the FSM and the stimuli, then runs the main bench at tt (calibration by the FSM, then one conversion in the middle of every code, one below zero and one without a stop edge) and prints the trim, each code, the code faults and ngspice's CPU time. The main bench starts from the operating point and releases rst_n after 1 us, and its search and frames run without device bypass. On a clean clone of the hand-in (commit 3e601f1 with that 1 us release) on an idle machine it took 262 s from start to end (251 s of ngspice analysis) and read trim 4 with no code fault. With the 15 us reset of the other benches it took 302 s (289 s of analysis) on the same idle machine, and 246 s at commit f1d0165 with device bypass, beside a CI |
+| `make sim` | the main job: builds the FSM and the stimuli, then runs the main bench at tt (calibration by the FSM, then one conversion in the middle of every code, one below zero and one without a stop edge) and prints the trim, each code, the code faults and ngspice's CPU time. The main bench starts from the operating point and releases rst_n after 1 us, and its search and frames run without device bypass. On a clean clone of commit 571cdba with the stimulus change of commit 666b543 (that 1 us release), on an idle machine, it took 262 s from start to end (251 s of ngspice analysis) and read trim 4 with no code fault. With the 15 us reset of the other benches (a clean clone of commit 3e601f1) it took 302 s (289 s of analysis) on the same idle machine, and 246 s at commit f1d0165 with device bypass, beside a CI |
 | `make test` | the tests: the Python unit tests, then `signoff run` whole on each configuration in `signoff/`, one after the other, each with at most four simulations at once (`SIM_JOBS`) |
 | `make flow` | places and routes the logic with the stock OpenROAD flow in build/flow, and prints its worst slack and violation count |
 | `signoff sim signoff/eistak_lines.toml lines --corner tt` | the lines bench of the drawn array at one corner: places transitions 1 to 8 within 0.5 ps and prints the DNL, LSB, offset, conversions and CPU time |

@@ -853,6 +853,6 @@ analysis), over the 5 min of the plan. Without bypass the solver evaluates
 every device at each 10 ns step of the 15 us reset, which bypass had skipped
 while the bias was at rest, so the main bench, which starts from the
 operating point with the start bias settled, now releases rst_n after 1 us.
-The same clean clone with that change took 262 s (251 s of analysis), read
+A clean clone of commit 571cdba with that change took 262 s (251 s of analysis), read
 trim 4 and every code. The CI benches keep the 15 us reset; they were not
 run again with a shorter one.
