@@ -283,7 +283,9 @@ device was still turning on. The stop then left late, transition 1 came 2 ps
 (ff) to 10 ps (ss) early, and code 1 was the widest code at every corner
 (failure note: Code 1 was wide where clkb closely follows clka). From ca6 the
 DNL fell to 0.102, 0.170 and 0.069 LSB at tt, ss and ff with the same trim
-codes (convert bench, extracted lines, 2026-12-25). A clkb that leads clka now
+codes (convert bench, extracted lines, clean-clone run at commit b1a7cdc,
+search with device bypass), and it is 0.151, 0.201 and 0.122 LSB at the
+landing without bypass (commit 3e601f1). A clkb that leads clka now
 sets the stop when ca6 rises, two inverters ahead of the start, so an
 interval below transition 1 reads 0 even where transition 1 lies below zero
 (mismatch sample 1 at tt read 0 at -90 ps and at -8.6 ps, and 1 at -7.6 ps,
