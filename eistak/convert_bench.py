@@ -21,7 +21,7 @@ READ_AFTER = 4.5e-9
 STROBE_MARGIN = 0.5e-9
 # The ends lie outside the transitions of every mismatch sample, and a
 # mismatch sample can put transition 1 below zero (sample 1 at tt near
-# -8 ps). A clkb that leads clka by more than that still reads 0, because the
+# -14 ps). A clkb that leads clka by more than that still reads 0, because the
 # stop gate is enabled from ca6, two inverters ahead of the start.
 LOW_PS = -40.0
 HIGH_PS = 300.0

@@ -20,8 +20,10 @@ worst at ss.
 Fix: the stop gate is enabled and cleared from ca6, two inverters earlier, as
 the start gate already was. Its top device is then fully on for any clkb that
 follows clka, and a clkb that leads clka sets the stop when ca6 rises, two
-inverters ahead of the start, which reads 0 with a margin of about 50 ps in
-place of a few ps. cb6 carries a second dummy set-gate load in place of the
+inverters ahead of the start, which reads 0. Before, the stop came from ca8
+like the start and read as an interval near zero. The margin that the two
+inverters give was not measured on its own; mismatch sample 1 read 0 down to
+-40 ps with its transition 1 at -13.8 ps. cb6 carries a second dummy set-gate load in place of the
 one on cb8, so the chains stay loaded alike.
 
 | figure (convert bench, nominal, extracted lines, 2026-12-25, search with device bypass) | tt | ss | ff |
