@@ -104,6 +104,23 @@ class Converter:
         session.command(f"alter @vclka[pwl] = [ 0 0 {CLKA_AT:.6e} 0 {CLKA_AT + stimulus.EDGE:.6e} {self.vdd} ]")
         session.command("save " + " ".join(f"v({name})" for name in THERM + ["xtop.strobe"]))
 
+    def frames(self, code, frames):
+        """Ones of each frame, run from the operating point with the trim held at code.
+
+        Frames follow each other, so the slow bias nodes are simulated without
+        device bypass, as in the search."""
+        self.hold(code)
+        points = {"clka": stimulus.clka_points(frames), "clkb": stimulus.clkb_points(frames)}
+        for name, pairs in points.items():
+            values = " ".join(f"{time:.6e} {self.vdd if level == '{vdd}' else 0}" for time, level in pairs)
+            self.session.command(f"alter @v{name}[pwl] = [ {values} ]")
+        self.session.command("save " + " ".join(f"v({name})" for name in THERM))
+        self.session.command("option bypass=0")
+        self.session.command(f"tran 1n {frames[-1].read + 1e-9:.6e} 0 10n")
+        self.session.command("option bypass=1")
+        waves = self._waves(THERM)
+        return [sum(logic_at(waves, name, frame.read, self.vdd) for name in THERM) for frame in frames]
+
     def __call__(self, dt_ps):
         clkb = CLKA_AT + dt_ps * 1e-12
         read = clkb + READ_AFTER

@@ -144,8 +144,13 @@ def main_frames():
     return [replace(frame, start=frame.start + MAIN_SHIFT) for frame in frames]
 
 
+def held_calibration_frames(count, dt_ps=CAL_DT_PS):
+    """Frames of the calibration's shape from FIXED_START, for a bench that holds the trim."""
+    return [Frame(FIXED_START + n * CAL_PERIOD, CAL_HIGH, dt_ps, "calibration") for n in range(count)]
+
+
 def step_frames():
-    calibration = [Frame(FIXED_START + n * CAL_PERIOD, CAL_HIGH, STEP_DT_PS, "calibration") for n in range(3)]
+    calibration = held_calibration_frames(3, STEP_DT_PS)
     test = test_frames([(STEP_DT_PS, "free")] * 4, start=FIXED_START + 3 * CAL_PERIOD)
     return calibration + test
 
