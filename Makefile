@@ -3,7 +3,7 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build stim layout sim test unit logic flow signoff crossings design clean
+.PHONY: all build stim layout sim test unit logic flow signoff crossings landing design clean
 
 all: build
 
@@ -61,7 +61,13 @@ test: build unit
 crossings: build
 	bash crossings/run.sh
 
-# outside CI: the stage pair's device table at tt, and the keeper, bias-kick, bias-carry and power-up decks at every corner
+# outside CI: the landing check over the 20 mismatch samples of the inl row
+landing: build
+	mkdir -p build/landing
+	signoff sim signoff/eistak.toml landing --corner tt --samples 20 -j $(SIM_JOBS) > build/landing/samples.txt 2>&1 || true
+	python3 crossings/landing_samples.py build/signoff/eistak.sim.landing/spec/landing build/landing/samples.txt > doc/landing.md
+
+# outside CI: the stage pair's device table at tt, and the keeper, bias-kick, bias-carry, power-up and trim-settling decks at every corner
 design: build
 	signoff sim design/eistak_design.toml devices --corner tt
 	signoff sim design/eistak_design.toml keeper --corner tt,ss,ff
@@ -69,6 +75,7 @@ design: build
 	signoff sim design/eistak_design.toml carry --corner tt,ss,ff
 	signoff sim design/eistak_design.toml carry_run --corner tt,ss,ff --at period=1e-6,100e-9
 	signoff sim design/eistak_design.toml powerup --corner tt,ss,ff
+	signoff sim design/eistak_design.toml settle --corner tt,ss,ff
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Stage and calibrate benches at the crossings of the specified supply and
+# Stage, calibrate and landing benches at the crossings of the specified supply and
 # temperature ranges, and with the passives against the transistors.
 set -euo pipefail
 cd "$(dirname "$0")/.."
@@ -8,7 +8,7 @@ jobs="${JOBS:-4}"
 out=build/crossings
 mkdir -p "$out"
 
-for bench in stage calibrate; do
+for bench in stage calibrate landing; do
     signoff sim "$config" "$bench" --corner tt,ss,ff --at vdd=1.7,1.9 --at temp=-20,85 -j "$jobs" \
         > "$out/$bench.ranges.txt" 2>&1 || true
     cp build/signoff/eistak_crossings.sim.$bench/spec/values.csv "$out/$bench.ranges.csv" || true

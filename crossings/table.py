@@ -6,8 +6,12 @@ from pathlib import Path
 FIGURES = {
     "stage": ["lsb_code0_ps", "lsb_code6_ps", "lsb_code15_ps", "step_min_ps", "step_max_ps", "tau1_ps", "tau2_ps"],
     "calibrate": ["trim", "settle_us"],
+    "landing": ["landing_trim", "ones_at_landing", "ones_above", "landing_faults"],
 }
-LINE = re.compile(r"^(stage|calibrate) (\S+(?: temp=\S+)?(?: vdd=\S+)?): (.*)$")
+# The landing bench prints its own trim and faults, which are renamed so that
+# they stand beside the calibrate bench's trim.
+RENAMED = {"landing": {"trim": "landing_trim", "faults": "landing_faults"}}
+LINE = re.compile(r"^(stage|calibrate|landing) (\S+(?: temp=\S+)?(?: vdd=\S+)?): (.*)$")
 
 
 def read(folder):
@@ -19,7 +23,8 @@ def read(folder):
             if not match:
                 continue
             bench, where, rest = match.groups()
-            values = dict(re.findall(r"(\w+)=([-\d.e+]+)", rest))
+            values = {RENAMED.get(bench, {}).get(name, name): value
+                      for name, value in re.findall(r"(\w+)=([-\d.e+]+)", rest)}
             if not values:
                 failures.append(f"{bench} at {where}: {rest}")
                 continue
@@ -39,15 +44,17 @@ def code_at_target(row, target=25.0):
 
 def main(folder):
     table, failures = read(folder)
-    names = FIGURES["calibrate"] + ["code at 25 ps"] + FIGURES["stage"]
+    names = FIGURES["calibrate"] + FIGURES["landing"] + ["code at 25 ps"] + FIGURES["stage"]
     for row in table.values():
         row["code at 25 ps"] = code_at_target(row)
     print("# Crossings of the specified ranges\n")
     print("Written by crossings/table.py from the runs of `make crossings` (extraction of the drawn")
-    print("line array, the other cells from their schematics; stage and calibrate benches, one run")
-    print("each). A blank cell is a figure that the run did not print.")
+    print("line array, the other cells from their schematics; stage, calibrate and landing benches,")
+    print("one run each). A blank cell is a figure that the run did not print.")
     print("The code at 25 ps is read off the stage LSB at codes 0, 6, 8 and 15, linear between them;")
-    print("the trim code is the one that the FSM found in the calibrate run.\n")
+    print("the trim code is the one that the FSM found in the calibrate run. The landing bench")
+    print("calibrates again on the convert bench's circuit and then reads the last of three")
+    print("150 ps calibration frames at its landing code and at the code above it.\n")
     print("| where | " + " | ".join(names) + " |")
     print("|---" * (len(names) + 1) + "|")
     for where in sorted(table):

@@ -274,6 +274,12 @@ kick and the carry from frame to frame; RV-3 stays open (rows below).
      - ``make crossings`` (Crossings of the specified ranges) on the kept
        cell with the decoupled start bias and nine base units on the stop
        line: the search lands on codes 2 to 12 at the twelve crossings.
+   * - RV-9
+     - high
+     - Each bit was decided 310 ns after its trim move, on an unsettled vbn2,
+       so ss landed one code low.
+     - Bits decided at least 900 ns after the move, on 550 ns frames.
+     - ``landing`` row at tt, ss and ff.
    * - RV-1
      - high
      - One sigma on the input nfet MN1 and on the q pfet MP2 moved a stage by

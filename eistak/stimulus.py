@@ -18,14 +18,16 @@ CLK_PERIOD = 20e-9
 
 # CALIBRATION
 # The FSM skips the frame in progress at reset release, so the first frame
-# starts after it. The search decides one bit every two frames after a first
-# discarded frame (DISCARD_FRAMES = 1), which is 9 frames, and one more is
-# given as margin. The FSM clock runs until the spare frame has been sampled.
-CAL_START = RESET_RELEASE + 0.2e-6
-CAL_PERIOD = 250e-9
-CAL_HIGH = 100e-9
+# starts after it and decides the top bit. Each later bit waits at least
+# 900 ns after its trim move, which comes 110 ns to 150 ns into a frame, so
+# at 550 ns frames one frame is discarded and the next decides 950 ns to
+# 990 ns after the move. The search takes 7 frames, and one more is given as
+# margin. The FSM clock runs until the spare frame has been sampled.
+CAL_START = RESET_RELEASE + 0.1e-6
+CAL_PERIOD = 550e-9
+CAL_HIGH = 50e-9
 CAL_DT_PS = 150.0
-CAL_FRAMES = 10
+CAL_FRAMES = 8
 CAL_END = CAL_START + CAL_FRAMES * CAL_PERIOD
 CLK_START = RESET_RELEASE - 5 * CLK_PERIOD
 CLK_STOP = CAL_END
@@ -59,13 +61,13 @@ LINES_READ = 0.3e-9        # after the stop edge has left P9
 
 # FIXED-TRIM BENCHES
 # The trim comes from DC sources at the code on which the FSM lands at each
-# corner in the convert bench without device bypass (one run at each corner,
-# extracted lines, with the bias buses over the rails, the start bias
-# decoupled, nine base units on the stop line and the stop gate enabled from
-# ca6), so the bias is settled from the operating point on. Corners are told
-# apart by the supply.
+# corner in the convert and landing benches without device bypass, with each
+# bit decided at least 900 ns after the trim move before it (extracted lines,
+# bias buses over the rails, start bias decoupled, nine base units on the stop
+# line, stop gate enabled from ca6), so the bias is settled from the operating
+# point on. Corners are told apart by the supply.
 FIXED_START = 50e-9
-LANDING_TRIM = {"tt": 4, "ss": 3, "ff": 4}
+LANDING_TRIM = {"tt": 4, "ss": 4, "ff": 4}
 CORNER_VDD = {"tt": 1.8, "ss": 1.7, "ff": 1.9}
 # Middle of codes 0 to 8 at the landing trim, from the transitions that those
 # convert runs placed within 0.5 ps at that trim: code k halfway between
@@ -74,7 +76,7 @@ CORNER_VDD = {"tt": 1.8, "ss": 1.7, "ff": 1.9}
 # least 10.5 ps inside its code.
 CODE_MIDDLE_PS = {
     "tt": (-2.0, 24.5, 51.5, 76.5, 101.0, 126.0, 151.5, 177.0, 203.0),
-    "ss": (-10.5, 15.0, 41.0, 63.5, 85.0, 107.0, 129.5, 153.0, 176.0),
+    "ss": (-6.5, 22.5, 51.0, 77.5, 103.0, 129.0, 155.5, 182.0, 209.0),
     "ff": (4.0, 28.5, 53.0, 76.5, 99.5, 122.5, 146.0, 170.0, 194.5),
 }
 BELOW_ZERO_PS = -10.0

@@ -1,6 +1,6 @@
 // Successive-approximation search of the trim code that sets the converter LSB.
 module tdc_cal #(
-    parameter int unsigned DISCARD_FRAMES = 1  // frames skipped after each trial bit
+    parameter int unsigned SETTLE_CYCLES = 47  // clk cycles a trim move bars frames from deciding
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -10,7 +10,7 @@ module tdc_cal #(
     output logic       done
 );
 
-    localparam int unsigned COUNT_WIDTH = $clog2(DISCARD_FRAMES + 2);
+    localparam int unsigned SETTLE_WIDTH = $clog2(SETTLE_CYCLES + 1);
     localparam int unsigned KEEP_ONES = 6;
 
     // RESET SYNCHRONISER
@@ -45,21 +45,40 @@ module tdc_cal #(
 
     assign clka_rise = clka_sync[1] & ~clka_last;
 
+    // BIAS SETTLING
+    // Every trim move steps the stop-line bias, which settles with a time
+    // constant of up to 310 ns. A frame whose clka rise is registered before
+    // SETTLE_CYCLES have passed since the move is read but decides nothing, so
+    // each bit is decided at least 900 ns after the move at 50 MHz. rst_n is
+    // held long enough for the bias to settle at 1000, so the first frame
+    // after release may decide.
+    logic [SETTLE_WIDTH-1:0] settle_left;
+    logic                    decide;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)              settle_left <= '0;
+        else if (decide)           settle_left <= SETTLE_WIDTH'(SETTLE_CYCLES);
+        else if (settle_left != 0) settle_left <= settle_left - 1'b1;
+    end
+
     // FRAME SAMPLING
     // A frame opens on a rising edge and is sampled two clk cycles after the
     // first edge that sees the synchronised clka low. A rising edge before
     // then drops the open frame because therm may already hold a new code.
     logic       frame_open;
+    logic       frame_settled;
     logic [1:0] low_cycles;
     logic       sample;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            frame_open <= 1'b0;
-            low_cycles <= 2'd0;
+            frame_open    <= 1'b0;
+            frame_settled <= 1'b0;
+            low_cycles    <= 2'd0;
         end else if (clka_rise) begin
-            frame_open <= 1'b1;
-            low_cycles <= 2'd0;
+            frame_open    <= 1'b1;
+            frame_settled <= settle_left == 0;
+            low_cycles    <= 2'd0;
         end else if (frame_open && !clka_sync[1]) begin
             if (sample) frame_open <= 1'b0;
             else        low_cycles <= low_cycles + 2'd1;
@@ -80,27 +99,22 @@ module tdc_cal #(
     end
 
     // SAR SEARCH
-    logic [1:0]             trial_bit;
-    logic [COUNT_WIDTH-1:0] settle_count;
+    logic [1:0] trial_bit;
+
+    assign decide = sample && frame_settled && !done;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            trim         <= 4'b1000;
-            trial_bit    <= 2'd3;
-            settle_count <= '0;
-            done         <= 1'b0;
-        end else if (sample && !done) begin
-            if (settle_count != COUNT_WIDTH'(DISCARD_FRAMES)) begin
-                settle_count <= settle_count + 1'b1;
+            trim      <= 4'b1000;
+            trial_bit <= 2'd3;
+            done      <= 1'b0;
+        end else if (decide) begin
+            if (ones < 4'(KEEP_ONES)) trim[trial_bit] <= 1'b0;
+            if (trial_bit == 2'd0) begin
+                done <= 1'b1;
             end else begin
-                settle_count <= '0;
-                if (ones < 4'(KEEP_ONES)) trim[trial_bit] <= 1'b0;
-                if (trial_bit == 2'd0) begin
-                    done <= 1'b1;
-                end else begin
-                    trim[trial_bit - 2'd1] <= 1'b1;
-                    trial_bit              <= trial_bit - 2'd1;
-                end
+                trim[trial_bit - 2'd1] <= 1'b1;
+                trial_bit              <= trial_bit - 2'd1;
             end
         end
     end

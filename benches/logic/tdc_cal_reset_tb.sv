@@ -66,11 +66,11 @@ module tdc_cal_reset_tb;
         rst_n = 1'b1;
         clka = 1'b0;
         therm = 8'b0011_1111;
-        repeat (12) begin
+        repeat (10) begin
             clka = 1'b1;
             clock_cycles(5, "search high phase");
             clka = 1'b0;
-            clock_cycles(8, "search low phase");
+            clock_cycles(25, "search low phase");
         end
         if (done !== 1'b1) begin
             unknowns++;

@@ -273,8 +273,9 @@ Rows that are not met yet, and parts that are not built yet, are listed in
 | `make test` | the tests: the Python unit tests, then `signoff run` whole on each configuration in `signoff/`, one after the other, each with at most four simulations at once (`SIM_JOBS`) |
 | `make flow` | places and routes the logic with the stock OpenROAD flow in build/flow, and prints its worst slack and violation count |
 | `signoff sim signoff/eistak_lines.toml lines --corner tt` | the lines bench of the drawn array at one corner: places transitions 1 to 8 within 0.5 ps and prints the DNL, LSB, offset, conversions and CPU time |
-| `make crossings` | outside CI: the stage and calibrate benches at every crossing of process with 1.7 V, 1.9 V, -20 C and 85 C, and with the passives against the transistors; writes doc/crossings.md |
-| `make design` | outside CI: the device table of one stage pair at tt, and the keeper DC deck and the bias-kick, bias-carry and power-up decks at tt, ss and ff (design/eistak_design.toml); their figures are in the notes Device contributions to the stage-pair mismatch, Keeper against the pull-down and Bias kick in one conversion |
+| `make crossings` | outside CI: the stage, calibrate and landing benches at every crossing of process with 1.7 V, 1.9 V, -20 C and 85 C, and with the passives against the transistors; writes doc/crossings.md |
+| `make landing` | outside CI: the landing bench at tt over the 20 mismatch samples of the inl row; writes doc/landing.md |
+| `make design` | outside CI: the device table of one stage pair at tt, and the keeper DC deck and the bias-kick, bias-carry, power-up and trim-settling decks at tt, ss and ff (design/eistak_design.toml); their figures are in the notes Device contributions to the stage-pair mismatch, Keeper against the pull-down, Bias kick in one conversion and Calibration |
 | `python3 doc/results.py --label RUN` | writes the results tables of the README and the datasheet (and, with `--cost --marker cost`, the CPU times) from the run in build/signoff/eistak |
 | `python3 doc/plots.py` | draws the datasheet's curves from the run in build/signoff/eistak and a stage run at tt, ss and ff in build/signoff/eistak.sim.stage |
 
@@ -297,10 +298,10 @@ that is not built yet, with its reason.
 | `layout/` | tdc_lines.py, the klayout.db script that draws the line array, and the LVS netlist writer |
 | `rtl/` | tdc_cal.sv (the SAR FSM), its d_cosim wrapper, and tdc_encode.sv (the thermometer to binary encoder) |
 | `flow/` | the top, configuration, constraints and scripts of the logic's OpenROAD flow |
-| `benches/` | ngspice decks of the sign-off benches, the main bench of `make sim`, the fixed-trim codes bench, the FSM bridges, the therm loads, the logic testbenches, the option check and maximum-step decks, the stage, capture, pair and edge benches, the keeper, bias-kick, bias-carry and power-up decks, and the block sweep of the delay cell (sweep/) |
-| `crossings/` | the configuration, script and table writer of `make crossings` |
+| `benches/` | ngspice decks of the sign-off benches, the main bench of `make sim`, the fixed-trim codes bench, the FSM bridges, the therm loads, the logic testbenches, the option check and maximum-step decks, the stage, capture, pair and edge benches, the keeper, bias-kick, bias-carry, power-up and trim-settling decks, and the block sweep of the delay cell (sweep/) |
+| `crossings/` | the configuration, script and table writer of `make crossings`, and the table writer of `make landing` |
 | `design/` | the configuration of `make design` |
-| `eistak/` | Python: measurement of LSB, DNL, INL and offset, stimulus generator, frame reader, capture and soft-close reader, the converter model and its model bench, the transition placement, the ngspice session, the lines bench and the device-table bench |
+| `eistak/` | Python: measurement of LSB, DNL, INL and offset, stimulus generator, frame reader, capture and soft-close reader, the converter model and its model bench, the transition placement, the ngspice session, the landing bench, the lines bench, the device-table bench and the trim-settling measurement |
 | `signoff/` | the two configurations (converter and drawn lines), the locked limits and the pending list |
 | `tests/` | unit tests, their cases, and planted faults |
 | `doc/` | datasheet, design review, design notes, failure notes, the datasheet's plots with their script (plots.py), the table writer of the results (results.py), and the picture of the layout (with its script) |

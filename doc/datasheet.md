@@ -18,7 +18,7 @@ overflow. The logic beside it turns the thermometer code into binary.
 | iref | input | 1 uA reference, sunk from the pin |
 | trim[3:0] | input | trim code from tdc_cal. A higher code gives more stop-line current and a larger LSB |
 | therm[7:0] | output | held thermometer code. therm[k-1] is high when the start edge passed stage k |
-| clk | input (tdc_cal) | 50 MHz during calibration, and can be stopped once done is high |
+| clk | input (tdc_cal) | at most 50 MHz during calibration, and can be stopped once done is high. The FSM counts its settling wait in clk cycles |
 | rst_n | input (tdc_cal) | asynchronous reset, released synchronously. trim is 1000 in reset |
 | done | output (tdc_cal) | high once the search has finished and the trim is frozen |
 | code[3:0] | output (tdc_encode) | binary code 0 to 8, the count of ones in therm |
@@ -36,13 +36,16 @@ edge.
 | conversion period | at least 100 ns (1 us at 1 MS/s) | a frame that read 8 moves the transitions of the next frame by at most 0.092 LSB against one that read 0, and a run of eight such frames by at most 0.050 LSB at 100 ns and 0.079 LSB at 1 us (carry and run decks at tt, ss and ff, without device bypass, extracted lines; note Bias kick in one conversion, Carry from frame to frame and Carry after a run of frames) |
 | Δt range | 0 to about 190 ps (transition 8 at 190 ps, 164 ps and 182 ps at tt, ss and ff in the convert bench) | Δt below transition 1 reads 0, and so does a clkb that leads clka. Transition 1 lies below zero in mismatch sample 1 at tt (-13.8 ps), where Δt = 0 reads 1. Δt beyond transition 8 and a missing clkb read 8 |
 | therm valid | from the capture strobe to the next one | the strobe is the stop edge leaving the load stage P9, or clka falling if no stop edge came |
-| reset | rst_n low for at least 15 us after power-up | the start bias, with its 1.7 pF of decoupling, is within 0.5 mV of its final value 12.9 us after the supply ramp at ff (power-up deck, commit 6749a47, extracted lines). The bias starts from trim 1000 |
-| calibration frames | 250 ns each, clka high 100 ns, clkb 150 ps after clka | the system sends the nine frames of the search and one more |
-| calibration time | 9 frames, 2.25 us after release | one discarded frame, then two frames a bit, MSB first |
+| reset | rst_n low for at least 15 us after power-up, and at least 1.2 us before a later calibration | the start bias, with its 1.7 pF of decoupling, is within 0.5 mV of its final value 12.9 us after the supply ramp at ff (power-up deck, commit 6749a47, extracted lines). Reset sets the trim to 1000 from any code, and vbn2 is within 0.1 code of its value at 1000 at most 1.17 us later (ss, 85 C, 1.7 V; settle deck, extracted lines) |
+| calibration frames | 550 ns apart, clka high 50 ns, clkb 150 ps after clka | the system sends the seven frames of the search and one more. A frame already under way at release is skipped |
+| calibration time | 7 frames, done 3.54 us after release with the first frame 0.1 us after it | the first whole frame decides the MSB, then each bit discards one frame and decides on the next |
 
 The search keeps a trial bit when the 150 ps interval gives six or more ones,
 so calibration puts the 5/6 transition at 150 ps. An offset o then moves the
-calibrated LSB by -o/6.
+calibrated LSB by -o/6. Each trial moves the stop-line bias, so the FSM
+decides a bit only on a frame whose clka rises at least 900 ns after the trim
+last moved (47 cycles of a 50 MHz clk) and discards earlier frames. Frames
+faster than 550 ns apart cost more frames, not accuracy.
 
 ## Results
 

@@ -345,10 +345,50 @@ that samples on the strobe and holds therm until the next one.
 
 ## Calibration
 
-tdc_cal holds trim at 1000 in reset and starts at the first whole frame after
-release. Each bit takes two frames of 250 ns, the first discarded while the
-bias settles, and a count of six or more ones keeps the trial bit. done rises
-about 2.2 us after release and the trim is frozen until the next reset.
+tdc_cal holds trim at 1000 in reset and decides the top bit on the first
+whole frame after release. A count of six or more ones keeps the trial bit.
+Every later trial moves vbn2 by four, two or one code, and vbn2 settles with
+a time constant of 200 ns to 310 ns over the crossings, with a slower tail
+after some moves. tdc_cal therefore counts SETTLE_CYCLES = 47 clk cycles
+from each trim move, and a frame whose clka rise is registered before the
+count has run out is read but decides nothing. At 50 MHz every bit after the
+first is decided at least 900 ns after its move. In the datasheet's frames
+(550 ns apart, clka high 50 ns) the trim moves 110 ns to 150 ns into a frame,
+so one frame is discarded and the next decides 950 ns to 990 ns after the
+move. The search takes seven frames, done rises 3.54 us after release, and
+the trim is frozen until the next reset.
+
+The settle deck (benches/settle.sp, `make design`) steps the trim through
+every trial move of the search and the two reset moves to 1000 (from 0 and
+from 15), each held for 2 us with both clocks low, and reads vbn2 against its
+value at the end of each hold. The residual is given in codes 900 ns after
+the move, worst over the trial moves of each size:
+
+| place | 4-code move | 2-code move | 1-code move | reset to 1000 within 0.1 code | slowest time constant |
+|---|---|---|---|---|---|
+| tt | 0.043 | 0.030 | 0.018 | 0.83 us | 240 ns |
+| ss | 0.032 | 0.022 | 0.014 | 0.78 us | 226 ns |
+| ff | 0.059 | 0.039 | 0.024 | 0.89 us | 256 ns |
+| ss, 85 C, 1.7 V | 0.147 | 0.092 | 0.056 | 1.17 us | 312 ns |
+| other eleven crossings, worst | 0.096 | 0.060 | 0.037 | 1.03 us | 287 ns |
+
+(`signoff sim design/eistak_design.toml settle --corner tt,ss,ff`, and
+`--at vdd=1.7,1.9 --at temp=-20,85` for the crossings, extracted lines,
+2026-12-26.)
+
+The worst place is ss, 85 C, 1.7 V, where the four-code move to 12 leaves
+0.15 code at 900 ns and about 0.12 code at the 950 ns to 990 ns of the
+datasheet's frames. The top bit relies on reset having held the trim at
+1000, which after a move from 0 or 15 takes up to 1.17 us to come within
+0.1 code, so a later calibration needs rst_n low for at least 1.2 us.
+
+The landing bench checks the search against settled frames. It calibrates on
+the convert bench's circuit, then holds the landing code and the code above
+it, each from its own operating point, for three calibration frames and reads
+the last. The landing must read six or more ones and the code above five or
+fewer (landing row at tt, ss and ff). `make crossings` runs it at every
+crossing (Crossings of the specified ranges) and `make landing` over the 20
+mismatch samples of the inl row (doc/landing.md).
 
 ## Model
 
