@@ -14,13 +14,15 @@ BASE = 0.9
 STEP = 0.02     # V a code
 
 
-def record(tau_up=200e-9, tau_down=200e-9, codes=settle.CODES, sample=2e-9):
+def record(tau_up=200e-9, tau_down=200e-9, codes=settle.CODES, sample=2e-9, tau_of=None):
     """vbn2 as a first-order response to the trim sequence, with its own time constant each way."""
     time = np.arange(0.0, settle.stop_time(codes) + sample / 2, sample)
     level = np.full(len(time), BASE + STEP * codes[0])
     start_level = level[0]
     for start, before, after in settle.schedule(codes):
         tau = tau_up if after > before else tau_down
+        if tau_of:
+            tau = tau_of(before, after, tau)
         target = BASE + STEP * after
         later = time >= start
         level[later] = target + (start_level - target) * np.exp(-(time[later] - start) / tau)
@@ -49,6 +51,19 @@ def test_figures_of_a_known_exponential():
     assert figures["residual_1_code"] == pytest.approx(expected_residual(1, tau), rel=0.01)
     assert figures["tau_ns"] == pytest.approx(200, rel=0.01)
     assert figures["reset_settle_us"] == pytest.approx(tau * math.log(8 / 0.1) * 1e6, rel=0.01)
+
+
+def test_moves_outside_the_search_set_no_residual():
+    # 4 to 0 is a four-code move that the search never makes.
+    slow_outside = lambda before, after, tau: tau if (before, after) in settle.SAR_MOVES else 1.5 * tau
+    figures = settle.settle_figures(*record(tau_of=slow_outside))
+    assert figures["residual_4_codes"] == pytest.approx(expected_residual(4, 200e-9), rel=0.01)
+
+
+def test_search_moves_are_the_fourteen_trials():
+    assert len(settle.SAR_MOVES) == 14
+    assert {(8, 12), (8, 4), (12, 14), (2, 1), (14, 15)} <= settle.SAR_MOVES
+    assert (4, 0) not in settle.SAR_MOVES
 
 
 @pytest.mark.parametrize("tau_up, tau_down", [(150e-9, 300e-9), (300e-9, 150e-9)])
