@@ -53,7 +53,8 @@ def main(folder, summary):
     missed = [sample for sample in sorted(runs) if runs[sample][0] and runs[sample][0][0]["faults"] != "0"]
     print()
     print(f"{len(runs)} samples were run, {len(failed)} failed to give figures, and "
-          f"{len(missed)} landed off the settled frames" + (f" (samples {', '.join(map(str, missed))})." if missed else "."))
+          f"{len(missed)} landed off the settled frames"
+          + (f" ({'sample' if len(missed) == 1 else 'samples'} {', '.join(map(str, missed))})." if missed else "."))
     if failed:
         print("\nRuns that failed:\n")
         for line in failed:

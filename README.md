@@ -102,15 +102,17 @@ commit b1a7cdc), the kept cell with the kicked bias 0.92 LSB (commit 193daad)
 and the first stage cell 1.22 LSB (commits 1e90c64 and afbc9c2).
 
 At every crossing of process with 1.7 V, 1.9 V, -20 C and 85 C, and with the
-passives against the transistors, the FSM lands on codes 2 to 12 and settles
-within 2.73 us of reset release (`make crossings`, calibrate bench without
-device bypass, 2026-12-25 at commit 3e601f1, extracted lines; Crossings of
-the specified ranges). The lowest code is at ff, 1.9 V, -20 C and the highest
-at ss, 85 C, at either supply. With bypass the same runs had landed up to two
-codes higher (failure note: Device bypass moved the calibration). The stage
-bench puts 25 ps at codes 3.0 to 10.7 (its rows rerun on 2026-12-25 after its
-operating point at ff, 1.9 V, -20 C was found false; failure note: The stage
-bench started from a false operating point). The starved part of a stage was
+passives against the transistors, the FSM lands on codes 2 to 11 and settles
+within 4.22 us of reset release, and the landing bench finds every landing on
+the settled frames (`make crossings`, 2026-12-26 at commit e02e65b, extracted
+lines; Crossings of the specified ranges). The lowest code is at ff, -20 C
+and at tt, 1.9 V, -20 C, and the highest at ss, 85 C, at either supply. The
+search that decided each bit 310 ns after its trim move had landed one code
+away at seven of the fourteen places (failure note: The search decided on an
+unsettled stop bias). The stage
+bench puts 25 ps at codes 3.0 to 10.7, with the nodeset that keeps its
+operating point at ff, 1.9 V, -20 C true (failure note: The stage bench
+started from a false operating point). The starved part of a stage was
 0.2 to 0.5 of its delay over the crossings on the schematic, not the half
 that the plan asks for, and the pair-LSB sigma is 4.6 ps to
 5.8 ps over 20 mismatch samples against a 2.5 ps budget

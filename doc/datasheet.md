@@ -117,23 +117,31 @@ From the clean-clone run of `.ci/run` at commit 3e601f1 (2026-12-25, 65 min of m
 
 ## Crossings
 
-`make crossings` runs the stage and calibrate benches outside CI at each
-process corner at every combination of 1.7 V, 1.9 V, -20 C and 85 C, and with
-the resistors and capacitors of the kit against the transistors (extracted
-lines, the other cells from their schematics, one run each, 2026-12-25, the
-calibrate bench without device bypass at commit 3e601f1; Crossings of the
-specified ranges). At all fourteen places the FSM lands on trim codes 2 to 12,
-inside the 2 to 13 of the plan, and settles 2.60 us to 2.73 us after reset
-release. The settling is that of the stop-line bias after the kick of the
-last (spare) calibration frame.
+`make crossings` runs the stage, calibrate and landing benches outside CI at
+each process corner at every combination of 1.7 V, 1.9 V, -20 C and 85 C, and
+with the resistors and capacitors of the kit against the transistors
+(extracted lines, the other cells from their schematics, one run each,
+2026-12-26 at commit e02e65b; Crossings of the specified ranges). At all
+fourteen places the FSM lands on trim codes 2 to 11, inside the 2 to 13 of
+the plan, and settles 3.95 us to 4.22 us after reset release, the bias
+recovering from the last trim move and from the kick of the spare frame. At
+every place the landing bench lands on the same code, where the settled
+frames read six or seven ones, and the code above reads five.
 
 | place | trim code | settle (us) | stage LSB at code 6 (ps) |
 |---|---|---|---|
-| ff, 1.9 V, -20 C (lowest code) | 2 | 2.71 | 42.5 |
-| ff, 1.9 V, 85 C (ff corner) | 4 | 2.67 | 27.3 |
-| ss, 1.7 V, -20 C (ss corner) | 3 | 2.72 | 31.2 |
-| tt, 1.7 V, 85 C | 10 | 2.65 | 19.3 |
-| ss, 1.7 V, 85 C and 1.9 V, 85 C (highest code) | 12 | 2.60, 2.65 | 18.8, 20.5 |
+| ff, -20 C, either supply, and tt, 1.9 V, -20 C (lowest code) | 2 | 4.08 to 4.12 | 37.7 to 41.8 |
+| ff, 1.9 V, 85 C (ff corner) | 4 | 3.95 | 27.5 |
+| ss, 1.7 V, -20 C (ss corner) | 4 | 4.05 | 31.2 |
+| tt, 1.7 V, 85 C | 10 | 3.95 | 19.4 |
+| ss, 85 C, 1.7 V and 1.9 V (highest code) | 11 | 4.17, 4.20 | 18.5, 20.1 |
+
+At the twelve supply and temperature crossings the stage LSB of this run
+differs from that of the run at commit 3e601f1 on the same cells by up to
+0.66 ps either way (18.8 ps to 42.5 ps at code 6 there), while the two
+passives rows are the same; the cause was not traced. The searches of that
+run, which decided each bit 310 ns after its move, had landed one code away
+from this run's codes at seven of the fourteen places.
 
 The converter holds no resistor or capacitor device of the kit (the start
 bias decoupling is an nfet), so the passives change nothing.

@@ -140,17 +140,20 @@ sweep puts the sigma of one free-running stage at 7.0 ps at tt (`mismatch '{}'
 0.36`), with the starving device, the input and enable devices and the output
 inverter all at or near minimum area.
 
-`make crossings` runs the stage and calibrate benches at each process corner at
-every combination of 1.7 V, 1.9 V, -20 C and 85 C, and with the passives
-against the transistors (Crossings of the specified ranges, one run each). On
-the extracted lines, with the decoupled start bias, nine base units on the
-stop line, the stop gate enabled from ca6 and the search without device
-bypass (2026-12-25), the FSM lands on codes 2 (ff, 1.9 V, -20 C) to 12 (ss,
-85 C, either supply), inside the 2 to 13 of the plan, on its lower end at
-ff, 1.9 V, -20 C and one code inside its upper end, and the bias settles
-2.60 us to 2.73 us after reset release. The stage bench alone puts 25 ps at
-codes 3.0 to 10.7. The first stage cell landed on codes 4 to 12 (2026-12-24),
-and on the schematic lines the codes ran from 2 to 10. The passives have no effect on the
+`make crossings` runs the stage, calibrate and landing benches at each
+process corner at every combination of 1.7 V, 1.9 V, -20 C and 85 C, and with
+the passives against the transistors (Crossings of the specified ranges, one
+run each). On the extracted lines, with the decoupled start bias, nine base
+units on the stop line, the stop gate enabled from ca6, the search without
+device bypass and each bit decided at least 900 ns after its trim move
+(2026-12-26, commit e02e65b), the FSM lands on codes 2 (ff, -20 C, and tt,
+1.9 V, -20 C) to 11 (ss, 85 C, either supply), inside the 2 to 13 of the
+plan, and the bias settles 3.95 us to 4.22 us after reset release. The
+landing bench lands on the same code at every place, on the settled frames.
+The stage bench alone puts 25 ps at codes 3.0 to 10.7. The search that
+decided each bit 310 ns after its move had landed on codes 2 to 12
+(2026-12-25), the first stage cell on codes 4 to 12 (2026-12-24), and on the
+schematic lines the codes ran from 2 to 10. The passives have no effect on the
 converter, which holds no resistor or capacitor device of the kit (the start
 bias decoupling is an nfet).
 
@@ -388,7 +391,18 @@ it, each from its own operating point, for three calibration frames and reads
 the last. The landing must read six or more ones and the code above five or
 fewer (landing row at tt, ss and ff). `make crossings` runs it at every
 crossing (Crossings of the specified ranges) and `make landing` over the 20
-mismatch samples of the inl row (doc/landing.md).
+mismatch samples of the inl row (Landing over the mismatch samples).
+
+At commit e02e65b (2026-12-26, extracted lines) the landing row reads code 4
+with 6 and 5 ones at tt, ss and ff, and 19 of the 20 samples land on the
+settled frames, on codes 3 to 6. Sample 17 lands on code 3, where settled
+frames read 7 ones. Its code 4 reads 5 ones in the first held frame, from a
+bias at rest, and 6 in the next two, so its 5/6 transition at code 4 lies
+within 0.3 mV of vbn2 (0.015 code) of 150 ps. The frame that decided bit 2
+at code 4 saw vbn2 0.66 mV (0.035 code) above its settled value and read 5.
+Settling to 0.015 code would take about 1.2 us at tt, a third frame for
+every bit and 5.2 us of calibration, which is over the 5 us of the
+specification, so the miss is kept on the pending list.
 
 ## Model
 
