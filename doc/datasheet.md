@@ -47,6 +47,12 @@ decides a bit only on a frame whose clka rises at least 900 ns after the trim
 last moved (47 cycles of a 50 MHz clk) and discards earlier frames. Frames
 faster than 550 ns apart cost more frames, not accuracy.
 
+The trim sets the LSB for the supply and temperature at which the search ran.
+At a fixed code the LSB moves with both (stage LSB at code 6 from 18.5 ps to
+41.8 ps over the specified ranges, Crossings), so the system calibrates
+again, with rst_n, after either one changes. rst_n is then held low for at
+least 1.2 us (reset, above).
+
 ## Results
 
 <!-- results: written by doc/results.py, do not edit -->
