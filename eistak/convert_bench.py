@@ -61,7 +61,7 @@ def deck_text(environment, root=ROOT):
         converter,
         fsm,
         f".include {root}/benches/therm_load.inc",
-        stimulus.include_text("calibrate").replace("$ROOT", str(root)),
+        stimulus.include_text("search").replace("$ROOT", str(root)),
         "vdd vdd 0 {vdd}",
         "* TRIM SWITCH",
     ]
@@ -83,7 +83,7 @@ class Converter:
         self.session.command("save " + " ".join(f"v({name})" for name in THERM + TRIM + ["done"]))
         # The search has decided its last bit once the frame before the spare
         # one is sampled, so the calibration stops before the spare frame.
-        end = stimulus.CAL_START + (stimulus.CAL_FRAMES - 1) * stimulus.CAL_PERIOD - CAL_STOP_AHEAD
+        end = stimulus.search_frames()[-1].start - CAL_STOP_AHEAD
         # the maximum step of the benches that calibrate (bench cost note, Maximum step in idle time)
         # The search runs without device bypass, which moved its landing code
         # through the slow bias nodes (failure note: Device bypass moved the

@@ -9,11 +9,14 @@ EDGE = 50e-12              # clka and clkb rise and fall times at the source
 # rst_n is held low from power-up until the start bias, with its 1.7 pF of
 # decoupling fed by 0.5 uA, has settled (12.9 us at ff in the power-up deck).
 RESET_RELEASE = 15.0e-6
-# The main job starts from the operating point with the supply at DC, where
-# the start bias has already settled, so it releases rst_n after 1 us. Its
-# frames and clock come MAIN_SHIFT earlier than those of the other benches.
-MAIN_RESET_RELEASE = 1.0e-6
-MAIN_SHIFT = MAIN_RESET_RELEASE - RESET_RELEASE
+# Every converter bench but the calibrate bench starts from the operating
+# point with the supply at DC, where the start bias has already settled. Its
+# trim reads 0 there and 1000 from the FSM's first clock pulse on, and vbn2
+# is within 0.1 code of its value at 1000 within 0.9 us at every corner, so
+# rst_n is released after 2 us. The frames and clock of those benches come
+# OP_SHIFT earlier than those of the calibrate bench.
+OP_RESET_RELEASE = 2.0e-6
+OP_SHIFT = OP_RESET_RELEASE - RESET_RELEASE
 CLK_PERIOD = 20e-9
 
 # CALIBRATION
@@ -105,6 +108,15 @@ def calibration_frames():
     return [Frame(CAL_START + n * CAL_PERIOD, CAL_HIGH, CAL_DT_PS, "calibration") for n in range(CAL_FRAMES)]
 
 
+def from_operating_point(frames):
+    return [replace(frame, start=frame.start + OP_SHIFT) for frame in frames]
+
+
+def search_frames():
+    """The calibration frames of a bench that starts from the operating point."""
+    return from_operating_point(calibration_frames())
+
+
 def staircase(first_ps, last_ps, step_ps):
     count = int(round((last_ps - first_ps) / step_ps)) + 1
     return [first_ps + n * step_ps for n in range(count)]
@@ -124,7 +136,7 @@ def function_frames():
         (100.0, "short_pulse", SHORT_PULSE),
         (TEST_HIGH * 1e12 - LATE_STOP * 1e12, "late_stop"),
     ]
-    return calibration_frames() + test_frames(rising + falling + special)
+    return from_operating_point(calibration_frames() + test_frames(rising + falling + special))
 
 
 def code_intervals():
@@ -142,8 +154,7 @@ def codes_frames():
 
 
 def main_frames():
-    frames = calibration_frames() + test_frames(code_intervals())
-    return [replace(frame, start=frame.start + MAIN_SHIFT) for frame in frames]
+    return from_operating_point(calibration_frames() + test_frames(code_intervals()))
 
 
 def held_calibration_frames(count, dt_ps=CAL_DT_PS):
@@ -163,7 +174,7 @@ def power_frames():
     frames = []
     for n in range(POWER_FRAMES):
         frames.append(Frame(start + n * POWER_PERIOD, POWER_HIGH, round(draw.uniform(0, 200), 1), "power"))
-    return calibration_frames() + frames
+    return from_operating_point(calibration_frames() + frames)
 
 
 BENCHES = {
@@ -173,8 +184,10 @@ BENCHES = {
     "codes": codes_frames,
     "main": main_frames,
     "step": step_frames,
+    "search": search_frames,
 }
 FIXED_TRIM_BENCHES = ("codes", "step")
+OPERATING_POINT_BENCHES = ("function", "power", "main", "search")
 
 
 def frames_of(bench):
@@ -258,7 +271,7 @@ def clock_text(shift=0.0):
 
 
 def clock_file(bench):
-    return "clock_main.txt" if bench == "main" else "clock.txt"
+    return "clock_op.txt" if bench in OPERATING_POINT_BENCHES else "clock.txt"
 
 
 def clk_source(bench):
@@ -281,7 +294,7 @@ def include_text(bench):
         for bit in range(4):
             lines.append(f"Vtrim{bit} trim{bit} 0 {{vdd * (floor(trim_code / {2 ** bit}) - 2 * floor(trim_code / {2 ** (bit + 1)}))}}")
     else:
-        release = MAIN_RESET_RELEASE if bench == "main" else RESET_RELEASE
+        release = OP_RESET_RELEASE if bench in OPERATING_POINT_BENCHES else RESET_RELEASE
         lines.append(f"Vrst rst_n 0 pwl(0 0 {release:.4e} 0 {release + 1e-9:.4e} {{vdd}})")
         lines.append(clk_source(bench))
     if bench == "power":
@@ -298,7 +311,7 @@ def main(argv=None):
     for bench in BENCHES:
         (arguments.folder / f"{bench}.inc").write_text(include_text(bench))
     (arguments.folder / "clock.txt").write_text(clock_text())
-    (arguments.folder / "clock_main.txt").write_text(clock_text(MAIN_SHIFT))
+    (arguments.folder / "clock_op.txt").write_text(clock_text(OP_SHIFT))
     return 0
 
 
