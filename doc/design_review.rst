@@ -264,7 +264,8 @@ kick and the carry from frame to frame; RV-3 stays open (rows below).
        plan, and ``make sim`` 216 s on a clean clone of commit afbc9c2 (276 s at commit ff0f350, the resized stage, beside a CI). The
        clean-clone run at commit 3e601f1, with the search without bypass,
        took 14322 s (3.98 CPU-hours) and 65 min, with other simulations
-       beside it.
+       beside it, and the run at commit 81d646f 20804 s (5.78 CPU-hours) and
+       91 min on a slower host. Pending, bench_cost.
    * - RV-8
      - medium
      - A starved share of half the stage delay doubled the stage sigma, while
@@ -297,7 +298,9 @@ kick and the carry from frame to frame; RV-3 stays open (rows below).
        0.66 LSB over 19 samples (median 0.25) with the decoupled start bias at
        commit f1d0165, where sample 1 gave no figure. With the stop gate
        enabled from ca6 and the search without device bypass it is 0.75 LSB
-       over all 20 (median 0.30) at commit 3e601f1, and the row is met.
+       over all 20 (median 0.30) at commit 3e601f1, and with each bit decided
+       on a settled stop bias 0.61 LSB (median 0.28) at commit 81d646f. The
+       row is met.
    * - RV-2
      - high
      - The bias kicked 49 mV within one conversion, so tau1 fell 6.6 ps along
@@ -326,9 +329,10 @@ kick and the carry from frame to frame; RV-3 stays open (rows below).
        L=0.2, XMPC2 W=1.32), which also lowers its own threshold sigma from
        39 mV to 12 mV; tdc_edge is unchanged.
      - ``convert`` bench over the samples in the clean-clone run at commit
-       3e601f1 (decoupled start bias, stop gate enabled from ca6, search
-       without device bypass): offset sigma 8.6 ps over 20 samples (5.7 ps
-       without sample 1 at -43.9 ps) and trim codes 3 to 6 in all 20 (6.3 ps
+       81d646f (decoupled start bias, stop gate enabled from ca6, search
+       without device bypass on a settled stop bias): offset sigma 8.6 ps over
+       20 samples (5.7 ps without sample 1 at -43.9 ps) and trim codes 3 to 6
+       in all 20 (the same at commit 3e601f1, 6.3 ps
        over 19 samples at commit f1d0165, 9.6 ps over 20 at commit 193daad). The offset sigma is about
        1.65 times the pair sigma (Design notes, Offset and transition 1).
        Pending, offset_sigma.

@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from eistak import frames, measure  # noqa: E402
+from eistak import frames, measure, stimulus  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 SIZE = (5.0, 3.2)
@@ -82,11 +82,15 @@ def calibration(run, out):
         waves = frames.read_waves(path, required=tuple(frames.TRIM + ["done", "xtop.vbn2"]))
         vdd = float(np.max(waves["done"]))
         trim = sum((waves[name] > vdd / 2).astype(int) << bit for bit, name in enumerate(frames.TRIM))
-        time = waves["time"] * 1e6
-        code_axis.step(time, trim, where="post", label=corner)
-        bias_axis.plot(time, waves["xtop.vbn2"], label=corner)
+        # The search only, from shortly before reset release
+        time = (waves["time"] - stimulus.RESET_RELEASE) * 1e6
+        shown = time > -0.5
+        code_axis.step(time[shown], trim[shown], where="post", label=corner)
+        bias_axis.plot(time[shown], waves["xtop.vbn2"][shown], label=corner)
+    for frame in stimulus.calibration_frames():
+        bias_axis.axvline((frame.start - stimulus.RESET_RELEASE) * 1e6, color="grey", linewidth=0.4)
     label(code_axis, None, "trim code", legend=8)
-    label(bias_axis, "time (us)", "vbn2 (V)")
+    label(bias_axis, "time after reset release (us)", "vbn2 (V)")
     save(figure, out, "calibration.png")
 
 

@@ -36,28 +36,29 @@ and the convert samples are those of the inl row.
 
 <!-- results: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit 3e601f1 (2026-12-25, 65 min of make test on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
+From the clean-clone run of `.ci/run` at commit 81d646f (2026-12-26, 91 min of make test on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
 | function_typical | 0 |  |  | at most 0 | codes | extracted tdc_lines, other cells schematic |
 | function | 0 | 0 | 0 | at most 0 | codes | extracted tdc_lines, other cells schematic |
-| lsb | 25.22 | 22.66 | 23.44 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
-| dnl | 0.1508 | 0.2007 | 0.1217 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
-| inl | 0.7502 (worst of 20 samples) |  |  | at most 0.8 | LSB | extracted tdc_lines, other cells schematic |
-| calibration_time | 2.682 | 2.722 | 2.669 | at most 5 | us | extracted tdc_lines, other cells schematic |
+| lsb | 25.22 | 26.68 | 23.44 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
+| dnl | 0.1508 | 0.1701 | 0.1217 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
+| inl | 0.6091 (worst of 20 samples) |  |  | at most 0.8 | LSB | extracted tdc_lines, other cells schematic |
+| calibration_time | 3.949 | 4.052 | 3.949 | at most 5 | us | extracted tdc_lines, other cells schematic |
 | power | 8.651 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
 | dac_full_scale | 1.333 | 1.332 | 1.333 | at most 4 | uA | extracted tdc_lines, other cells schematic |
 | jitter |  | 0.06971 |  | at most 0.3 | LSB rms | model (estimate) on block runs (extracted tdc_lines, other cells schematic) |
 | model_agreement | 2.972 | 1.31 | 3.201 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
 | logic_bench | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | logic_reset | 0 |  |  | at most 0 |  | RTL (Icarus) |
-| flow_setup | 5.366 |  |  | at least 0 | ns | routed design |
-| flow_hold | 0.1092 |  |  | at least 0 | ns | routed design |
+| flow_setup | 5.964 |  |  | at least 0 | ns | routed design |
+| flow_hold | 0.1331 |  |  | at least 0 | ns | routed design |
 | flow_violations | 0 |  |  | at most 0 |  | routed design |
 | power_stretch | 8.651 |  |  | at most 10 (stretch) | uW | extracted tdc_lines, other cells schematic |
-| dnl_stretch | 0.1508 | 0.2007 | 0.1217 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
+| dnl_stretch | 0.1508 | 0.1701 | 0.1217 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
 | codes | 0 |  |  |  | codes | extracted tdc_lines, other cells schematic |
+| landing | 0 | 0 | 0 |  |  | extracted tdc_lines, other cells schematic |
 | model_typical | 2.972 |  |  |  | % | extracted tdc_lines, other cells schematic |
 
 | sample | LSB (ps) | offset (ps) | trim | INL (LSB) | DNL (LSB) |
@@ -66,24 +67,24 @@ From the clean-clone run of `.ci/run` at commit 3e601f1 (2026-12-25, 65 min of m
 | 2 | 23.67 | -10.4 | 4 | 0.43 | 0.35 |
 | 3 | 24.18 | -11.9 | 3 | 0.30 | 0.20 |
 | 4 | 26.09 | -23.1 | 3 | 0.12 | 0.16 |
-| 5 | 23.25 | -13.8 | 3 | 0.75 | 0.33 |
+| 5 | 26.51 | -11.0 | 4 | 0.61 | 0.30 |
 | 6 | 23.61 | -3.7 | 4 | 0.30 | 0.37 |
-| 7 | 23.48 | -13.9 | 3 | 0.34 | 0.40 |
-| 8 | 23.67 | -17.2 | 3 | 0.32 | 0.39 |
+| 7 | 26.35 | -11.9 | 4 | 0.27 | 0.33 |
+| 8 | 26.79 | -15.0 | 4 | 0.32 | 0.33 |
 | 9 | 25.97 | -19.2 | 3 | 0.17 | 0.16 |
-| 10 | 28.23 | -19.7 | 6 | 0.21 | 0.22 |
+| 10 | 25.70 | -21.3 | 5 | 0.21 | 0.25 |
 | 11 | 25.32 | -19.9 | 4 | 0.17 | 0.22 |
-| 12 | 28.06 | -9.3 | 6 | 0.34 | 0.44 |
-| 13 | 27.27 | -12.0 | 6 | 0.20 | 0.21 |
-| 14 | 23.28 | -20.4 | 3 | 0.22 | 0.12 |
-| 15 | 28.08 | -13.3 | 6 | 0.20 | 0.22 |
+| 12 | 25.85 | -11.0 | 5 | 0.31 | 0.37 |
+| 13 | 25.23 | -13.5 | 5 | 0.25 | 0.26 |
+| 14 | 26.57 | -18.5 | 4 | 0.22 | 0.13 |
+| 15 | 25.43 | -13.9 | 5 | 0.15 | 0.15 |
 | 16 | 25.80 | -7.5 | 6 | 0.38 | 0.31 |
 | 17 | 22.12 | -6.1 | 3 | 0.37 | 0.42 |
 | 18 | 27.72 | -23.0 | 5 | 0.19 | 0.16 |
 | 19 | 25.04 | -19.7 | 3 | 0.16 | 0.14 |
 | 20 | 26.64 | -13.8 | 5 | 0.30 | 0.26 |
 
-Over 20 samples: INL worst 0.75 LSB and median 0.30 LSB, offset sigma 8.6 ps, LSB 22.12 ps to 30.60 ps.
+Over 20 samples: INL worst 0.61 LSB and median 0.28 LSB, offset sigma 8.6 ps, LSB 22.12 ps to 30.60 ps.
 
 <!-- end of results -->
 
@@ -91,25 +92,25 @@ The stop set gate is enabled from ca6, two inverters ahead of the input that
 fires it (failure note: Code 1 was wide where clkb closely follows clka), and
 the FSM's search runs without device bypass, which had moved its landing by
 one or two codes through the slow bias nodes (failure note: Device bypass
-moved the calibration). The FSM lands on code 4 at tt, 3 at ss and 4 at ff in
-the convert bench. Over the 20 mismatch samples the worst INL is 0.75 LSB
-(sample 5) and the median 0.30 LSB, so the inl row is met, with 0.05 LSB to
+moved the calibration), and it decides each bit at least 900 ns after the
+trim move before it, on a settled stop bias (failure note: The search
+decided on an unsettled stop bias). The FSM lands on code 4 at tt, ss and ff
+in the convert bench, and the landing row finds each landing on the settled
+calibration frames. Over the 20 mismatch samples the worst INL is 0.61 LSB
+(sample 5) and the median 0.28 LSB, so the inl row is met with 0.19 LSB to
 spare. Sample 1 has its transition 1 at -13.8 ps and reads 0 below it,
 because a clkb that leads clka sets the stop two inverters ahead of the
-start; before the gate change it read code 1 down to -90 ps and gave no
-figure. With bypass in the search the same samples gave 0.61 LSB (sample 5,
-commit b1a7cdc), the kept cell with the kicked bias 0.92 LSB (commit 193daad)
-and the first stage cell 1.22 LSB (commits 1e90c64 and afbc9c2).
+start. The search that decided each bit 310 ns after its move gave 0.75 LSB
+(sample 5, commit 3e601f1), with bypass in the search 0.61 LSB (commit
+b1a7cdc), the kept cell with the kicked bias 0.92 LSB (commit 193daad) and
+the first stage cell 1.22 LSB (commits 1e90c64 and afbc9c2).
 
 At every crossing of process with 1.7 V, 1.9 V, -20 C and 85 C, and with the
 passives against the transistors, the FSM lands on codes 2 to 11 and settles
 within 4.22 us of reset release, and the landing bench finds every landing on
 the settled frames (`make crossings`, 2026-12-26 at commit e02e65b, extracted
 lines; Crossings of the specified ranges). The lowest code is at ff, -20 C
-and at tt, 1.9 V, -20 C, and the highest at ss, 85 C, at either supply. The
-search that decided each bit 310 ns after its trim move had landed one code
-away at seven of the fourteen places (failure note: The search decided on an
-unsettled stop bias). The stage
+and at tt, 1.9 V, -20 C, and the highest at ss, 85 C, at either supply. The stage
 bench puts 25 ps at codes 3.0 to 10.7, with the nodeset that keeps its
 operating point at ff, 1.9 V, -20 C true (failure note: The stage bench
 started from a false operating point). The starved part of a stage was
@@ -207,41 +208,43 @@ nearly all of it CPU time and more than half of it in the routers' pin access.
 CPU time of one run in the clean-clone run of `.ci/run` named below, with at
 most four simulations at once, so an idle core is faster. A deck reports
 ngspice's "Total analysis time" in its log and a command bench its own cpu_s.
-The whole of `make test` in that run took 14322 s of CPU (14245 s user and
-77 s system, 3.98 CPU-hours, from the line that `.ci/run` prints) and 65 min
-on 8 cores, within the 4 CPU-hours of the plan with 78 s to spare, against
-3.74 CPU-hours at commit b1a7cdc (the search with bypass), 3.87 CPU-hours at
-commit f1d0165, 3.19 CPU-hours at commit afbc9c2 (the first stage cell) and
-11.7 CPU-hours at commit 103aba1. Up to seven other simulations ran beside
-it, which raises the CPU time of a run (calibrate 170 s to 202 s against
-145 s to 158 s at commit b1a7cdc, most of it the search without bypass). The
-margin is too small for another bench without a cut elsewhere (bench cost
-note, Clean-clone run at commit 3e601f1). The CPU time of one run
-moves with the load of the machine's host: one conversion took 2.9 s to
-15.8 s of CPU alone on this machine at different times of the same day. The
+The whole of `make test` in that run took 20804 s of CPU (20737 s user and
+67 s system, 5.78 CPU-hours, from the line that `.ci/run` prints) and 91 min
+on 8 cores with nothing else on the machine, over the 4 CPU-hours of the
+plan, against 3.98 CPU-hours at commit 3e601f1, 3.74 at commit b1a7cdc, 3.19
+at commit afbc9c2 (the first stage cell) and 11.7 at commit 103aba1. The
+host ran slower that day: the benches whose work did not change took 1.18 to
+1.85 times their CPU time at commit 3e601f1, and side by side at the same
+time the convert bench at tt took 0.85 and the function bench 0.94 of the
+CPU time of commit 272f00b (bench cost note, Settled search and the landing
+bench). The CPU time of one run moves with the load of the machine's host:
+one conversion took 2.9 s to 15.8 s of CPU alone on this machine at
+different times of the same day. The sum stays on the pending list until a
+run on this host meets it. The
 changes that were made and the options that were tried and rejected are in the bench
 cost note (doc/).
 
 <!-- cost: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit 3e601f1 (2026-12-25, 65 min of make test on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
+From the clean-clone run of `.ci/run` at commit 81d646f (2026-12-26, 91 min of make test on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
 
 | configuration | bench | runs | CPU time of one run (s) | median (s) |
 |---|---|---|---|---|
-| eistak | calibrate | 3 | 170 to 202 | 195 |
-| eistak | codes | 1 | 154 | 154 |
-| eistak | codes (planted faults) | 2 | 136 to 139 | 138 |
-| eistak | convert | 23 | 290 to 494 | 367 |
+| eistak | calibrate | 3 | 222 to 256 | 240 |
+| eistak | codes | 1 | 181 | 181 |
+| eistak | codes (planted faults) | 2 | 215 to 219 | 217 |
+| eistak | convert | 23 | 430 to 595 | 522 |
 | eistak | dac | 3 | not in the logs |  |
 | eistak | flow | 1 | not in the logs |  |
-| eistak | function | 3 | 686 to 795 | 702 |
+| eistak | function | 3 | 1164 to 1302 | 1206 |
+| eistak | landing | 3 | 216 to 243 | 232 |
 | eistak | logic | 1 | not in the logs |  |
 | eistak | logic (planted faults) | 1 | not in the logs |  |
-| eistak | model | 3 | 274 to 315 | 296 |
-| eistak | model (planted faults) | 2 | 278 to 366 | 322 |
-| eistak | power | 1 | 347 | 347 |
-| eistak_lines | lines | 3 | 78 to 89 | 78 |
-| eistak_lines | lines (planted faults) | 3 | 59 to 65 | 60 |
+| eistak | model | 3 | 374 to 399 | 389 |
+| eistak | model (planted faults) | 2 | 389 to 456 | 422 |
+| eistak | power | 1 | 376 | 376 |
+| eistak_lines | lines | 3 | 108 to 140 | 117 |
+| eistak_lines | lines (planted faults) | 3 | 110 to 130 | 111 |
 
 <!-- end of cost -->
 
@@ -256,9 +259,9 @@ The two circuit faults run the codes bench, eleven frames at a fixed trim,
 in place of the function bench.
 
 The convert bench is three fifths of the sum. Each of its 23 runs calibrates
-(72 s to 130 s, up to the frame before the spare one) and then converts 34 to
-51 times, and a conversion from the operating point costs about as much as a
-frame of the old staircase, 5 s to 8 s in that run. The model bench places
+(127 s to 191 s, up to the frame before the spare one) and then converts 33
+to 45 times, and a conversion from the operating point costs about as much
+as a frame of the old staircase, 8 s to 11 s in that run. The model bench places
 transitions 1 to 7 the same way at the model's landing code (31 conversions at
 tt in that run; it now predicts them from the line through those placed, which
 took 27 in a replay of the same record).
@@ -271,7 +274,7 @@ Rows that are not met yet, and parts that are not built yet, are listed in
 | command | what it does |
 |---|---|
 | `make layout` | draws the line array into build/gds/tdc_lines.gds |
-| `make sim` | the main job: builds the FSM and the stimuli, then runs the main bench at tt (calibration by the FSM, then one conversion in the middle of every code, one below zero and one without a stop edge) and prints the trim, each code, the code faults and ngspice's CPU time. The main bench starts from the operating point and releases rst_n after 1 us, and its search and frames run without device bypass. On a clean clone of commit 571cdba with the stimulus change of commit 666b543 (that 1 us release), on an idle machine, it took 262 s from start to end (251 s of ngspice analysis) and read trim 4 with no code fault. With the 15 us reset of the other benches (a clean clone of commit 3e601f1) it took 302 s (289 s of analysis) on the same idle machine, and 246 s at commit f1d0165 with device bypass, beside a CI |
+| `make sim` | the main job: builds the FSM and the stimuli, then runs the main bench at tt (calibration by the FSM, then one conversion in the middle of every code, one below zero and one without a stop edge) and prints the trim, each code, the code faults and ngspice's CPU time. The main bench starts from the operating point and releases rst_n after 2 us, and its search and frames run without device bypass. On a clean clone of commit 81d646f, on an idle machine on 2026-12-26, it took 400 s from start to end (384 s of ngspice analysis) and read trim 4 with no code fault, over the 5 min of the plan. On that host that day commit 272f00b took 498 s, against 262 s when it was measured on 2026-12-25 (bench cost note, Settled search and the landing bench) |
 | `make test` | the tests: the Python unit tests, then `signoff run` whole on each configuration in `signoff/`, one after the other, each with at most four simulations at once (`SIM_JOBS`) |
 | `make flow` | places and routes the logic with the stock OpenROAD flow in build/flow, and prints its worst slack and violation count |
 | `signoff sim signoff/eistak_lines.toml lines --corner tt` | the lines bench of the drawn array at one corner: places transitions 1 to 8 within 0.5 ps and prints the DNL, LSB, offset, conversions and CPU time |

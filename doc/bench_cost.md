@@ -13,14 +13,17 @@ percent above those of an idle core.
 
 ## What was changed
 
-- The calibration runs on 10 frames of 250 ns that start 0.2 us after reset
-  release, in place of 18 frames from 0.2 us after power-up. The search needs 9
-  (a first discarded frame, then two frames a bit), and one more is margin. The
-  frames before release were never used by the FSM.
+- The calibration runs on 8 frames of 550 ns that start 0.1 us after reset
+  release. The search needs 7 (the top bit on the first, then a discarded
+  frame and a deciding one for each later bit), and one more is margin. It
+  first ran on 18 frames from 0.2 us after power-up, and then on 10 frames of
+  250 ns, which decided each bit too early (failure note: The search decided
+  on an unsettled stop bias).
 - The FSM clock runs from 0.1 us before reset release until the spare frame has
   been sampled, and during the reset only for one pulse 2 ns after power-up,
   which makes the co-simulated FSM evaluate its reset (trim 1000).
-- The test frames start 0.1 us after the spare frame (3.8 us, before 5.0 us).
+- The test frames start 0.1 us after the spare frame, 4.6 us after reset
+  release.
   The calibrate bench now runs up to that time and watches the stop-line bias
   in the idle time after its last frame as well, so its settling figure covers
   the whole gap before the test frames.
@@ -854,5 +857,47 @@ every device at each 10 ns step of the 15 us reset, which bypass had skipped
 while the bias was at rest, so the main bench, which starts from the
 operating point with the start bias settled, now releases rst_n after 1 us.
 A clean clone of commit 571cdba with that change took 262 s (251 s of analysis), read
-trim 4 and every code. The CI benches keep the 15 us reset; they were not
-run again with a shorter one.
+trim 4 and every code. The CI benches kept the 15 us reset until the
+landing bench came (Settled search and the landing bench, below).
+
+## Settled search and the landing bench
+
+The landing row added a bench of three runs to CI, each a calibration on the
+convert deck and two held codes of three calibration frames. To pay for it,
+every calibration now runs on 8 frames of 550 ns in place of 10 of 250 ns
+(the convert and landing calibrations stop before the spare frame, 7 in
+place of 9), and every converter bench that starts from the operating point
+releases rst_n after 2 us in place of 15 us, since its start bias has settled
+there and vbn2 is within 0.1 code of its value at 1000 within 0.9 us at every
+corner (settle deck). The calibrate bench keeps the power-up ramp and the
+15 us reset.
+
+The host of this machine ran slower on 2026-12-26 than on 2026-12-25. On an
+idle machine a clean clone of commit 272f00b took 498 s for `make sim` (262 s
+when it was measured on 2026-12-25), and the benches whose work did not change
+took 1.18 to 1.85 times their CPU time of the clean-clone run at commit
+3e601f1 (codes 181 s against 154 s, lines 108 s to 140 s against 78 s to 89 s,
+model 374 s to 399 s against 274 s to 315 s). The change was therefore
+measured against commit 272f00b side by side, at the same time, one
+simulation of each at tt:
+
+| run | commit 272f00b | commit 81d646f |
+|---|---|---|
+| convert, calibration by the FSM | 202 s | 152 s |
+| convert, placement (33 conversions each) | 288 s | 265 s |
+| function, ngspice analysis | 1232 s | 1157 s |
+| `make sim` on a clean clone, from start to end (commit b7070da in the right column, with the 1 us release of the main bench) | 498 s | 459 s |
+
+The figures of both were the same (trim 4, LSB 25.216 ps, every code). The
+clean-clone run of `.ci/run` at commit 81d646f took 20804 s of CPU for `make
+test` (20737 s user and 67 s system, 5.78 CPU-hours) and 91 min on 8 cores
+with nothing else on the machine, of which the landing bench took 216 s to
+243 s a run. That is over the 4 CPU-hours of the plan on this host, and the
+run at commit 3e601f1 took 3.98 CPU-hours on the faster host of the day
+before. If the other benches changed as the convert and function benches did
+side by side (0.85 and 0.94 of commit 272f00b), the work of `make test` is
+about 0.9 times that of commit 3e601f1's run plus the landing bench's 700 s
+on this host; that is an estimate, not a measurement. `make sim` on a clean
+clone of commit 81d646f took 400 s alone on the idle machine (384 s of
+analysis), over its 5 min. Both stay on the pending list until a run on
+this host meets them.

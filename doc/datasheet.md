@@ -34,7 +34,7 @@ edge.
 |---|---|---|
 | clka high | 5 ns to 500 ns | the test frames use 6 ns, and a conversion takes about 4 ns from clka rising to the capture strobe |
 | conversion period | at least 100 ns (1 us at 1 MS/s) | a frame that read 8 moves the transitions of the next frame by at most 0.092 LSB against one that read 0, and a run of eight such frames by at most 0.050 LSB at 100 ns and 0.079 LSB at 1 us (carry and run decks at tt, ss and ff, without device bypass, extracted lines; note Bias kick in one conversion, Carry from frame to frame and Carry after a run of frames) |
-| Δt range | 0 to about 190 ps (transition 8 at 190 ps, 164 ps and 182 ps at tt, ss and ff in the convert bench) | Δt below transition 1 reads 0, and so does a clkb that leads clka. Transition 1 lies below zero in mismatch sample 1 at tt (-13.8 ps), where Δt = 0 reads 1. Δt beyond transition 8 and a missing clkb read 8 |
+| Δt range | 0 to about 190 ps (transition 8 at 190 ps, 196 ps and 182 ps at tt, ss and ff in the convert bench) | Δt below transition 1 reads 0, and so does a clkb that leads clka. Transition 1 lies below zero in mismatch sample 1 at tt (-13.8 ps), where Δt = 0 reads 1. Δt beyond transition 8 and a missing clkb read 8 |
 | therm valid | from the capture strobe to the next one | the strobe is the stop edge leaving the load stage P9, or clka falling if no stop edge came |
 | reset | rst_n low for at least 15 us after power-up, and at least 1.2 us before a later calibration | the start bias, with its 1.7 pF of decoupling, is within 0.5 mV of its final value 12.9 us after the supply ramp at ff (power-up deck, commit 6749a47, extracted lines). Reset sets the trim to 1000 from any code, and vbn2 is within 0.1 code of its value at 1000 at most 1.17 us later (ss, 85 C, 1.7 V; settle deck, extracted lines) |
 | calibration frames | 550 ns apart, clka high 50 ns, clkb 150 ps after clka | the system sends the seven frames of the search and one more. A frame already under way at release is skipped |
@@ -57,28 +57,29 @@ least 1.2 us (reset, above).
 
 <!-- results: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit 3e601f1 (2026-12-25, 65 min of make test on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
+From the clean-clone run of `.ci/run` at commit 81d646f (2026-12-26, 91 min of make test on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
 | function_typical | 0 |  |  | at most 0 | codes | extracted tdc_lines, other cells schematic |
 | function | 0 | 0 | 0 | at most 0 | codes | extracted tdc_lines, other cells schematic |
-| lsb | 25.22 | 22.66 | 23.44 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
-| dnl | 0.1508 | 0.2007 | 0.1217 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
-| inl | 0.7502 (worst of 20 samples) |  |  | at most 0.8 | LSB | extracted tdc_lines, other cells schematic |
-| calibration_time | 2.682 | 2.722 | 2.669 | at most 5 | us | extracted tdc_lines, other cells schematic |
+| lsb | 25.22 | 26.68 | 23.44 | at least 20, at most 30 | ps | extracted tdc_lines, other cells schematic |
+| dnl | 0.1508 | 0.1701 | 0.1217 | at most 0.6 | LSB | extracted tdc_lines, other cells schematic |
+| inl | 0.6091 (worst of 20 samples) |  |  | at most 0.8 | LSB | extracted tdc_lines, other cells schematic |
+| calibration_time | 3.949 | 4.052 | 3.949 | at most 5 | us | extracted tdc_lines, other cells schematic |
 | power | 8.651 |  |  | at most 20 | uW | extracted tdc_lines, other cells schematic |
 | dac_full_scale | 1.333 | 1.332 | 1.333 | at most 4 | uA | extracted tdc_lines, other cells schematic |
 | jitter |  | 0.06971 |  | at most 0.3 | LSB rms | model (estimate) on block runs (extracted tdc_lines, other cells schematic) |
 | model_agreement | 2.972 | 1.31 | 3.201 | at most 10 | % | model against transistors (extracted tdc_lines, other cells schematic) |
 | logic_bench | 0 |  |  | at most 0 |  | RTL (Icarus) |
 | logic_reset | 0 |  |  | at most 0 |  | RTL (Icarus) |
-| flow_setup | 5.366 |  |  | at least 0 | ns | routed design |
-| flow_hold | 0.1092 |  |  | at least 0 | ns | routed design |
+| flow_setup | 5.964 |  |  | at least 0 | ns | routed design |
+| flow_hold | 0.1331 |  |  | at least 0 | ns | routed design |
 | flow_violations | 0 |  |  | at most 0 |  | routed design |
 | power_stretch | 8.651 |  |  | at most 10 (stretch) | uW | extracted tdc_lines, other cells schematic |
-| dnl_stretch | 0.1508 | 0.2007 | 0.1217 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
+| dnl_stretch | 0.1508 | 0.1701 | 0.1217 | at most 0.3 (stretch) | LSB | extracted tdc_lines, other cells schematic |
 | codes | 0 |  |  |  | codes | extracted tdc_lines, other cells schematic |
+| landing | 0 | 0 | 0 |  |  | extracted tdc_lines, other cells schematic |
 | model_typical | 2.972 |  |  |  | % | extracted tdc_lines, other cells schematic |
 
 | sample | LSB (ps) | offset (ps) | trim | INL (LSB) | DNL (LSB) |
@@ -87,24 +88,24 @@ From the clean-clone run of `.ci/run` at commit 3e601f1 (2026-12-25, 65 min of m
 | 2 | 23.67 | -10.4 | 4 | 0.43 | 0.35 |
 | 3 | 24.18 | -11.9 | 3 | 0.30 | 0.20 |
 | 4 | 26.09 | -23.1 | 3 | 0.12 | 0.16 |
-| 5 | 23.25 | -13.8 | 3 | 0.75 | 0.33 |
+| 5 | 26.51 | -11.0 | 4 | 0.61 | 0.30 |
 | 6 | 23.61 | -3.7 | 4 | 0.30 | 0.37 |
-| 7 | 23.48 | -13.9 | 3 | 0.34 | 0.40 |
-| 8 | 23.67 | -17.2 | 3 | 0.32 | 0.39 |
+| 7 | 26.35 | -11.9 | 4 | 0.27 | 0.33 |
+| 8 | 26.79 | -15.0 | 4 | 0.32 | 0.33 |
 | 9 | 25.97 | -19.2 | 3 | 0.17 | 0.16 |
-| 10 | 28.23 | -19.7 | 6 | 0.21 | 0.22 |
+| 10 | 25.70 | -21.3 | 5 | 0.21 | 0.25 |
 | 11 | 25.32 | -19.9 | 4 | 0.17 | 0.22 |
-| 12 | 28.06 | -9.3 | 6 | 0.34 | 0.44 |
-| 13 | 27.27 | -12.0 | 6 | 0.20 | 0.21 |
-| 14 | 23.28 | -20.4 | 3 | 0.22 | 0.12 |
-| 15 | 28.08 | -13.3 | 6 | 0.20 | 0.22 |
+| 12 | 25.85 | -11.0 | 5 | 0.31 | 0.37 |
+| 13 | 25.23 | -13.5 | 5 | 0.25 | 0.26 |
+| 14 | 26.57 | -18.5 | 4 | 0.22 | 0.13 |
+| 15 | 25.43 | -13.9 | 5 | 0.15 | 0.15 |
 | 16 | 25.80 | -7.5 | 6 | 0.38 | 0.31 |
 | 17 | 22.12 | -6.1 | 3 | 0.37 | 0.42 |
 | 18 | 27.72 | -23.0 | 5 | 0.19 | 0.16 |
 | 19 | 25.04 | -19.7 | 3 | 0.16 | 0.14 |
 | 20 | 26.64 | -13.8 | 5 | 0.30 | 0.26 |
 
-Over 20 samples: INL worst 0.75 LSB and median 0.30 LSB, offset sigma 8.6 ps, LSB 22.12 ps to 30.60 ps.
+Over 20 samples: INL worst 0.61 LSB and median 0.28 LSB, offset sigma 8.6 ps, LSB 22.12 ps to 30.60 ps.
 
 <!-- end of results -->
 
@@ -112,7 +113,7 @@ The drawn line array alone, extracted:
 
 <!-- lines: written by doc/results.py, do not edit -->
 
-From the clean-clone run of `.ci/run` at commit 3e601f1 (2026-12-25, 65 min of make test on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
+From the clean-clone run of `.ci/run` at commit 81d646f (2026-12-26, 91 min of make test on 8 cores with at most four simulations at once, SIGNOFF OPEN and SIGNOFF PASS).
 
 | row | tt | ss | ff | limit | unit | netlist |
 |---|---|---|---|---|---|---|
@@ -145,9 +146,7 @@ frames read six or seven ones, and the code above reads five.
 At the twelve supply and temperature crossings the stage LSB of this run
 differs from that of the run at commit 3e601f1 on the same cells by up to
 0.66 ps either way (18.8 ps to 42.5 ps at code 6 there), while the two
-passives rows are the same; the cause was not traced. The searches of that
-run, which decided each bit 310 ns after its move, had landed one code away
-from this run's codes at seven of the fourteen places.
+passives rows are the same; the cause was not traced.
 
 The converter holds no resistor or capacitor device of the kit (the start
 bias decoupling is an nfet), so the passives change nothing.
@@ -156,7 +155,7 @@ bias decoupling is an nfet), so the passives change nothing.
 
 The inl row runs the convert bench over 20 fixed-seed mismatch samples at tt,
 and the table under Results gives each sample's LSB, offset, trim code and
-INL. The worst INL is 0.75 LSB (sample 5) and the median 0.30 LSB. The
+INL. The worst INL is 0.61 LSB (sample 5) and the median 0.28 LSB. The
 offset has a sigma of 8.6 ps (5.7 ps without sample 1), about 1.65 times the
 sigma of one pair's LSB, which the pair bench (`signoff sim
 signoff/eistak.toml pairs --corner tt --samples 20`, extracted lines, commit
@@ -187,36 +186,35 @@ caption names (`python3 doc/plots.py --run build/signoff/eistak --stage
 build/signoff/eistak.sim.stage`).
 
 The curves below are those of the kept design, with the stop gate enabled
-from ca6 and the search without device bypass, and the layout picture shows
-the resized array.
+from ca6 and the search without device bypass on a settled stop bias, and the
+layout picture shows the resized array.
 
 ![Transfer curve and linearity at tt](transfer_tt.png)
 
 Transfer curve of the convert bench at tt after calibration by the FSM, each
 transition placed within 0.5 ps, and its DNL (codes 1 to 7) and endpoint INL
 (transitions 1 to 8). Extracted lines with the other cells from their
-schematics, the clean-clone run of `.ci/run` at commit 3e601f1.
+schematics, the clean-clone run of `.ci/run` at commit 81d646f.
 
 ![LSB against trim code](lsb_trim.png)
 
 Stage LSB (tau1 - tau2 over stages 1 to 7) against trim code at the three
-corners, from the stage bench. Extracted lines, `signoff sim signoff/eistak.toml stage --corner tt,ss,ff` on the cells of commit 3e601f1 (2026-12-25, stage bench with device bypass).
+corners, from the stage bench. Extracted lines, `signoff sim signoff/eistak.toml stage --corner tt,ss,ff` on the cells of commit 81d646f (2026-12-26, stage bench with device bypass).
 
 ![Calibration](calibration.png)
 
-Trim code and stop-line bias vbn2 from power-up through the search, calibrate
-bench at the three corners with kit flip-flops on therm. Extracted lines,
-the clean-clone run of `.ci/run` at commit 3e601f1. The co-simulated FSM is
-evaluated only on input events, so the benches give its clock one pulse 2 ns
-after power-up, while rst_n is low, and trim reads 1000 from then on, as the
-asynchronous reset gives it on silicon.
+Trim code and stop-line bias vbn2 through the search, from 0.5 us before
+reset release, calibrate bench at the three corners with kit flip-flops on
+therm. The grey lines mark the clka rise of each calibration frame, and each
+conversion kicks vbn2. Extracted lines, the clean-clone run of `.ci/run` at
+commit 81d646f.
 
 ![INL over the mismatch samples](inl_samples.png)
 
 Worst endpoint INL of each of the 20 mismatch samples at tt, convert bench.
 The dashed line is the 0.8 LSB limit. Extracted lines with the other cells
 from their schematics, every transition placed within 0.5 ps, the clean-clone
-run of `.ci/run` at commit 3e601f1.
+run of `.ci/run` at commit 81d646f.
 
 ## Layout
 

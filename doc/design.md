@@ -169,17 +169,22 @@ A transition 1 below zero must still be placed and read. Until the stop gate
 was enabled from ca6, a clkb that led clka set the stop from ca8, as the start
 is set, which read as an interval near zero, so sample 1 read code 1 from
 -90 ps up and gave no INL. With the enable from ca6 (Edge detector and
-capture) and the search without device bypass, the 20 samples at tt give
-(convert bench, extracted lines, clean-clone run at commit 3e601f1):
+capture) and the search without device bypass on a settled stop bias, the 20
+samples at tt give (convert bench, extracted lines, clean-clone run at commit
+81d646f):
 
 | figure over the 20 samples | value |
 |---|---|
-| worst INL | 0.75 LSB (sample 5), median 0.30 LSB |
-| transition 1 | -13.8 ps (sample 1) to 15.3 ps, mean 7.4 ps, sigma 6.8 ps |
-| transition 6 | 119 ps to 156 ps, mean 137 ps |
-| offset | -43.9 ps (sample 1) to -3.7 ps, mean -16.1 ps, sigma 8.6 ps (5.7 ps without sample 1) |
-| calibrated LSB | 22.1 ps (sample 17) to 30.6 ps (sample 1), mean 25.6 ps, 4 of 20 outside 25 +- 3 ps |
+| worst INL | 0.61 LSB (sample 5), median 0.28 LSB |
+| transition 1 | -13.8 ps (sample 1) to 15.3 ps, mean 7.7 ps, sigma 6.1 ps |
+| transition 6 | 125 ps to 146 ps, mean 138 ps |
+| offset | -43.9 ps (sample 1) to -3.7 ps, mean -15.9 ps, sigma 8.6 ps (5.7 ps without sample 1) |
+| calibrated LSB | 22.1 ps (sample 17) to 30.6 ps (sample 1), mean 25.8 ps, 1 of 20 outside 25 +- 3 ps |
 | trim | 3 to 6 |
+
+Sample 17 lands one code low (Calibration, below), which puts its LSB at
+22.1 ps. Before each bit waited for vbn2, the same samples gave a worst INL
+of 0.75 LSB and 4 of 20 LSBs outside 25 +- 3 ps (commit 3e601f1).
 
 Sample 1 is the outlier in offset. Its codes 2 and 3 are both 37 ps wide,
 which pulls its fitted offset to -44 ps and, through the calibration, its LSB
@@ -287,8 +292,8 @@ device was still turning on. The stop then left late, transition 1 came 2 ps
 (failure note: Code 1 was wide where clkb closely follows clka). From ca6 the
 DNL fell to 0.102, 0.170 and 0.069 LSB at tt, ss and ff with the same trim
 codes (convert bench, extracted lines, clean-clone run at commit b1a7cdc,
-search with device bypass), and it is 0.151, 0.201 and 0.122 LSB at the
-landing without bypass (commit 3e601f1). A clkb that leads clka now
+search with device bypass), and it is 0.151, 0.170 and 0.122 LSB at the
+settled landing without bypass (commit 81d646f). A clkb that leads clka now
 sets the stop when ca6 rises, two inverters ahead of the start, so an
 interval below transition 1 reads 0 even where transition 1 lies below zero
 (mismatch sample 1 at tt read 0 at -90 ps and at -8.6 ps, and 1 at -7.6 ps,

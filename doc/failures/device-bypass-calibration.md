@@ -36,7 +36,7 @@ Fix: the convert bench turns bypass off for the search (`option bypass=0` in
 its ngspice session) and on again for the placement of single conversions,
 where it was judged. The calibrate, function, power, codes and main decks set
 `.option bypass=0`, as do the carry and run decks of the bias notes. The
-fixed-trim codes table now holds the landing without bypass (4, 3 and 4) and
+fixed-trim codes table then held the landing without bypass (4, 3 and 4; 4, 4 and 4 once the search waited for the bias, failure note: The search decided on an unsettled stop bias) and
 the middles of its codes from the convert runs at those codes. The design
 decks that hold a trim (kick, carry, run, pairs and capture) still hold 5, 4
 and 6. The calibrate rows of the crossings were run again without bypass

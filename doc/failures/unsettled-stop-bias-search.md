@@ -29,3 +29,11 @@ frame is discarded after each move and the next decides 950 ns to 990 ns
 after it. The top bit is still decided on the first whole frame, because
 reset holds the trim at 1000. The landing row holds the search to settled
 frames at tt, ss and ff.
+
+With the wait the calibrate and landing benches land on the same code at
+every crossing of the specified ranges, on the settled frames, where the
+search of commit 3e601f1 had landed one code away at seven of the fourteen
+places (`make crossings` at commit e02e65b). Over the 20 mismatch samples
+the landing moved by one code in eight (samples 5, 7, 8 and 14 up from 3 to
+4, samples 10, 12, 13 and 15 down from 6 to 5), against the convert runs of
+the clean-clone run at commit 3e601f1.
