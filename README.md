@@ -185,22 +185,22 @@ set of extraction rules, so both corners use nominal RC. The violation count
 adds the detailed router's DRC markers, the antenna check of the routed nets and
 the kit's KLayout DRC deck on the final GDS.
 
-Figures from `signoff sim signoff/eistak.toml flow --corner tt` at commit
-a325ae9 (the bench has no corner of its own). `make flow` gave the same
-figures.
+Figures from the flow bench of the clean-clone run of `.ci/run` at commit
+81d646f (the bench has no corner of its own). `bash flow/run.sh` gave the
+same figures on the same commit.
 
 | figure | slow | fast | limit |
 |---|---|---|---|
-| worst setup slack | 5.37 ns | 10.10 ns | at least 0 |
-| worst hold slack | 0.17 ns | 0.11 ns | at least 0 |
+| worst setup slack | 5.96 ns | 10.26 ns | at least 0 |
+| worst hold slack | 0.29 ns | 0.13 ns | at least 0 |
 
 The routed design has no routing, antenna or DRC violation (limit 0), and
-holds 131 cells besides fill, with 1207 um2 of cell area.
+holds 164 cells besides fill, with 1490 um2 of cell area.
 
 The worst setup path runs from therm through the encoder's adder tree to code,
-and arrives 10.6 ns after the clock at slow against the 16 ns that the port
-delays leave. The worst hold slack is the removal check of a trim register
-against the reset synchroniser at fast. One run takes about 2.6 min on one core,
+and arrives 10.0 ns after the clock at slow against the 16 ns that the port
+delays leave. The worst hold slack is the removal check of the trim and
+frame registers against the reset synchroniser at fast. One run takes about 2.6 min on one core,
 nearly all of it CPU time and more than half of it in the routers' pin access.
 
 ## Bench cost

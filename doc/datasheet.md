@@ -36,7 +36,7 @@ edge.
 | conversion period | at least 100 ns (1 us at 1 MS/s) | a frame that read 8 moves the transitions of the next frame by at most 0.092 LSB against one that read 0, and a run of eight such frames by at most 0.050 LSB at 100 ns and 0.079 LSB at 1 us (carry and run decks at tt, ss and ff, without device bypass, extracted lines; note Bias kick in one conversion, Carry from frame to frame and Carry after a run of frames) |
 | Δt range | 0 to about 190 ps (transition 8 at 190 ps, 196 ps and 182 ps at tt, ss and ff in the convert bench) | Δt below transition 1 reads 0, and so does a clkb that leads clka. Transition 1 lies below zero in mismatch sample 1 at tt (-13.8 ps), where Δt = 0 reads 1. Δt beyond transition 8 and a missing clkb read 8 |
 | therm valid | from the capture strobe to the next one | the strobe is the stop edge leaving the load stage P9, or clka falling if no stop edge came |
-| reset | rst_n low for at least 15 us after power-up, and at least 1.2 us before a later calibration | the start bias, with its 1.7 pF of decoupling, is within 0.5 mV of its final value 12.9 us after the supply ramp at ff (power-up deck, commit 6749a47, extracted lines). Reset sets the trim to 1000 from any code, and vbn2 is within 0.1 code of its value at 1000 at most 1.17 us later (ss, 85 C, 1.7 V; settle deck, extracted lines) |
+| reset | rst_n low for at least 15 us after power-up, and at least 1.2 us before a later calibration | the start bias, with its 1.7 pF of decoupling, is within 0.5 mV of its final value 12.9 us after the supply ramp at ff (power-up deck, commit 6749a47, extracted lines). Reset sets the trim to 1000 from any code, and vbn2 is within 0.1 code of its value at 1000 at most 1.17 us later (ss, 85 C, 1.7 V; settle deck at the crossings, `signoff sim design/eistak_design.toml settle --corner ss --at temp=85 --at vdd=1.7`, cells of commit e02e65b, extracted lines, 2026-12-26) |
 | calibration frames | 550 ns apart, clka high 50 ns, clkb 150 ps after clka | the system sends the seven frames of the search and one more. A frame already under way at release is skipped |
 | calibration time | 7 frames, done 3.54 us after release with the first frame 0.1 us after it | the first whole frame decides the MSB, then each bit discards one frame and decides on the next |
 
