@@ -2,6 +2,8 @@ import re
 import sys
 from pathlib import Path
 
+from table import print_failures
+
 # Writes doc/landing.md from the runs of `make landing`.
 FIGURES = ("trim", "ones_at_landing", "ones_above", "faults")
 HELD = re.compile(r"^trim (\d+) held: ones of the \d+ frames at \S+ ps\s+(.*)$")
@@ -55,10 +57,7 @@ def main(folder, summary):
     print(f"{len(runs)} samples were run, {len(failed)} failed to give figures, and "
           f"{len(missed)} landed off the settled frames"
           + (f" ({'sample' if len(missed) == 1 else 'samples'} {', '.join(map(str, missed))})." if missed else "."))
-    if failed:
-        print("\nRuns that failed:\n")
-        for line in failed:
-            print(f"- {line}")
+    print_failures(failed)
     lines = [line for line in Path(summary).read_text().splitlines() if line.startswith("landing ")] if Path(summary).is_file() else []
     if lines:
         print("\nSummary printed by signoff sim:\n")

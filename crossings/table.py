@@ -42,6 +42,13 @@ def code_at_target(row, target=25.0):
     return "outside 0 to 15" if len(points) == 4 else ""
 
 
+def print_failures(failures):
+    if failures:
+        print("\nRuns that failed:\n")
+        for failure in failures:
+            print(f"- {failure}")
+
+
 def main(folder):
     table, failures = read(folder)
     names = FIGURES["calibrate"] + FIGURES["landing"] + ["code at 25 ps"] + FIGURES["stage"]
@@ -59,10 +66,7 @@ def main(folder):
     print("|---" * (len(names) + 1) + "|")
     for where in sorted(table):
         print(f"| {where} | " + " | ".join(table[where].get(name, "") for name in names) + " |")
-    if failures:
-        print("\nRuns that failed:\n")
-        for failure in failures:
-            print(f"- {failure}")
+    print_failures(failures)
     return 0
 
 

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from eistak import frames
+
 # TRIM SEQUENCE
 # Every SAR trial move appears at least once (8 to 12 or 4, then 2 codes,
 # then 1 code, each way), 4-code moves also at both ends of the range, and
@@ -48,11 +50,10 @@ RESET_BAND = 0.1           # codes
 SETTLED_WINDOW = 200e-9
 SETTLED_SWING = 0.5e-3     # V
 RECORD = "vbn2.txt"
-VECTOR = "v(xtop.vbn2)"
+VECTOR = "xtop.vbn2"
 
 
-class RecordError(RuntimeError):
-    pass
+RecordError = frames.RecordError
 
 
 @dataclass(frozen=True)
@@ -121,21 +122,10 @@ def check_deck(text, codes=CODES):
 # RECORD
 def read_record(path):
     """Time and vbn2 from an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error}") from None
-    if not lines or [name.lower() for name in lines[0].split()] != ["time", VECTOR]:
-        raise RecordError(f"{path}: the first line does not name time and {VECTOR}")
-    try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise RecordError(f"{path}: unparsed line ({error})") from None
-    if table.ndim != 2 or table.shape[1] != 2 or len(table) < 2:
-        raise RecordError(f"{path}: the table does not hold two columns")
-    if not np.all(np.isfinite(table)):
+    waves = frames.read_waves(path, required=(VECTOR,))
+    time, level = waves["time"], waves[VECTOR]
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(level))):
         raise RecordError(f"{path}: a value is not finite")
-    time, level = table[:, 0], table[:, 1]
     if np.any(np.diff(time) < 0):
         raise RecordError(f"{path}: time runs backwards")
     return time, level

@@ -110,7 +110,7 @@ def test_garbled_record_fails(tmp_path):
         settle.read_record(path)
 
     path.write_text(" time  v(xtop.vbn1)\n 0 1\n 1e-9 1\n")
-    with pytest.raises(settle.RecordError, match="first line"):
+    with pytest.raises(settle.RecordError, match="no vector xtop.vbn2"):
         settle.read_record(path)
 
 
