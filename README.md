@@ -127,10 +127,10 @@ bench of `signoff/eistak_lines.toml`. The bench places every transition 1 to 8
 within 0.5 ps, each conversion a transient run of its own from the operating
 point (bench cost note, Lines bench). The figures below come from the
 clean-clone run of `.ci/run` at commit ff0f350, on the resized stage (input
-nfet W=2.52, q pfet W=3.36, seven starving units, keeper limiters L=8). A run
-took 36 to 39 conversions and 53 s to 64 s of CPU. The planted layout fault
-(stop stage P4 at the far end of a spare row) gave a worst DNL of 1.61 LSB to
-1.95 LSB at tt, ss and ff in that run, against 0.6 LSB.
+nfet W=2.52, q pfet W=3.36, seven starving units, keeper limiters L=8). The
+planted layout fault (stop stage P4 at the far end of a spare row) gave a
+worst DNL of 1.61 LSB to 1.95 LSB at tt, ss and ff in that run, against
+0.6 LSB.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -141,21 +141,11 @@ took 36 to 39 conversions and 53 s to 64 s of CPU. The planted layout fault
 | LVS (netgen) | 514 devices and 16 ports match | | | |
 | area | 11929 um2 | | | |
 
-Before the resize (first stage cell, lines bench of commit ff1be4a) the same
-figures were 0.18, 0.35 and 0.05 LSB of DNL, an LSB of 24.2, 25.4 and 25.9 ps
-and an area of 3820 um2. The resized array is 3.1 times as large: its rows are
-as tall as the widest devices (2.52 um and 3.36 um), and each cell holds two
-limiters of L=8 and three more starving units.
-
-For the first stage cell, the drawn array was slower than the schematic. With start and stop 3 ns apart,
-so that both edges run free, the schematic without wire loads gave tau1 = 159
-ps and tau2 = 137 ps at tt at the old code-8 currents (0.36 uA and 0.68 uA),
-and the extraction about 265 ps and 228 ps. qb carries 1.2 fF of wiring in
-the extraction, and on the schematic each fF on qb adds about 12 ps to the
-LSB. At those currents the drawn lines gave an LSB of 41 ps, so every DAC
-current was raised 1.39 times, which brings the drawn lines to 26 ps to 28 ps
-at code 8 (design notes, Bias and trim). The converter benches simulate this
-extraction (design notes, Drawn lines in the converter).
+The first stage cell gave 0.18, 0.35 and 0.05 LSB of DNL and 3820 um2 (lines
+bench, commit ff1be4a); the resized rows are as tall as the widest devices.
+Its drawn lines ran slower than the schematic (LSB 41 ps against 24 ps at the
+old code-8 currents), so every DAC current was raised 1.39 times (design
+notes, Bias and trim, and Drawn lines in the converter).
 
 ### Encoder
 
@@ -260,11 +250,9 @@ in place of the function bench.
 
 The convert bench is three fifths of the sum. Each of its 23 runs calibrates
 (127 s to 191 s, up to the frame before the spare one) and then converts 33
-to 45 times, and a conversion from the operating point costs about as much
-as a frame of the old staircase, 8 s to 11 s in that run. The model bench places
-transitions 1 to 7 the same way at the model's landing code (31 conversions at
-tt in that run; it now predicts them from the line through those placed, which
-took 27 in a replay of the same record).
+to 45 times, 8 s to 11 s a conversion in that run. The model bench places
+transitions 1 to 7 the same way at the model's landing code, predicting each
+from the line through those placed.
 
 Rows that are not met yet, and parts that are not built yet, are listed in
 `signoff/pending` with their reasons.
