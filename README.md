@@ -28,11 +28,9 @@ the drawn line array (capacitance only) with the edge detector, the hold
 latches and the DAC from their schematics (transistor netlists with junction
 areas and estimated wire loads). The array is also signed off on its own
 (below). The convert bench calibrates with the FSM and then places every
-transition 1 to 8 within 0.5 ps (0.02 LSB), each conversion a transient run of
-its own from the operating point at the landing trim (bench cost note,
-Convert bench: placement). The tables below are written by doc/results.py
-from the values and logs of the clean-clone run of `.ci/run` that they name,
-and the convert samples are those of the inl row.
+transition 1 to 8 within 0.5 ps, each conversion a run of its own from the
+operating point (bench cost note, Convert bench: placement). doc/results.py
+writes the tables below from the clean-clone run that they name.
 
 <!-- results: written by doc/results.py, do not edit -->
 
