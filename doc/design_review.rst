@@ -147,12 +147,13 @@ carries and the bench, row or run that covers it.
    * - FL-4
      - high
      - CI took 95 of its 120 minutes, and a function run 16 min alone.
-     - Ten calibration frames, test frames right after the search, a kit
-       buffer of the flip-flop's input capacitance on therm in the function,
-       convert and power benches (the calibrate bench keeps the flip-flops).
-       Tolerances unchanged, because both looser sets moved codes.
+     - Eight calibration frames of 550 ns, test frames right after the
+       search, a kit buffer of the flip-flop's input capacitance on therm in
+       the function, convert and power benches (the calibrate bench keeps the
+       flip-flops). Tolerances unchanged, because both looser sets moved codes.
      - Bench cost note; CPU time of each bench in the README. The 6 min
-       target is not met by the function and convert benches (pending).
+       target is not met by the function and convert benches (pending,
+       bench_cost).
    * - FL-5
      - high
      - The trim railed at crossings inside the specified ranges.
